@@ -1,0 +1,61 @@
+QUOTL differential response at g = 1
+.include ../circuits/quotl.spice
+
+* supply and trim code 16
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vt4 T4 0 {vdd}
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+rt4 T4 TRIM4 1k
+rt3 T3 TRIM3 1k
+rt2 T2 TRIM2 1k
+rt1 T1 TRIM1 1k
+rt0 T0 TRIM0 1k
+
+* input bias 10 nA per side, differential drive Ip - In = 2 A
+iinp 0 INP 10n
+rinp INP 0 10g
+cinp INP 0 0.5p
+iinn 0 INN 10n
+rinn INN 0 10g
+cinn INN 0 0.5p
+iac INN INP dc 0 ac 1
+
+* PTAT reference, g = 1
+bref 0 IREF i = 10n*(temper+273.15)/300.15
+rref IREF 0 10g
+cref IREF 0 0.5p
+bg 0 IG i = 10n*(temper+273.15)/300.15
+rg IG 0 10g
+cg IG 0 0.5p
+
+* outputs held at 0.6 V, current sensed
+vop OUTPS 0 0.6
+rop OUTP OUTPS 100k
+cop OUTP 0 1p
+von OUTNS 0 0.6
+ron OUTN OUTNS 100k
+con OUTN 0 1p
+
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+
+.options abstol=1e-15 reltol=1e-4
+.control
+* check the operating point
+op
+let op_c1p_v = v(xdut.xcore.c1p)
+let op_idd_na = -i(vdd)*1e9
+print op_c1p_v op_idd_na
+if op_c1p_v < 0.25 or op_c1p_v > 0.7
+  echo ERROR: the operating point failed, C1P is off its bias
+end
+
+* sweep the differential gain (Iop - Ion)/(Ip - In)
+ac dec 40 10 100k
+let h = (i(von) - i(vop))/2
+wrdata ac.txt h
+.endc
+.end

@@ -1,0 +1,42 @@
+* QUOTL bias
+*
+* The IREF pin is the gate line of every Iref copy (nfet w=4 l=8). From it
+* come the pfet Iref line PREF, the loop mirror's cascode gate PCAS and the
+* nfet cascode gate VCN.
+.subckt quotl_bias VDD VSS IREF PREF PCAS VCN
+
+* IREF diode, same unit as every Iref sink
+xir IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet Iref line, its copy cascoded so that PREF does not follow VDD
+xnp KP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp PREF VCN KP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nfet cascode gate at two VGS
+* Fed from its own uncascoded branch so that VCN cannot rest at zero. The
+* stacked diode has its own p-well, so VCN = 2·VGS(Iref), 0.87 V at tt and
+* 0.95 V at ss, 0 C, which leaves the pfet source 0.5 V of VSD at 1.5 V.
+xnv PV IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpvc VCN PV VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xv2 VCN VCN VB1 VB1 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_v2 VB1 VDD 16f
+xv1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gate of the loop mirror
+* w/l 1/40 against the mirrors' 4 puts PCAS about nUT·ln(160·Iref/I) below
+* the mirrors' own VSG, which leaves the mirror devices 0.15 V or more of VSD
+* up to 30 nA
+xnc PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* estimated wire loads
+cw_iref IREF VSS 30f
+cw_pref PREF VSS 20f
+cw_pcas PCAS VSS 10f
+cw_vcn VCN VSS 30f
+cw_kp KP VSS 2f
+cw_pv PV VSS 5f
+cw_vb1 VB1 VSS 2f
+.ends quotl_bias

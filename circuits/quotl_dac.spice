@@ -1,0 +1,64 @@
+* QUOTL tuning DAC
+*
+* Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref, with Io_mid near
+* 13.8 nA so that code 16 gives 8 kHz at tt, 27 C (C = 10 pF, n = 1.50).
+* Every Io source and sink of the five halves hangs on the two Io lines
+* here: pfet sources on IOS, nfet sinks on NIO, all w=8 l=8 or w=4 l=8.
+.subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ D1P D1N D2P D2N DG A1P A1N A2P A2N IG CG F XS
+
+* reference diode, w=24 so the LSB device is still 0.53 um wide
+xpr NDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* base, 0.75·Io_mid = 1.035·Iref
+xbase SUM NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24.84 l=8 ad=7.2 as=7.2 pd=50.3 ps=50.3
+
+* binary units of Io_mid/62, each through a switch on its TRIM pin
+xb0 B0 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=0.534 l=8 ad=0.16 as=0.16 pd=1.65 ps=1.65
+xb1 B1 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.068 l=8 ad=0.31 as=0.31 pd=2.72 ps=2.72
+xb2 B2 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2.137 l=8 ad=0.62 as=0.62 pd=4.85 ps=4.85
+xb3 B3 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4.274 l=8 ad=1.24 as=1.24 pd=9.13 ps=9.13
+xb4 B4 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=8.548 l=8 ad=2.48 as=2.48 pd=17.68 ps=17.68
+xs0 SUM TRIM0 B0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 SUM TRIM1 B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 SUM TRIM2 B2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 SUM TRIM3 B3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 SUM TRIM4 B4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode
+* Holds SUM one VGS below VCN, near the diode's own VDS, so Io does not
+* follow VDD through the nfet's 8 V of VA.
+xkd IOS VCN SUM VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pfet Io line and the D sources of the five halves
+xpm IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd_1p D1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd_1n D1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd_2p D2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd_2n D2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd_g DG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fold source, 2·Io as two units
+xpf_a F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf_b F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* XS rail source, sixteen units against about 9·Io drawn by the M3 devices
+xpx XS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.1 as=37.1 pd=256.6 ps=256.6
+
+* nfet Io line and the A sinks, plus the CG sink
+xpn NIO IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnn NIO NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_1p A1P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_1n A1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_2p A2P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_2n A2N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_g IG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+cw_ndac NDAC VSS 20f
+cw_ios IOS VSS 40f
+cw_nio NIO VSS 40f
+cw_f F VSS 5f
+cw_sum SUM VSS 10f
+.ends quotl_dac

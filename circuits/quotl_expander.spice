@@ -1,0 +1,49 @@
+* QUOTL output expander
+*
+* Per side a stacked translinear divider Iout = (2/3)·I2·Iref/Ig_f. A pfet
+* mirror lays the core's copy of I2 into the diode, Iref runs in the stacked
+* diode, three copies of Ig_f are sunk at the E node straight from the core,
+* and two output units sink the OUTP or OUTN current.
+.subckt quotl_expander VDD VSS X2P X2N GEP GEN NREF PREF OUTP OUTN XS
+
+* side P input mirror, w/l 4 for VSG 0.8 V at 15 nA
+xpi_p X2P X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpic_p AEP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* side P divider
+xm1_p AEP AEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2_p DEP DEP AEP AEP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj2_p AEP VDD 11f
+* Iref source at D and its return sink at A, one pair
+xps_p DEP PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs_p AEP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_p XS DEP GEP GEP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj3_p GEP VDD 11f
+xm4a_p OUTP GEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_p OUTP GEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* side N input mirror
+xpi_n X2N X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpic_n AEN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* side N divider
+xm1_n AEN AEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2_n DEN DEN AEN AEN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj2_n AEN VDD 11f
+xps_n DEN PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs_n AEN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_n XS DEN GEN GEN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj3_n GEN VDD 11f
+xm4a_n OUTN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_n OUTN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+cw_x2p X2P VSS 5f
+cw_x2n X2N VSS 5f
+cw_aep AEP VSS 5f
+cw_aen AEN VSS 5f
+cw_dep DEP VSS 3f
+cw_den DEN VSS 3f
+cw_eep GEP VSS 5f
+cw_een GEN VSS 5f
+.ends quotl_expander
