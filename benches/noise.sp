@@ -57,11 +57,14 @@ end
 * noise on Ip - In over 10 Hz to 8 kHz
 * .noise refers the output noise to the floating source iac, which drives
 * Ip - In = 2·Is, so the post script doubles the figure.
-noise v(OUTP, OUTN) iac dec 20 10 8k
+* The sweep runs past 8 kHz because a decade grid does not land on it.
+noise v(OUTP, OUTN) iac dec 20 10 10k
 setplot noise1
 wrdata noise.txt inoise_spectrum
-setplot noise2
-let source_referred_pa = inoise_total*1e12
-print source_referred_pa
+
+* list each device's share of the output noise, 10 Hz to 7.9 kHz
+noise v(OUTP, OUTN) iac dec 20 10 8k 1
+setplot noise4
+print all > contributors.txt
 .endc
 .end

@@ -18,6 +18,7 @@ from quotl import DataError, acsweep, print_figures, trim  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 IREF_27C = 10e-9
+# the cutoff and gain rows, which a sample must meet to count as trimmed
 FC_LIMITS_KHZ = (7.6, 8.4)
 GAIN_LIMIT_DB = 0.7
 REPLY_TIMEOUT = 600
@@ -217,6 +218,14 @@ def environment(name):
     return value
 
 
+def top_subcircuit(path):
+    text = path.read_text()
+    match = re.search(r"(?ms)^\.subckt quotl .*?^\.ends quotl\b", text)
+    if not match:
+        raise BenchError(f"{path} holds no .subckt quotl")
+    return match[0] + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search and corner check through ngspice")
     parser.add_argument("--top", default=str(ROOT / "circuits" / "quotl.spice"),
@@ -233,16 +242,18 @@ def main(argv=None):
         vdd = float(environment("SIGNOFF_VDD"))
         temperature = float(environment("SIGNOFF_TEMP"))
         corner = environment("SIGNOFF_CORNER")
-        seed = environment("SIGNOFF_SEED")
+        seed = os.environ.get("SIGNOFF_SEED", "") or "none"
         top = Path(arguments.top).resolve()
         for path in (header, netlist, top):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
         folder.mkdir(parents=True, exist_ok=True)
 
-        # write the deck
+        # write the deck, with the top level alone since the netlist holds its cells
+        top_only = folder / "quotl_top.spice"
+        top_only.write_text(top_subcircuit(top))
         deck = folder / "trim_bench.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, top=top, iref=ptat_iref(TRIM_TEMP)))
+        deck.write_text(DECK.format(header=header, netlist=netlist, top=top_only, iref=ptat_iref(TRIM_TEMP)))
         progress(f"corner {corner}, seed {seed}, deck {deck}")
 
         # load the deck once, since the models take seconds to read

@@ -11,7 +11,7 @@
 * capacitor to VDD, the kit's pw2dn figure at 1.4 V reverse. The pw2dn diode
 * itself stalls the operating point, so only its capacitance is kept.
 .subckt quotl_core VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F
-+ L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN
++ L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN NIO
 
 * half 1P
 xm1_1p A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,6 +120,8 @@ xm9_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xm10_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_G sink, plain Io on the DAC's nfet line
+xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_ga CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gb CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gc CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2

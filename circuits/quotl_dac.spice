@@ -4,12 +4,15 @@
 * 13.8 nA so that code 16 gives 8 kHz at tt, 27 C (C = 10 pF, n = 1.50).
 * Every Io source and sink of the five halves hangs on the two Io lines
 * here: pfet sources on IOS, nfet sinks on NIO, all w=8 l=8 or w=4 l=8.
+* The CG sink sits in the core on NIO.
 .subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ D1P D1N D2P D2N DG A1P A1N A2P A2N IG CG F XS
++ D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XS NIO
 
-* reference diode, w=24 so the LSB device is still 0.53 um wide
-xpr NDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* reference diode
+* w=22.3 puts code 16 at 8.0 kHz at tt, 27 C (ac bench), and keeps the LSB
+* device at 0.53 um, above the 0.42 um minimum
+xpr NDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=22.3 l=8 ad=6.47 as=6.47 pd=45.18 ps=45.18
 
 * base, 0.75·Io_mid = 1.035·Iref
 xbase SUM NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24.84 l=8 ad=7.2 as=7.2 pd=50.3 ps=50.3
@@ -29,31 +32,30 @@ xs4 SUM TRIM4 B4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * cascode
 * Holds SUM one VGS below VCN, near the diode's own VDS, so Io does not
 * follow VDD through the nfet's 8 V of VA.
-xkd IOS VCN SUM VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkd IOS VCN SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pfet Io line and the D sources of the five halves
-xpm IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_1p D1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_1n D1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_2p D2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_2n D2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_g DG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpm IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_1p D1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_1n D1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_2p D2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_2n D2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_g DG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * fold source, 2·Io as two units
-xpf_a F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpf_b F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf_a F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf_b F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * XS rail source, sixteen units against about 9·Io drawn by the M3 devices
-xpx XS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.1 as=37.1 pd=256.6 ps=256.6
+xpx XS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=4 ad=74.2 as=74.2 pd=512.6 ps=512.6
 
-* nfet Io line and the A sinks, plus the CG sink
-xpn NIO IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet Io line and the A sinks
+xpn NIO IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnn NIO NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_1p A1P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_1n A1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_2p A2P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_2n A2N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_g IG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw_ndac NDAC VSS 20f

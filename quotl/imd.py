@@ -112,13 +112,23 @@ def measure_file(path, **window):
     return analyse(time, output, gf, **window)
 
 
-def compare(macro_path, reference_path, **window):
+def compare(macro_path, reference_path, max_fundamental_delta=None, **window):
     macro = measure_file(macro_path, **window)
     reference = measure_file(reference_path, **window)
-    return {
+    figures = {
+        "macro_worst_dbc": macro["imd_worst_dbc"],
+        "reference_worst_dbc": reference["imd_worst_dbc"],
+        "macro_fundamental_db": macro["fundamental_db"],
+        "reference_fundamental_db": reference["fundamental_db"],
         "improvement_db": reference["imd_worst_dbc"] - macro["imd_worst_dbc"],
         "fundamental_delta_db": reference["fundamental_db"] - macro["fundamental_db"],
     }
+
+    # refuse a reference that lost its signal, as one without Io would
+    if max_fundamental_delta is not None and abs(figures["fundamental_delta_db"]) > max_fundamental_delta:
+        raise DataError(f"the reference's fundamental is {figures['fundamental_delta_db']:+.2f} dB from the macro's, "
+                        f"more than {max_fundamental_delta} dB, so it is not the same filter")
+    return figures
 
 
 def main(argv=None):
@@ -127,6 +137,8 @@ def main(argv=None):
     parser.add_argument("files", nargs="+", metavar="FILE")
     parser.add_argument("--compare", action="store_true",
                         help="take MACRO_FILE REFERENCE_FILE and print the improvement")
+    parser.add_argument("--max-fundamental-delta", type=float, default=None, metavar="DB",
+                        help="with --compare, fail when the two fundamentals differ by more than DB")
     parser.add_argument("--t-start", type=float, default=T_START)
     parser.add_argument("--period", type=float, default=PERIOD)
     parser.add_argument("--points", type=int, default=POINTS)
@@ -141,7 +153,7 @@ def main(argv=None):
             if len(arguments.files) != 2:
                 parser.error("--compare takes MACRO_FILE REFERENCE_FILE")
             print(f"imd: comparing {arguments.files[0]} against {arguments.files[1]}", flush=True)
-            figures = compare(*arguments.files, **window)
+            figures = compare(*arguments.files, max_fundamental_delta=arguments.max_fundamental_delta, **window)
         else:
             if len(arguments.files) != 1:
                 parser.error("give one FILE, or --compare MACRO_FILE REFERENCE_FILE")

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -89,6 +90,49 @@ def read_contributions(path):
     return contributions, total
 
 
+def read_ngspice_contributions(path):
+    """Device shares of the output noise from ngspice's 'print all' of an integrated noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+
+    contributions = {}
+    total = None
+    device = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__[np]fet_01v8(\.\w+)?\s*=\s*(\S+)$")
+    element = re.compile(r"^onoise_total_(\w+?)(_1overf|_thermal)?\s*=\s*(\S+)$")
+    whole = re.compile(r"^onoise_total\s*=\s*(\S+)$")
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith("onoise_total"):
+            continue
+
+        # sort the line: the total, a device or element, or one of its parts
+        if match := whole.match(line):
+            name, part, text = None, None, match[1]
+        elif match := device.match(line) or element.match(line):
+            name, part, text = match[1], match[2], match[3]
+        else:
+            raise DataError(f"{path}:{number}: cannot read {line!r}")
+        try:
+            rms = float(text)
+        except ValueError:
+            raise DataError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(rms) or rms < 0:
+            raise DataError(f"{path}:{number}: {rms} is not a noise figure")
+        if part:
+            continue
+        if name is None:
+            total = rms * rms
+        else:
+            contributions[name] = rms * rms
+
+    if total is None:
+        raise DataError(f"{path}: no onoise_total line")
+    if not contributions:
+        raise DataError(f"{path}: no device contributions")
+    return contributions, total
+
+
 def largest_contributors(contributions, total, count=5):
     if not total > 0:
         raise DataError("total noise power must be positive")
@@ -110,15 +154,18 @@ def main(argv=None):
                         help="wrdata of inoise_spectrum, or with --contributors lines 'name value'")
     parser.add_argument("--contributors", action="store_true",
                         help="rank the device contributions in FILE against its 'total' line")
-    parser.add_argument("--count", type=int, default=5)
+    parser.add_argument("--ngspice-contributors", action="store_true",
+                        help="rank the devices in FILE, ngspice's 'print all' of an integrated noise plot")
+    parser.add_argument("--count", type=int, default=12)
     parser.add_argument("--f-low", type=float, default=F_LOW)
     parser.add_argument("--f-high", type=float, default=F_HIGH)
     arguments = parser.parse_args(argv)
 
     try:
         print(f"noise: reading {arguments.file}", flush=True)
-        if arguments.contributors:
-            contributions, total = read_contributions(arguments.file)
+        if arguments.contributors or arguments.ngspice_contributors:
+            reader = read_ngspice_contributions if arguments.ngspice_contributors else read_contributions
+            contributions, total = reader(arguments.file)
             print_contributors(largest_contributors(contributions, total, arguments.count))
         else:
             print_figures({"inoise_pa": inoise_pa(arguments.file, arguments.f_low, arguments.f_high)})

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from quotl import DataError
+from quotl import DataError, read_table
 from quotl import imd
 
 AMPLITUDE = 5e-9
@@ -188,3 +188,16 @@ def test_command_compare(tmp_path, capsys):
 def test_command_fails_on_missing_file(tmp_path, capsys):
     assert imd.main([str(tmp_path / "absent.txt")]) != 0
     assert "error" in capsys.readouterr().err
+
+
+def test_compare_refuses_reference_that_lost_its_signal(tmp_path):
+    macro = synth_file(tmp_path / "macro.txt", -45.0, -41.0)
+    reference = synth_file(tmp_path / "reference.txt", -23.0, -29.0)
+    table = read_table(reference)
+    write_columns(reference, [table[:, 0], 0.5 * table[:, 1]])
+
+    figures = imd.compare(macro, reference)
+    assert figures["fundamental_delta_db"] == pytest.approx(-6.02, abs=0.05)
+    with pytest.raises(DataError, match="fundamental"):
+        imd.compare(macro, reference, max_fundamental_delta=1.0)
+    assert imd.compare(macro, macro, max_fundamental_delta=1.0)["improvement_db"] == pytest.approx(0.0, abs=1e-9)

@@ -1,12 +1,15 @@
 # Noise measurement tests
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from quotl import DataError
 from quotl import noise
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def log_grid(start=1.3, stop=100e3, per_decade=50):
@@ -130,3 +133,30 @@ def test_command_contributors(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "xdut.m1" in out and "40.00 %" in out
     assert " = " not in out
+
+
+# Device shares from ngspice's integrated noise plot
+
+def test_ngspice_contributors_known_shares():
+    contributions, total = noise.read_ngspice_contributions(CASES / "noise_contributors.txt")
+    assert total == pytest.approx(25e-12)
+    assert set(contributions) == {"xdut.xcomp.xm1_p", "xdut.xexp.xpi_n", "rinp"}
+    rows = noise.largest_contributors(contributions, total, count=2)
+    assert [row[0] for row in rows] == ["xdut.xexp.xpi_n", "xdut.xcomp.xm1_p"]
+    assert rows[0][2] == pytest.approx(64.0)
+    assert rows[1][2] == pytest.approx(36.0)
+
+
+def test_ngspice_contributors_garbled_line_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text((CASES / "noise_contributors.txt").read_text() + "onoise_total.m.xdut = \n")
+    with pytest.raises(DataError):
+        noise.read_ngspice_contributions(path)
+
+
+def test_ngspice_contributors_without_total_fails(tmp_path):
+    path = tmp_path / "no_total.txt"
+    text = (CASES / "noise_contributors.txt").read_text().replace("onoise_total = 5.0e-06\n", "")
+    path.write_text(text)
+    with pytest.raises(DataError, match="onoise_total"):
+        noise.read_ngspice_contributions(path)

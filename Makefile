@@ -1,0 +1,34 @@
+# QUOTL
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim check test signoff tables reference clean
+
+# imd bench at tt, figures printed
+sim:
+	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
+
+# unit tests, then every sign-off configuration
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# gm/ID tables, a few minutes of ngspice
+tables:
+	$(PYTHON) scripts/gmid_sweep.py
+
+# uncompensated bench netlist for imd_compare
+reference:
+	$(PYTHON) benches/make_reference.py
+
+clean:
+	rm -rf build .pytest_cache

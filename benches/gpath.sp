@@ -1,0 +1,71 @@
+QUOTL phase of the g paths at 5.12 kHz
+.include ../circuits/quotl.spice
+
+* supply and trim code 16
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vt4 T4 0 {vdd}
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+rt4 T4 TRIM4 1k
+rt3 T3 TRIM3 1k
+rt2 T2 TRIM2 1k
+rt1 T1 TRIM1 1k
+rt0 T0 TRIM0 1k
+
+* input bias 10 nA per side
+iinp 0 INP 10n
+rinp INP 0 10g
+cinp INP 0 0.5p
+iinn 0 INN 10n
+rinn INN 0 10g
+cinn INN 0 0.5p
+
+* PTAT reference, g = 0.8 with a small signal on IG
+bref 0 IREF i = 10n*(temper+273.15)/300.15
+rref IREF 0 10g
+cref IREF 0 0.5p
+bg 0 IG i = 8n*(temper+273.15)/300.15
+iac 0 IG dc 0 ac 1p
+rg IG 0 10g
+cg IG 0 0.5p
+
+* outputs held at 0.6 V, current sensed
+vop OUTPS 0 0.6
+rop OUTP OUTPS 100k
+cop OUTP 0 1p
+von OUTNS 0 0.6
+ron OUTN OUTNS 100k
+con OUTN 0 1p
+
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+
+.options abstol=1e-15 reltol=1e-4
+.control
+* check the operating point
+op
+let op_c1p_v = v(xdut.xcore.c1p)
+let op_idd_na = -i(vdd)*1e9
+print op_c1p_v op_idd_na
+if op_c1p_v < 0.25 or op_c1p_v > 0.7
+  echo ERROR: the operating point failed, C1P is off its bias
+end
+
+* phases against V(CG) at 5.12 kHz
+* The compressor's loop sees g_f as VGS of its stacked diode (DCP to INP),
+* the expander's loop as VGS of its M3 (DEP to GEP). The compensation
+* current IC leaves the fold as minus the small-signal part of v(NF) and
+* must lead V(CG) by 90 degrees.
+ac lin 1 5.12k 5.12k
+let comp_vgs = v(xdut.xcomp.dcp) - v(inp)
+let exp_vgs = v(xdut.xexp.dep) - v(xdut.gep)
+let comp_gf_phase_deg = 180/pi*(ph(comp_vgs) - ph(v(xdut.cg)))
+let exp_gf_phase_deg = 180/pi*(ph(exp_vgs) - ph(v(xdut.cg)))
+let ic_phase_error_deg = 180/pi*(ph(-v(xdut.xcore.nf)) - ph(v(xdut.cg))) - 90
+let comp_gf_gain = mag(comp_vgs)/mag(v(xdut.cg))
+let exp_gf_gain = mag(exp_vgs)/mag(v(xdut.cg))
+print comp_gf_phase_deg exp_gf_phase_deg ic_phase_error_deg comp_gf_gain exp_gf_gain
+.endc
+.end

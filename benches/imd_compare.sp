@@ -1,0 +1,91 @@
+QUOTL intermodulation against the uncompensated reference
+.include ../circuits/quotl.spice
+.include quotl_reference.spice
+
+* supply and trim code 16
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vt4 T4 0 {vdd}
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+rt4 T4 TRIM4 1k
+rt3 T3 TRIM3 1k
+rt2 T2 TRIM2 1k
+rt1 T1 TRIM1 1k
+rt0 T0 TRIM0 1k
+
+* input tone, 5.6 kHz at 5 nA peak on 10 nA per side
+iinp 0 INP sin(10n 5n 5.6k 0 0 0)
+rinp INP 0 10g
+cinp INP 0 0.5p
+iinn 0 INN sin(10n 5n 5.6k 0 0 180)
+rinn INN 0 10g
+cinn INN 0 0.5p
+
+* PTAT reference and g = 0.8·(1 + 0.2·sin) at 5.12 kHz
+bref 0 IREF i = 10n*(temper+273.15)/300.15
+rref IREF 0 10g
+cref IREF 0 0.5p
+bg 0 IG i = 10n*(temper+273.15)/300.15*0.8*(1+0.2*sin(2*3.14159265358979*5120*time))
+rg IG 0 10g
+cg IG 0 0.5p
+
+* outputs held at 0.6 V, current sensed
+vop OUTPS 0 0.6
+rop OUTP OUTPS 100k
+cop OUTP 0 1p
+von OUTNS 0 0.6
+ron OUTN OUTNS 100k
+con OUTN 0 1p
+
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+
+* the same sources for the reference
+irinp 0 RINP sin(10n 5n 5.6k 0 0 0)
+rrinp RINP 0 10g
+crinp RINP 0 0.5p
+irinn 0 RINN sin(10n 5n 5.6k 0 0 180)
+rrinn RINN 0 10g
+crinn RINN 0 0.5p
+
+* PTAT reference and g = 0.8·(1 + 0.2·sin) at 5.12 kHz
+brref 0 RIREF i = 10n*(temper+273.15)/300.15
+rrref RIREF 0 10g
+crref RIREF 0 0.5p
+brg 0 RIG i = 10n*(temper+273.15)/300.15*0.8*(1+0.2*sin(2*3.14159265358979*5120*time))
+rrg RIG 0 10g
+crg RIG 0 0.5p
+
+* outputs held at 0.6 V, current sensed
+vrop ROUTPS 0 0.6
+rrop ROUTP ROUTPS 100k
+crop ROUTP 0 1p
+vron ROUTNS 0 0.6
+rron ROUTN ROUTNS 100k
+cron ROUTN 0 1p
+
+xref VDD VSS RINP RINN ROUTP ROUTN RIREF RIG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl_reference
+
+.options abstol=1e-15 reltol=1e-4 method=gear
+.control
+* check the operating point, both macros on one supply
+op
+let op_c1p_v = v(xdut.xcore.c1p)
+let op_ref_c1p_v = v(xref.xcore.c1p)
+let op_idd_na = -i(vdd)*1e9
+print op_c1p_v op_ref_c1p_v op_idd_na
+if op_c1p_v < 0.25 or op_c1p_v > 0.7 or op_ref_c1p_v < 0.25 or op_ref_c1p_v > 0.7
+  echo ERROR: the operating point failed, C1P is off its bias
+end
+
+* run 2 ms of settling and one 6.25 ms common period
+save i(vop) i(von) i(vrop) i(vron)
+tran 0.5u 8.25m 0 0.5u
+let iout = i(von) - i(vop)
+let iref_out = i(vron) - i(vrop)
+wrdata macro.txt iout
+wrdata reference.txt iref_out
+.endc
+.end
