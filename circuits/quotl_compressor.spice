@@ -5,14 +5,18 @@
 * enters as a sink at the pin (from the core) and as a pfet source at the
 * D node, and Iref is sunk at the E node. The output device is three units,
 * which sets k = 3 without a width ratio.
-.subckt quotl_compressor VDD VSS INP INN NREF GMC A1P A1N XS VCN
+.subckt quotl_compressor VDD VSS INP INN NREF GMC A1P A1N XS VCN PCAS
 
 * Ig_f pfet mirror, shared by both sides
-* w/l 4 keeps VSG near 0.8 V at 8 nA and the gate load near 60 fF, so its
-* pole stays above 300 kHz at the trough of g
-xpg GMC GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg_p DCP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg_n DCN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w/l 4 keeps VSG near 0.8 V at 8 nA and the gate load near 20 fF, so its
+* pole stays above 300 kHz at the trough of g. The cascodes on PCAS hold
+* every copy at the diode's VSD, as VDD and the D nodes move.
+xpg SG GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgc GMC PCAS SG VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpg_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgc_p DCP PCAS SGP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpg_n SGN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgc_n DCN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * side P multiplier
 xm1_p INP INP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,9 +29,11 @@ xm4a_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm4b_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_p OCP VCN KCP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output mirror into A1P, w/l 4 for VSG 0.8 V at 30 nA
-xpo_p OCP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpoc_p A1P OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascoded output mirror into A1P, w/l 4 for VSG 0.8 V at 30 nA
+xpo_p SOP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpoc_p OCP PCAS SOP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpm_p SMP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmc_p A1P PCAS SMP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * side N multiplier
 xm1_n INN INN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,8 +46,10 @@ xm4a_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm4b_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_n OCN VCN KCN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo_n OCN OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpoc_n A1N OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_n SON OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpoc_n OCN PCAS SON VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpm_n SMN OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmc_n A1N PCAS SMN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw_gmc GMC VSS 10f
@@ -51,6 +59,13 @@ cw_ecp ECP VSS 3f
 cw_ecn ECN VSS 3f
 cw_ocp OCP VSS 5f
 cw_ocn OCN VSS 5f
+cw_sg SG VSS 1f
+cw_sgp SGP VSS 1f
+cw_sgn SGN VSS 1f
+cw_sop SOP VSS 1f
+cw_son SON VSS 1f
+cw_smp SMP VSS 1f
+cw_smn SMN VSS 1f
 cw_kcp KCP VSS 2f
 cw_kcn KCN VSS 2f
 .ends quotl_compressor

@@ -4,11 +4,13 @@
 * mirror lays the core's copy of I2 into the diode, Iref runs in the stacked
 * diode, three copies of Ig_f are sunk at the E node straight from the core,
 * and two output units sink the OUTP or OUTN current.
-.subckt quotl_expander VDD VSS X2P X2N GEP GEN NREF PREF OUTP OUTN XS
+.subckt quotl_expander VDD VSS X2P X2N GEP GEN NREF PREF OUTP OUTN XS PCAS
 
-* side P input mirror, w/l 4 for VSG 0.8 V at 15 nA
-xpi_p X2P X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpic_p AEP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* side P input mirror, cascoded, w/l 4 for VSG 0.8 V at 15 nA
+xpi_p SIP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpia_p X2P PCAS SIP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpic_p SCP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpib_p AEP PCAS SCP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * side P divider
 xm1_p AEP AEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,8 +25,10 @@ xm4a_p OUTP GEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xm4b_p OUTP GEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * side N input mirror
-xpi_n X2N X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpic_n AEN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi_n SIN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpia_n X2N PCAS SIN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpic_n SCN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpib_n AEN PCAS SCN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * side N divider
 xm1_n AEN AEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,6 +44,10 @@ xm4b_n OUTN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * estimated wire loads
 cw_x2p X2P VSS 5f
 cw_x2n X2N VSS 5f
+cw_sip SIP VSS 1f
+cw_sin SIN VSS 1f
+cw_scp SCP VSS 1f
+cw_scn SCN VSS 1f
 cw_aep AEP VSS 5f
 cw_aen AEN VSS 5f
 cw_dep DEP VSS 3f

@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause
+and the fix that was kept. Figures name the run that showed them; every run
+is at tt (1.8 V, 27 C) on the schematic unless it says otherwise.
+
+Isolated p-well diode stalls the operating point
+------------------------------------------------
+
+The first netlist modelled each isolated p-well with the kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn``. The operating point then
+failed in gmin and source stepping, fell back to a transient one and gave
+NaN on every node after 98 s. Without the diodes it converged in 6 s. The
+diode's series resistance and knee current are scaled for area in m², which
+overflows on the way to the solution. Each well is now a capacitor to VDD of
+the junction's value at 1.4 V of reverse bias (16 fF for the 36 um² well of a
+w=4 l=4 device, 11 fF for the 24 um² well of w=4 l=2, from an .ac of the kit's
+diode). The wells' leakage, a few fA at 70 C, is left out.
+
+Expander E node left open
+-------------------------
+
+The first top level tied the core's Ig_f sinks to ports GEP and GEN of the
+expander, but the expander's M3 and M4 used an internal node. The expander
+output rose to 5.9 µA per side in the first operating point. M3 and M4 now
+sit on the port nodes.
+
+Weak-inversion VA of nfet_01v8
+------------------------------
+
+A drain sweep at 15 nA gave the nfet a VA of 5 to 9 V at every length from
+1 to 16 um (tables/gmid_nfet_01v8.csv, va_v), so any VDS difference inside a
+translinear loop becomes a gain error. With M3 drains at VDD and output
+devices on pfet diodes the compressor gave I* = 38.7 nA for 30 nA, 29 % high,
+and every loop's gain moved with VDD. The fix has three parts:
+
+* Every M3 drain sits on the rail XS, which a common-gate pfet with its
+  gate at VSS holds one VSG above ground, so VDS of M3 is close to VDS of its
+  diode M2 and no longer follows VDD.
+* Every output device whose drain went to a pfet diode has an nfet cascode
+  with its gate on VCN = 2·VGS(Iref), which holds that drain near one VGS.
+* The DAC's current sources sum at a node held by an nfet cascode.
+
+After the fix I* is 27.5 nA and the output 10.5 nA per side.
+
+Binned pfet output conductance
+------------------------------
+
+The pfet Io and Iref sources were first drawn w=8 l=8. An .op of the kit's
+model at 14 nA gave them VA = 10 V, against 113 V at w=4 l=8 and 73 V at
+w=16 l=4: the bin that holds w ≥ 6 um at l = 8 um has ten times the output
+conductance. The cutoff held from 1.8 V then moved from 7.35 to 8.43 kHz over
+1.5 to 1.98 V and 0 to 70 C (trim bench, tt). The sources are now w=16 l=4,
+and the same trim run gives 7.84 to 8.09 kHz. The gm/ID tables were swept at
+w = 4 um only, so their va_v column does not show this bin; the sizes of the
+pfet sources rest on the .op runs above.
+
+IMD limited by inversion level and node capacitance
+----------------------------------------------------
+
+The first complete macro gave -37.1 dBc (imd bench, tt) with translinear
+units of w=4 l=4 and pfet signal mirrors of w=8 l=2, against -20.6 dBc with
+the C-node sinks held at plain Io. Splitting the output by normalising each
+stage with V(C_G) showed -44 dBc at the compressor, -41 dBc after the core
+and -37 dBc after the expander. Runs of the same bench with other unit sizes
+gave:
+
+========================  ==============
+Translinear unit          Worse product
+========================  ==============
+w=16 l=4                  -31.7 dBc
+w=8 l=4                   -34.7 dBc
+w=4 l=4                   -37.1 dBc
+w=4 l=2                   -39.9 dBc
+w=2 l=2                   -40.7 dBc
+w=4 l=1                   -41.1 dBc
+========================  ==============
+
+Both the gate area on g-scaled nodes and the inversion level count, since
+w=4 l=2 beats w=2 l=4 at the same area. The units are now w=4 l=2 and the
+pfet signal mirrors w=4 l=1 (a further 2.5 dB). The expander's diode of three
+units was the largest single node, so the expander now sinks three copies of
+Ig_f at its E node and uses a single-unit diode. The result is -42.8 dBc at
+tt. The smaller devices cost matching: the untrimmed gain spread is the
+reason trim_yield is still pending.
