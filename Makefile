@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff tables reference clean
+.PHONY: sim check test signoff tables reference plots clean
 
 # imd bench at tt, figures printed
 sim:
@@ -29,6 +29,12 @@ tables:
 # uncompensated bench netlist for imd_compare
 reference:
 	$(PYTHON) benches/make_reference.py
+
+# README curves from the ac and imd benches at tt
+plots:
+	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt
+	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build .pytest_cache

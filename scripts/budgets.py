@@ -1,0 +1,934 @@
+#!/usr/bin/env python3
+# QUOTL budget tables
+
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+TOP_DECK = REPO / "circuits" / "quotl.spice"
+OUTPUT = REPO / "doc" / "budgets.md"
+TABLES = REPO / "tables"
+COMMAND = "python3 scripts/budgets.py"
+
+K_BOLTZMANN = 1.380649e-23
+Q_ELECTRON = 1.602176634e-19
+C_UNIT = 10e-12
+VDS_KNEE = 0.12
+SPARE = 0.08
+OMEGA_S = 2 * math.pi * 5.6e3
+GF_DEPTH = 0.074
+SIGMA_TARGET = 0.025
+TIMEOUT_S = 300
+
+KIT = {
+    "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__cap_mim_m3_1": "mim",
+}
+MODEL = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+MATRIX = [f"c{i}{j}" for i in "gdsb" for j in "gdsb"]
+OVERLAP = {("g", "s"): "cgso", ("g", "d"): "cgdo", ("g", "b"): "cgbo"}
+JUNCTION = {("d", "b"): "capbd", ("s", "b"): "capbs"}
+OP_PARAMS = ["id", "gm", "vgs", "vds", "vdsat"] + MATRIX + list(OVERLAP.values()) + list(JUNCTION.values())
+
+BLOCK_NAMES = {"xbias": "bias", "xdac": "DAC", "xcomp": "compressor", "xcore": "core",
+               "xloop": "loop mirror", "xexp": "expander"}
+
+C_NODES = ["xcore.c1p", "xcore.c1n", "xcore.c2p", "xcore.c2n", "cg"]
+REFERENCE_NODE = "cg"
+
+# g-scaled nodes and the diode or translinear device that sets each
+POLE_NODES = [
+    ("a1p", "xcore.xm1_1p"), ("a1n", "xcore.xm1_1n"),
+    ("a2p", "xcore.xm1_2p"), ("a2n", "xcore.xm1_2n"),
+    ("xcomp.ocp", "xcomp.xpo_p"), ("xcomp.ocn", "xcomp.xpo_n"),
+    ("l1p", "xloop.xpm_p"), ("l1n", "xloop.xpm_n"),
+    ("x2p", "xexp.xpi_p"), ("x2n", "xexp.xpi_n"),
+    ("xexp.aep", "xexp.xm1_p"), ("xexp.aen", "xexp.xm1_n"),
+    ("gep", "xexp.xm3_p"), ("gen", "xexp.xm3_n"),
+    ("gmc", "xcomp.xpg"),
+    ("f", "xcore.xcg"), ("xcore.nf", "xcore.xnf"),
+]
+
+# gain sensitivity by device
+SENSITIVITY = [
+    (r"xcomp\.xm[123]_[pn]", 1.0),
+    (r"xcomp\.xm4[abc]_[pn]", 1.0),
+    (r"xcomp\.xr_[pn]", 1.0),
+    (r"xcomp\.xp[om]_[pn]", 1.0),
+    (r"xcomp\.xpg(_[pn])?", 1.0),
+    (r"xexp\.xm[123]_[pn]", 1.0),
+    (r"xexp\.xm4[ab]_[pn]", 1.0),
+    (r"xexp\.x(ps|rs)_[pn]", 1.0),
+    (r"xexp\.xpic?_[pn]", 1.0),
+    (r"xcore\.xm([4-9]|1[0-2])_g", 1.0),
+    (r"xcore\.xm5_2[pn]", 1.0),
+    (r"xcore\.xm[1-4]_[12][pn]", 0.5),
+    (r"xloop\.xpmo?_[pn]", 0.5),
+    (r"xdac\.x(pd|na)_[12][pn]", 0.5),
+    (r"xcore\.xs_[12][pn]", 0.5),
+]
+SHARED = {"xcomp.xpg", "xcore.xm4_g"}
+SIDE_BY_DRAIN = {"inp": "P", "gep": "P", "inn": "N", "gen": "N"}
+
+
+class BudgetError(Exception):
+    pass
+
+
+# SPICE reader
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list[str]
+    target: str
+    params: dict[str, float]
+    where: str
+
+
+@dataclass
+class Capacitor:
+    name: str
+    nodes: list[str]
+    value: float
+    where: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    instances: list[Instance] = field(default_factory=list)
+    capacitors: list[Capacitor] = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    path: str
+    kind: str
+    block: str
+    nets: dict[str, str]
+    w: float
+    l: float
+
+
+@dataclass
+class FlatCap:
+    path: str
+    block: str
+    nets: list[str]
+    value: float
+
+
+def parse_value(text: str, where: str) -> float:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
+    if not match:
+        raise BudgetError(f"{where}: not a value: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(path: Path):
+    pending = None
+    with open(path) as handle:
+        for number, raw in enumerate(handle, start=1):
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            where = f"{path}:{number}"
+            if line.startswith("+"):
+                if pending is None:
+                    raise BudgetError(f"{where}: continuation line with nothing to continue")
+                pending = (pending[0] + " " + line[1:].strip(), pending[1])
+                continue
+            if pending is not None:
+                yield pending
+            pending = (line, where)
+    if pending is not None:
+        yield pending
+
+
+def read_spice(path: Path, subckts: dict[str, Subckt] | None = None) -> dict[str, Subckt]:
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"netlist not found: {path}")
+    subckts = {} if subckts is None else subckts
+    current = None
+    for line, where in logical_lines(path):
+        tokens = line.split()
+        head = tokens[0].lower()
+
+        # dot commands
+        if head == ".include":
+            if current is not None or len(tokens) != 2:
+                raise BudgetError(f"{where}: misplaced .include: {line!r}")
+            read_spice(path.parent / tokens[1].strip("\"'"), subckts)
+        elif head == ".subckt":
+            if current is not None or len(tokens) < 2:
+                raise BudgetError(f"{where}: misplaced .subckt: {line!r}")
+            name = tokens[1].lower()
+            if name in subckts:
+                raise BudgetError(f"{where}: subcircuit {name} defined twice")
+            current = Subckt(name, [t.lower() for t in tokens[2:]])
+            subckts[name] = current
+        elif head == ".ends":
+            if current is None or (len(tokens) > 1 and tokens[1].lower() != current.name):
+                raise BudgetError(f"{where}: .ends without its .subckt: {line!r}")
+            current = None
+        elif head.startswith("."):
+            raise BudgetError(f"{where}: unknown command: {line!r}")
+
+        # elements
+        elif current is None:
+            raise BudgetError(f"{where}: element outside a subcircuit: {line!r}")
+        elif head.startswith("x"):
+            params, rest = {}, []
+            for token in tokens[1:]:
+                if "=" in token:
+                    key, _, value = token.partition("=")
+                    if not key or not value:
+                        raise BudgetError(f"{where}: bad parameter {token!r}")
+                    params[key.lower()] = parse_value(value, where)
+                elif params:
+                    raise BudgetError(f"{where}: node after a parameter: {line!r}")
+                else:
+                    rest.append(token.lower())
+            if len(rest) < 2:
+                raise BudgetError(f"{where}: instance without nodes or subcircuit: {line!r}")
+            current.instances.append(Instance(head, rest[:-1], rest[-1], params, where))
+        elif head.startswith("c"):
+            if len(tokens) != 4:
+                raise BudgetError(f"{where}: capacitor needs two nodes and a value: {line!r}")
+            current.capacitors.append(Capacitor(head, [t.lower() for t in tokens[1:3]],
+                                                parse_value(tokens[3], where), where))
+        else:
+            raise BudgetError(f"{where}: unparsed line: {line!r}")
+    if current is not None:
+        raise BudgetError(f"{path}: .subckt {current.name} has no .ends")
+    return subckts
+
+
+def flatten(subckts: dict[str, Subckt], top: str, instance: str, nets: list[str]):
+    devices, capacitors = [], []
+
+    def walk(name, prefix, mapping, block):
+        cell = subckts[name]
+        def net(node):
+            return mapping.get(node, f"{prefix}.{node}")
+
+        for inst in cell.instances:
+            path = f"{prefix}.{inst.name}"
+            here = block or inst.name
+            if inst.target in KIT:
+                kind = KIT[inst.target]
+                count = 2 if kind == "mim" else 4
+                if len(inst.nodes) != count:
+                    raise BudgetError(f"{inst.where}: {inst.target} takes {count} nodes, got {len(inst.nodes)}")
+                if kind == "mim":
+                    continue
+                if "w" not in inst.params or "l" not in inst.params:
+                    raise BudgetError(f"{inst.where}: {inst.name} has no w or l")
+                devices.append(Device(path, kind, here, dict(zip("dgsb", map(net, inst.nodes))),
+                                      inst.params["w"], inst.params["l"]))
+            elif inst.target in subckts:
+                child = subckts[inst.target]
+                if len(inst.nodes) != len(child.ports):
+                    raise BudgetError(f"{inst.where}: {inst.target} has {len(child.ports)} ports, "
+                                      f"{inst.name} connects {len(inst.nodes)}")
+                walk(inst.target, path, dict(zip(child.ports, map(net, inst.nodes))), here)
+            else:
+                raise BudgetError(f"{inst.where}: unknown subcircuit {inst.target}")
+        for cap in cell.capacitors:
+            capacitors.append(FlatCap(f"{prefix}.{cap.name}", block or "top",
+                                      [net(n) for n in cap.nodes], cap.value))
+
+    if top not in subckts:
+        raise BudgetError(f"no subcircuit {top}")
+    if len(nets) != len(subckts[top].ports):
+        raise BudgetError(f"{top} has {len(subckts[top].ports)} ports, {len(nets)} given")
+    walk(top, instance, dict(zip(subckts[top].ports, [n.lower() for n in nets])), None)
+    return devices, capacitors
+
+
+# bench deck
+
+BENCH = """\
+* supply and trim code 16
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vt4 T4 0 {vdd}
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+rt4 T4 TRIM4 1k
+rt3 T3 TRIM3 1k
+rt2 T2 TRIM2 1k
+rt1 T1 TRIM1 1k
+rt0 T0 TRIM0 1k
+
+* input bias 10 nA per side
+iinp 0 INP 10n
+rinp INP 0 10g
+cinp INP 0 0.5p
+iinn 0 INN 10n
+rinn INN 0 10g
+cinn INN 0 0.5p
+
+* PTAT reference, g = 1
+bref 0 IREF i = 10n*(temper+273.15)/300.15
+rref IREF 0 10g
+cref IREF 0 0.5p
+bg 0 IG i = 10n*(temper+273.15)/300.15
+rg IG 0 10g
+cg IG 0 0.5p
+
+* outputs held at 0.6 V
+vop OUTPS 0 0.6
+rop OUTP OUTPS 100k
+cop OUTP 0 1p
+von OUTNS 0 0.6
+ron OUTN OUTNS 100k
+con OUTN 0 1p
+
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+"""
+TRIM_NETS = {"trim4", "trim3", "trim2", "trim1", "trim0"}
+TOP_NETS = "VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0".split()
+
+
+@dataclass
+class Run:
+    section: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self):
+        return f"{self.section}_{self.vdd:g}v_{self.temp:g}c"
+
+    @property
+    def caption(self):
+        return f"ngspice .op at {self.section}, {self.vdd:g} V, {self.temp:g} C, g = 1"
+
+
+def vector(device: Device, param: str) -> str:
+    return f"@m.{device.path}.m{MODEL[device.kind]}[{param}]"
+
+
+def make_deck(run: Run, devices: list[Device], library: Path) -> str:
+    saves = [vector(d, p) for d in devices for p in OP_PARAMS]
+    lines = [f"QUOTL budgets, {run.caption}",
+             f".lib {library} {run.section}",
+             f".param vdd={run.vdd:g}",
+             f".temp {run.temp:g}",
+             f".include {TOP_DECK}",
+             "", BENCH,
+             ".options abstol=1e-15 reltol=1e-4",
+             ".save all"]
+    lines += [f".save {s}" for s in saves]
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
+              "write op.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path: Path) -> dict[str, float]:
+    if not path.is_file():
+        raise BudgetError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    try:
+        start = next(i for i, s in enumerate(lines) if s.startswith("Variables:"))
+        values_at = next(i for i, s in enumerate(lines) if s.startswith("Values:"))
+    except StopIteration:
+        raise BudgetError(f"{path}: not an ascii raw file") from None
+    names = [lines[i].split()[1].lower() for i in range(start + 1, values_at)]
+
+    # unwrap device parameters, which ngspice writes as i(@m...[id]) or v(@m...[vgs])
+    names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", n) for n in names]
+    numbers = " ".join(lines[values_at + 1:]).split()
+    if len(numbers) != len(names) + 1:
+        raise BudgetError(f"{path}: {len(names)} variables but {len(numbers) - 1} values")
+    values = dict(zip(names, map(float, numbers[1:])))
+    bad = [n for n, v in values.items() if not math.isfinite(v)]
+    if bad:
+        raise BudgetError(f"{path}: non-finite values, first {bad[0]}")
+    return values
+
+
+def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict:
+    folder = work / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "deck.cir").write_text(make_deck(run, devices, library))
+
+    # run ngspice
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except FileNotFoundError:
+            raise BudgetError("ngspice not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BudgetError(f"{run.name}: ngspice timed out; see {folder}/ngspice.log") from None
+    seconds = time.monotonic() - started
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if proc.returncode != 0:
+        raise BudgetError(f"{run.name}: ngspice exit {proc.returncode}; see {folder}/ngspice.log")
+    trouble = re.search(r"^.*(error|failed|singular|too small|transient op).*$", text, re.I | re.M)
+    if trouble:
+        raise BudgetError(f"{run.name}: ngspice reported {trouble.group(0).strip()!r}; "
+                          f"see {folder}/ngspice.log")
+
+    # collect the operating point
+    raw = read_raw(folder / "op.raw")
+    ops = {}
+    for device in devices:
+        values = {}
+        for param in OP_PARAMS:
+            key = vector(device, param).lower()
+            if key not in raw:
+                raise BudgetError(f"{run.name}: {key} missing from the .op output")
+            values[param] = raw[key]
+        ops[device.path] = values
+    for key in ("v(xdut.xcore.c1p)", "i(vdd)"):
+        if key not in raw:
+            raise BudgetError(f"{run.name}: {key} missing from the .op output")
+    c1p = raw["v(xdut.xcore.c1p)"]
+    if not 0.25 < c1p < 0.7:
+        raise BudgetError(f"{run.name}: C1P at {c1p:.3f} V, the operating point is off its bias")
+    return {"run": run, "ops": ops, "idd": -raw["i(vdd)"], "c1p": c1p, "seconds": seconds}
+
+
+# budget arithmetic
+
+def thermal_voltage(temp_c: float) -> float:
+    return K_BOLTZMANN * (temp_c + 273.15) / Q_ELECTRON
+
+
+def product_dbc(cx: float, n: float, ut: float, current: float, omega=OMEGA_S) -> float:
+    return 20 * math.log10(GF_DEPTH * omega * cx * n * ut / current)
+
+
+def sum_products(products_dbc: list[float]) -> tuple[float, float]:
+    power = 10 * math.log10(sum(10 ** (p / 10) for p in products_dbc))
+    amplitude = 20 * math.log10(sum(10 ** (p / 20) for p in products_dbc))
+    return power, amplitude
+
+
+def sigma_tally(entries) -> dict:
+    # entries: (side, weighted sigma) with side P, N or shared
+    squares = {"P": 0.0, "N": 0.0, "shared": 0.0}
+    for side, sigma in entries:
+        if side not in squares:
+            raise BudgetError(f"unknown side {side!r}")
+        squares[side] += sigma ** 2
+    total = math.sqrt((squares["P"] + squares["N"]) / 4 + squares["shared"])
+    return {side: math.sqrt(value) for side, value in squares.items()} | {"differential": total}
+
+
+def terminal_capacitance(op: dict, on: set[str]) -> float:
+    total = sum(op[f"c{i}{j}"] for i in on for j in on)
+    for pairs in (OVERLAP, JUNCTION):
+        for (a, b), name in pairs.items():
+            if (a in on) != (b in on):
+                total += op[name]
+    return total
+
+
+def node_load(net: str, devices, capacitors, ops) -> dict:
+    load = {"gate": 0.0, "source": 0.0, "drain": 0.0, "plain": 0.0, "parts": []}
+    for device in devices:
+        on = {t for t, n in device.nets.items() if n == net}
+        if not on or on == {"b"}:
+            continue
+        if on == set("dgsb"):
+            continue
+        c = terminal_capacitance(ops[device.path], on)
+        kind = "gate" if "g" in on and not ({"d", "s"} & on) else ("source" if "s" in on else "drain")
+        load[kind] += c
+        load["parts"].append((device.path, "".join(sorted(on)), c))
+    for cap in capacitors:
+        if net in cap.nets and cap.nets[0] != cap.nets[1]:
+            load["plain"] += cap.value
+            load["parts"].append((cap.path, "cap", cap.value))
+    load["total"] = load["gate"] + load["source"] + load["drain"] + load["plain"]
+    return load
+
+
+def sensitivity(device: Device) -> float:
+    name = short(device.path)
+    for pattern, factor in SENSITIVITY:
+        if re.fullmatch(pattern, name):
+            return factor
+    return 0.0
+
+
+def side_of(device: Device) -> str:
+    name = short(device.path)
+    if name in SHARED:
+        return "shared"
+    if name.endswith("_g"):
+        side = SIDE_BY_DRAIN.get(short(device.nets["d"]))
+        if side is None:
+            raise BudgetError(f"cannot place {name} on a side (drain {device.nets['d']})")
+        return side
+    if name.endswith("p"):
+        return "P"
+    if name.endswith("n"):
+        return "N"
+    raise BudgetError(f"cannot place {name} on a side")
+
+
+def short(path: str) -> str:
+    return path.removeprefix("xdut.")
+
+
+def load_gmid_lookup():
+    spec = importlib.util.spec_from_file_location("gmid_lookup", REPO / "scripts" / "gmid_lookup.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_avt(path: Path) -> dict[str, float]:
+    if not path.is_file():
+        raise BudgetError(f"mismatch table not found: {path}")
+    with open(path) as handle:
+        rows = [line.strip().split(",") for line in handle if line.strip() and not line.startswith("#")]
+    header, rows = rows[0], rows[1:]
+    if "device" not in header or "avt_fit_mv_um" not in header:
+        raise BudgetError(f"{path}: no device or avt_fit_mv_um column")
+    avt = {}
+    for row in rows:
+        kind = row[header.index("device")].removesuffix("_01v8")
+        value = float(row[header.index("avt_fit_mv_um")]) * 1e-3
+        if avt.setdefault(kind, value) != value:
+            raise BudgetError(f"{path}: two A_VT fits for {kind}")
+    for kind in ("nfet", "pfet"):
+        if kind not in avt:
+            raise BudgetError(f"{path}: no A_VT for {kind}")
+    return avt
+
+
+# tables
+
+def fmt(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def table(header: list[str], rows: list[list[str]]) -> list[str]:
+    out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    out += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
+    return out
+
+
+def supply_section(tt, devices) -> list[str]:
+    rows, subtotals, total = [], {}, 0.0
+    for device in devices:
+        feeds = device.nets["s"] if device.kind == "pfet" else device.nets["d"]
+        if feeds != "vdd":
+            continue
+        current = tt["ops"][device.path]["id"] * 1e9
+        block = BLOCK_NAMES[device.block]
+        subtotals[block] = subtotals.get(block, 0.0) + current
+        total += current
+        rows.append([block, short(device.path), device.kind, fmt(current)])
+    if not rows:
+        raise BudgetError("no device draws from VDD")
+    summary = [[block, fmt(value)] for block, value in subtotals.items()]
+    summary += [["sum of the branches", fmt(total)], ["I(VDD), same .op", fmt(tt["idd"] * 1e9)]]
+    return [
+        "## Supply current",
+        "",
+        "Every device whose source (pfet) or drain (nfet) sits on VDD is one branch of the supply "
+        "current. The block subtotals and their sum are compared with I(VDD) of the same operating "
+        "point. The design target is 750 nA and the specification allows 1000 nA.",
+        "",
+        f"Supply current by branch, {tt['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Block", "Device", "Type", "Current (nA)"], rows),
+        "",
+        f"Supply current by block, {tt['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Block", "Current (nA)"], summary),
+        "",
+        "The supply-current row is judged on the transient of the idd bench, not on this .op.",
+        "",
+    ]
+
+
+def gate_load_section(tt, devices, capacitors) -> tuple[list[str], dict]:
+    loads = {net: node_load(f"xdut.{net}", devices, capacitors, tt["ops"]) for net in C_NODES}
+    reference = loads[REFERENCE_NODE]["total"]
+    rows = []
+    for net, load in loads.items():
+        delta = load["total"] - reference
+        rows.append([short(net), fmt(load["gate"] * 1e15), fmt(load["source"] * 1e15),
+                     fmt(load["drain"] * 1e15), fmt(load["plain"] * 1e15),
+                     fmt(load["total"] * 1e15), fmt(delta * 1e15),
+                     fmt(100 * delta / C_UNIT, 2)])
+    worst = max(abs(load["total"] - reference) for load in loads.values())
+    lines = [
+        "## Gate load on the C nodes",
+        "",
+        "Every integrating node must carry the same load as CG to within 1 % of C (100 fF), "
+        "because the generator's IC is scaled by C_G. The four unit MIM capacitors of each node "
+        "(10 pF) are equal on every node and are left out.",
+        "",
+        "The load of a device on a node is the small-signal capacitance of the set S of its "
+        "terminals on that node, with every other terminal held at AC ground. It is the sum of "
+        "the intrinsic charge matrix over S (ngspice parameters cgg, cgd, cgs, cgb, cdg, cdd, "
+        "cds, cdb, csg, csd, css, csb, cbg, cbd, cbs, cbb), plus each overlap capacitance "
+        "(cgso, cgdo, cgbo) and junction capacitance (capbd, capbs) that has exactly one of its "
+        "two terminals in S. The gate column holds devices with only their gate on the node, the "
+        "source column holds the M3 followers (source and body on the node), and the drain "
+        "column holds the C-node sinks. Wire loads (cw_*) and well junctions (cj*) go in the "
+        "plain column.",
+        "",
+        f"Load per C node, {tt['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Node", "Gates (fF)", "Source (fF)", "Drain (fF)", "Plain C (fF)", "Total (fF)",
+                "Minus CG (fF)", "Minus CG (% of C)"], rows),
+        "",
+        f"The largest difference from CG is {worst * 1e15:.1f} fF, "
+        f"{100 * worst / C_UNIT:.2f} % of C, against the limit of 1 %.",
+        "",
+    ]
+    return lines, {"worst": worst, "loads": loads}
+
+
+def pole_section(tt, devices, capacitors, lookup_module) -> tuple[list[str], dict]:
+    by_path = {short(d.path): d for d in devices}
+    ut = thermal_voltage(tt["run"].temp)
+    rows, products = [], []
+    for net, setter in POLE_NODES:
+        device = by_path.get(setter)
+        flat = f"xdut.{net}"
+        if device is None:
+            raise BudgetError(f"no device {setter} for node {net}")
+        if flat not in (device.nets["g"], device.nets["s"]):
+            raise BudgetError(f"{setter} has neither gate nor source on {net}")
+        load = node_load(flat, devices, capacitors, tt["ops"])
+        current = tt["ops"][device.path]["id"]
+        if current <= 0:
+            raise BudgetError(f"{setter} carries no current ({current:g} A)")
+        try:
+            point = lookup_module.lookup(lookup_module.table_path(device.kind, TABLES),
+                                         tt["run"].section, tt["run"].temp, device.l,
+                                         current, device.w / device.l)
+        except lookup_module.GmidLookupError as error:
+            raise BudgetError(f"{setter}: {error}") from None
+        n = point["n"]
+        pole_khz = current / (load["total"] * n * ut) / (2 * math.pi) / 1e3
+        product = product_dbc(load["total"], n, ut, current)
+        products.append(product)
+        rows.append([short(net), short(setter), fmt(load["total"] * 1e15), fmt(current * 1e9, 2),
+                     f"{n:.3f}", fmt(pole_khz, 0), fmt(product)])
+    power, amplitude = sum_products(products)
+    lines = [
+        "## Moving poles",
+        "",
+        "A node that carries a g-scaled current I through a capacitance Cx has a pole at "
+        "I/(Cx·n·UT), which moves with g. Its lag at the IMD tones adds a product of about "
+        "20·log10(0.074·ωs·Cx·n·UT/I) dBc at ωs = 2π·5.6 kHz. The plan allows −46 dBc for the "
+        "sum.",
+        "",
+        "Cx is found as for the C nodes, with every device terminal and plain capacitor on the "
+        "node. I is the current of the diode or translinear device that sets the node, and n is "
+        "read from the gm/ID tables (tt, 27 C, at the device's own length and current per W/L) "
+        "through the lookup function of scripts/gmid_lookup.py.",
+        "",
+        f"Moving poles, {tt['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Node", "Set by", "Cx (fF)", "I (nA)", "n", "Pole (kHz)", "Product (dBc)"], rows),
+        "",
+        f"The products sum to {power:.1f} dBc as power and {amplitude:.1f} dBc as amplitude "
+        "(worst case).",
+        "",
+    ]
+    return lines, {"power": power, "amplitude": amplitude, "products": products}
+
+
+def headroom_rows(result, devices):
+    rows = []
+    for device in devices:
+        op = result["ops"][device.path]
+        dummy = len(set(device.nets[t] for t in "dsb")) == 1
+        off = op["id"] < 1e-12
+        switch = device.nets["g"] in TRIM_NETS
+        rows.append({"device": device, "vgs": op["vgs"], "vds": op["vds"],
+                     "margin": op["vds"] - VDS_KNEE, "linear": op["vds"] < op["vdsat"],
+                     "vdsat": op["vdsat"], "dummy": dummy, "off": off, "switch": switch,
+                     "id": op["id"]})
+    return rows
+
+
+def headroom_part(result, devices) -> tuple[list[str], dict]:
+    rows = [r for r in headroom_rows(result, devices) if not r["dummy"]]
+    dummies = len(devices) - len(rows)
+    low = sorted((r for r in rows if r["margin"] < SPARE), key=lambda r: r["margin"])
+    run = result["run"]
+
+    def note(r):
+        parts = ["trim switch"] if r["switch"] else []
+        if r["off"]:
+            parts.append("off")
+        if r["linear"]:
+            parts.append("linear")
+        return ", ".join(parts) or "saturated"
+
+    low_rows = [[BLOCK_NAMES[r["device"].block], short(r["device"].path), r["device"].kind,
+                 fmt(r["id"] * 1e9, 2), fmt(r["vgs"], 3), fmt(r["vds"], 3), fmt(r["margin"], 3),
+                 note(r)] for r in low]
+    blocks = {}
+    for r in rows:
+        if r["off"] or r["switch"]:
+            continue
+        block = BLOCK_NAMES[r["device"].block]
+        if block not in blocks or r["margin"] < blocks[block]["margin"]:
+            blocks[block] = r
+    block_rows = [[block, short(r["device"].path), fmt(r["vgs"], 3), fmt(r["vds"], 3),
+                   fmt(r["margin"], 3)] for block, r in blocks.items()]
+    linear = [r for r in rows if r["linear"] and not r["off"] and not r["switch"]]
+    switches = [r for r in rows if r["switch"] and not r["off"]]
+    off_linear = [r for r in rows if r["linear"] and r["off"]]
+    vgs_max = {kind: max((r for r in rows if r["device"].kind == kind
+                          and not r["off"] and not r["switch"]),
+                         key=lambda r: r["vgs"]) for kind in ("nfet", "pfet")}
+
+    # state the linear region plainly
+    if linear:
+        names = ", ".join(short(r["device"].path) for r in linear)
+        verdict = (f"At this corner {len(linear)} conducting signal or bias device(s) are in the "
+                   f"linear region (VDS below the model's vdsat): {names}.")
+    else:
+        verdict = "At this corner no conducting signal or bias device is in the linear region."
+    knee = [r for r in rows if r["margin"] < 0 and not r["off"] and not r["switch"]]
+    if knee:
+        verdict += (f" {len(knee)} conducting device(s) sit below the {VDS_KNEE:.2f} V knee: "
+                    + ", ".join(short(r["device"].path) for r in knee) + ".")
+    for r in switches:
+        verdict += (f" The closed trim switch {short(r['device'].path)} conducts in the linear "
+                    "region, as a switch must.")
+    if off_linear:
+        verdict += (" The unit devices of the open trim bits ("
+                    + ", ".join(short(r["device"].path) for r in off_linear)
+                    + ") carry no current and sit at VDS near zero.")
+    lines = [
+        f"Devices under {SPARE * 1e3:.0f} mV of margin, {run.caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Block", "Device", "Type", "I (nA)", "VGS (V)", "VDS (V)", "Margin (V)", "Region"],
+               low_rows),
+        "",
+        f"Least margin by block, {run.caption}, made by scripts/budgets.py (conducting devices).",
+        "",
+        *table(["Block", "Device", "VGS (V)", "VDS (V)", "Margin (V)"], block_rows),
+        "",
+        verdict + f" The {dummies} dummy gates (drain, source and body on one net) are left out. "
+        f"Outside the switches, the largest VGS is {vgs_max['nfet']['vgs']:.3f} V (nfet, "
+        f"{short(vgs_max['nfet']['device'].path)}) and the largest VSG is "
+        f"{vgs_max['pfet']['vgs']:.3f} V (pfet, {short(vgs_max['pfet']['device'].path)}).",
+        "",
+    ]
+    return lines, {"low": len(low), "linear": linear, "knee": knee, "blocks": blocks, "off_linear": off_linear,
+                   "vgs_max": vgs_max}
+
+
+def headroom_section(ss, tt, devices):
+    ss_lines, ss_info = headroom_part(ss, devices)
+    tt_lines, tt_info = headroom_part(tt, devices)
+    lines = [
+        "## Headroom",
+        "",
+        f"Every branch must keep VDS (VSD for a pfet) at least {VDS_KNEE:.2f} V, which is 5·UT "
+        f"plus margin, and the plan asks for {SPARE * 1e3:.0f} mV of spare above that. The margin "
+        "is VDS − 0.12 V. VGS and VDS are the model's own values from the .op (vgs, vds), so a "
+        "pfet shows VSG and VSD. A device is called linear when VDS is below the model's vdsat. "
+        "Devices that carry under 1 pA are marked off, and they and the trim switches are left "
+        "out of the block summary.",
+        "",
+        "### Slow corner",
+        "",
+        *ss_lines,
+        "### Typical corner",
+        "",
+        *tt_lines,
+    ]
+    return lines, {"ss": ss_info, "tt": tt_info}
+
+
+def sigma_section(ss, devices, avt) -> tuple[list[str], dict]:
+    groups = {}
+    for device in devices:
+        key = (device.block, device.kind, tuple(device.nets[t] for t in "dgsb"))
+        groups.setdefault(key, []).append(device)
+    rows, entries = [], []
+    for device in devices:
+        factor = sensitivity(device)
+        if factor == 0:
+            continue
+        op = ss["ops"][device.path]
+        if op["id"] <= 0 or op["gm"] <= 0:
+            raise BudgetError(f"{short(device.path)} has no current or gm at {ss['run'].name}")
+        group = groups[(device.block, device.kind, tuple(device.nets[t] for t in "dgsb"))]
+        share = op["id"] / sum(ss["ops"][d.path]["id"] for d in group)
+        gm_id = op["gm"] / op["id"]
+        sigma_i = gm_id * avt[device.kind] / math.sqrt(device.w * device.l)
+        weighted = factor * share * sigma_i
+        side = side_of(device)
+        entries.append((side, weighted))
+        rows.append([short(device.path), side, device.kind, f"{device.w:g}/{device.l:g}",
+                     fmt(op["id"] * 1e9, 2), fmt(gm_id, 1), fmt(100 * sigma_i, 2),
+                     f"{factor:g}", f"{share:.2f}", fmt(100 * weighted, 2)])
+    tally = sigma_tally(entries)
+    lines = [
+        "## Gain mismatch",
+        "",
+        "Each device's current error is σI/I = (gm/ID)·A_VT/√(W·L), with gm/ID from the .op and "
+        f"A_VT from the mismatch table ({avt['nfet'] * 1e3:.3f} mV·µm for the nfet, "
+        f"{avt['pfet'] * 1e3:.3f} mV·µm for the pfet, fitted at tt_mm, 27 C). It enters the "
+        "differential gain with its sensitivity and its share of the current of its parallel "
+        "group (devices of one block on the same four nets, such as three M4 units).",
+        "",
+        "The sensitivity is 1 for the compressor and expander loops (M1 to M4 and their copies, "
+        "their Iref sinks and sources, the compressor's output mirror and Ig_f mirror), for the "
+        "core's Ig_f copies xm4_g to xm12_g, for the I2 copy xm5_2p/n and for the expander's "
+        "input mirror. It is 1/2 inside the filter loop, for M1 to M4 of the four halves, the "
+        "feedback copies xm4_2p/n, the loop mirror, and the D sources, A sinks and C-node sinks "
+        "of the four halves. Every other device counts 0. That includes cascodes, which pass "
+        "their current unchanged, and the generator's own M1 to M3, D source, A sink and C_G "
+        "sink, which move every Ig_f copy alike, so the compressor's product and the expander's "
+        "quotient cancel their error.",
+        "",
+        "Each side's error is the root-sum-square over its devices. The sides are independent, "
+        "so the differential gain's σ is (σP² + σN²)^½/2, which is σ_side/√2 for equal sides. "
+        "The Ig_f diode xpg and the copy xm4_g that feeds it serve both sides and add in full.",
+        "",
+        f"Gain σ by device, {ss['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Device", "Side", "Type", "W/L (µm)", "I (nA)", "gm/ID (1/V)", "σI/I (%)",
+                "Sensitivity", "Share", "Weighted (%)"], rows),
+        "",
+        f"Gain σ by side, {ss['run'].caption}, made by scripts/budgets.py.",
+        "",
+        *table(["Part", "σ (%)"], [["side P", fmt(100 * tally["P"], 2)],
+                                   ["side N", fmt(100 * tally["N"], 2)],
+                                   ["shared", fmt(100 * tally["shared"], 2)],
+                                   ["differential gain", fmt(100 * tally["differential"], 2)],
+                                   ["target", fmt(100 * SIGMA_TARGET, 2)]]),
+        "",
+    ]
+    return lines, tally
+
+
+# main
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Write doc/budgets.md from ngspice operating points.")
+    parser.add_argument("--work", type=Path, default=None, help="run folder (default: a new one under /tmp)")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+
+    try:
+        # find the kit
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise BudgetError("PDK_ROOT is not set")
+        library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not library.is_file():
+            raise BudgetError(f"model library not found: {library}")
+
+        # read the circuits
+        print(f"budgets: reading {TOP_DECK.relative_to(REPO)}", flush=True)
+        subckts = read_spice(TOP_DECK)
+        devices, capacitors = flatten(subckts, "quotl", "xdut", TOP_NETS)
+        for device in devices:
+            if device.block not in BLOCK_NAMES:
+                raise BudgetError(f"cannot place {device.path} in a block")
+        print(f"budgets: {len(devices)} transistors, {len(capacitors)} capacitors", flush=True)
+        lookup_module = load_gmid_lookup()
+        avt = read_avt(TABLES / "mismatch.csv")
+
+        # simulate both corners
+        work = args.work or Path(tempfile.mkdtemp(prefix="quotl_budgets_"))
+        runs = [Run("tt", 1.8, 27.0), Run("ss", 1.5, 0.0)]
+        print(f"budgets: ngspice .op at {', '.join(r.name for r in runs)} in {work}", flush=True)
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            futures = [pool.submit(simulate, run, devices, work, library) for run in runs]
+            results = [f.result() for f in futures]
+        tt, ss = results
+        if args.work is None:
+            shutil.rmtree(work)
+        for result in results:
+            print(f"budgets: {result['run'].name} done in {result['seconds']:.1f} s, "
+                  f"C1P {result['c1p']:.3f} V, I(VDD) {result['idd'] * 1e9:.1f} nA", flush=True)
+
+        # build the tables
+        print("budgets: supply current", flush=True)
+        supply = supply_section(tt, devices)
+        print("budgets: gate load", flush=True)
+        gate, gate_info = gate_load_section(tt, devices, capacitors)
+        print("budgets: moving poles", flush=True)
+        poles, pole_info = pole_section(tt, devices, capacitors, lookup_module)
+        print("budgets: headroom", flush=True)
+        headroom, headroom_info = headroom_section(ss, tt, devices)
+        print("budgets: gain mismatch", flush=True)
+        sigma, tally = sigma_section(ss, devices, avt)
+    except BudgetError as error:
+        print(f"budgets: error: {error}", file=sys.stderr)
+        return 1
+
+    # write the document in one piece
+    text = "\n".join([
+        f"<!-- Generated by {COMMAND}. Do not edit. -->",
+        "",
+        "# QUOTL budgets",
+        "",
+        "These tables hold the budgets of the first-cut macro device by device, taken from "
+        "ngspice operating points of the whole macro. The bench drives it as the idd bench does: "
+        "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
+        "through 100 kΩ, and trim code 16. You regenerate this file with "
+        f"`{COMMAND}`, which takes about ten seconds.",
+        "",
+        *supply, *gate, *poles, *headroom, *sigma,
+    ]).rstrip() + "\n"
+    temporary = args.output.with_suffix(".md.tmp")
+    temporary.write_text(text)
+    temporary.replace(args.output)
+
+    # report the figures
+    ss_linear = headroom_info["ss"]["linear"]
+    print(f"budgets: I(VDD) {tt['idd'] * 1e9:.1f} nA at tt", flush=True)
+    print(f"budgets: C-node load, largest difference from CG {gate_info['worst'] * 1e15:.1f} fF "
+          f"({100 * gate_info['worst'] / C_UNIT:.2f} % of C)", flush=True)
+    print(f"budgets: moving poles {pole_info['power']:.1f} dBc power, "
+          f"{pole_info['amplitude']:.1f} dBc amplitude", flush=True)
+    print(f"budgets: headroom at ss, {headroom_info['ss']['low']} devices under {SPARE:.2f} V margin, "
+          f"{len(headroom_info['ss']['knee'])} below the knee, "
+          f"{len(ss_linear)} conducting in the linear region", flush=True)
+    print(f"budgets: gain sigma {100 * tally['differential']:.2f} % "
+          f"(target {100 * SIGMA_TARGET:.1f} %)", flush=True)
+    print(f"budgets: wrote {args.output} in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
