@@ -24,11 +24,15 @@ xv2 VCN VCN VB1 VB1 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 cj_v2 VB1 VDD 16f
 xv1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cascode gate of the loop mirror
-* w/l 1/40 against the mirrors' 4 puts PCAS about nUT·ln(160·Iref/I) below
-* the mirrors' own VSG, which leaves the mirror devices 0.15 V or more of VSD
-* up to 30 nA
-xnc PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate of every pfet signal mirror
+* 3·Iref in a w/l 1/40 diode against the cascodes' w/l 4 to 8 puts PCAS
+* about n·UT·ln(480·Iref/I) below the mirrors' own VSG (pfet n 2.0 to 2.3 at
+* these currents, tables, l=1), which leaves each mirror device 0.15 V or
+* more of VSD at ss, 1.5 V, 0 C, up to 30 nA. l=20 is the longest that the
+* models bin, and w=0.42 at that length has a broken bin at ss.
+xnc_a PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc_b PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc_c PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * estimated wire loads

@@ -15,7 +15,7 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | bias | xbias.xpp | pfet | 9.9 |
 | bias | xbias.xpv | pfet | 10.5 |
 | bias | xbias.xpvc | pfet | 10.5 |
-| bias | xbias.xpc | pfet | 10.3 |
+| bias | xbias.xpc | pfet | 30.7 |
 | DAC | xdac.xpr | pfet | 10.0 |
 | DAC | xdac.xpm | pfet | 14.8 |
 | DAC | xdac.xpd_1p | pfet | 14.8 |
@@ -31,9 +31,9 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | compressor | xcomp.xpg_p | pfet | 9.9 |
 | compressor | xcomp.xpg_n | pfet | 9.9 |
 | compressor | xcomp.xpo_p | pfet | 30.0 |
-| compressor | xcomp.xpm_p | pfet | 30.1 |
+| compressor | xcomp.xpm_p | pfet | 30.0 |
 | compressor | xcomp.xpo_n | pfet | 30.0 |
-| compressor | xcomp.xpm_n | pfet | 30.1 |
+| compressor | xcomp.xpm_n | pfet | 30.0 |
 | loop mirror | xloop.xpm_p | pfet | 15.0 |
 | loop mirror | xloop.xpmo_p | pfet | 15.0 |
 | loop mirror | xloop.xpm_n | pfet | 15.0 |
@@ -49,13 +49,13 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 
 | Block | Current (nA) |
 |---|---|
-| bias | 41.3 |
+| bias | 61.7 |
 | DAC | 366.1 |
-| compressor | 150.0 |
+| compressor | 149.9 |
 | loop mirror | 59.8 |
-| expander | 80.0 |
-| sum of the branches | 697.2 |
-| I(VDD), same .op | 697.2 |
+| expander | 79.9 |
+| sum of the branches | 717.5 |
+| I(VDD), same .op | 717.5 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
@@ -87,21 +87,21 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 73.5 | 14.88 | 1.552 | 803 | -65.7 |
-| a1n | xcore.xm1_1n | 73.5 | 14.88 | 1.552 | 803 | -65.7 |
-| a2p | xcore.xm1_2p | 71.9 | 14.95 | 1.552 | 824 | -66.0 |
-| a2n | xcore.xm1_2n | 71.9 | 14.95 | 1.552 | 824 | -66.0 |
-| xcomp.ocp | xcomp.xpo_p | 34.6 | 30.04 | 2.155 | 2478 | -75.5 |
-| xcomp.ocn | xcomp.xpo_n | 34.6 | 30.04 | 2.155 | 2478 | -75.5 |
-| l1p | xloop.xpm_p | 34.3 | 14.96 | 2.047 | 1310 | -70.0 |
-| l1n | xloop.xpm_n | 34.3 | 14.96 | 2.047 | 1310 | -70.0 |
-| x2p | xexp.xpi_p | 32.5 | 15.02 | 2.048 | 1390 | -70.5 |
-| x2n | xexp.xpi_n | 32.5 | 15.02 | 2.048 | 1390 | -70.5 |
+| a1p | xcore.xm1_1p | 75.1 | 14.88 | 1.552 | 785 | -65.6 |
+| a1n | xcore.xm1_1n | 75.1 | 14.88 | 1.552 | 785 | -65.6 |
+| a2p | xcore.xm1_2p | 72.0 | 14.94 | 1.552 | 824 | -66.0 |
+| a2n | xcore.xm1_2n | 72.0 | 14.94 | 1.552 | 824 | -66.0 |
+| xcomp.ocp | xcomp.xpo_p | 36.2 | 30.04 | 2.155 | 2368 | -75.1 |
+| xcomp.ocn | xcomp.xpo_n | 36.2 | 30.04 | 2.155 | 2368 | -75.1 |
+| l1p | xloop.xpm_p | 34.2 | 14.95 | 2.047 | 1313 | -70.0 |
+| l1n | xloop.xpm_n | 34.2 | 14.95 | 2.047 | 1313 | -70.0 |
+| x2p | xexp.xpi_p | 32.4 | 15.02 | 2.048 | 1394 | -70.5 |
+| x2n | xexp.xpi_n | 32.4 | 15.02 | 2.048 | 1394 | -70.5 |
 | xexp.aep | xexp.xm1_p | 69.7 | 15.01 | 1.552 | 853 | -66.3 |
 | xexp.aen | xexp.xm1_n | 69.7 | 15.01 | 1.552 | 853 | -66.3 |
 | gep | xexp.xm3_p | 108.3 | 29.70 | 1.584 | 1065 | -68.2 |
 | gen | xexp.xm3_n | 108.3 | 29.70 | 1.584 | 1065 | -68.2 |
-| gmc | xcomp.xpg | 47.3 | 9.92 | 1.965 | 657 | -64.0 |
+| gmc | xcomp.xpg | 47.2 | 9.92 | 1.965 | 658 | -64.0 |
 | f | xcore.xcg | 38.5 | 14.82 | 2.045 | 1158 | -68.9 |
 | xcore.nf | xcore.xnf | 646.1 | 14.82 | 1.613 | 87 | -46.5 |
 
@@ -122,22 +122,15 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | DAC | xdac.xb1 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.33 | 1.171 | 0.000 | -0.120 | trim switch, linear |
-| compressor | xcomp.xpo_n | pfet | 29.02 | 0.914 | 0.096 | -0.024 | saturated |
-| compressor | xcomp.xpo_p | pfet | 29.02 | 0.914 | 0.096 | -0.024 | saturated |
-| compressor | xcomp.xpm_n | pfet | 29.03 | 0.914 | 0.097 | -0.023 | saturated |
-| compressor | xcomp.xpm_p | pfet | 29.03 | 0.914 | 0.097 | -0.023 | saturated |
-| expander | xexp.xpi_n | pfet | 14.29 | 0.876 | 0.126 | 0.006 | saturated |
-| expander | xexp.xpi_p | pfet | 14.29 | 0.876 | 0.126 | 0.006 | saturated |
-| expander | xexp.xpic_n | pfet | 14.29 | 0.876 | 0.126 | 0.006 | saturated |
-| expander | xexp.xpic_p | pfet | 14.29 | 0.876 | 0.126 | 0.006 | saturated |
-| loop mirror | xloop.xpm_n | pfet | 14.41 | 0.876 | 0.141 | 0.021 | saturated |
-| loop mirror | xloop.xpm_p | pfet | 14.41 | 0.876 | 0.141 | 0.021 | saturated |
-| loop mirror | xloop.xpmo_n | pfet | 14.41 | 0.876 | 0.141 | 0.021 | saturated |
-| loop mirror | xloop.xpmo_p | pfet | 14.41 | 0.876 | 0.141 | 0.021 | saturated |
-| compressor | xcomp.xpg_p | pfet | 8.87 | 0.851 | 0.145 | 0.025 | saturated |
-| compressor | xcomp.xpg_n | pfet | 8.87 | 0.851 | 0.145 | 0.025 | saturated |
-| compressor | xcomp.xpg | pfet | 8.88 | 0.851 | 0.145 | 0.025 | saturated |
+| compressor | xcomp.xpo_n | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
+| compressor | xcomp.xpo_p | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
+| compressor | xcomp.xpm_n | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
+| compressor | xcomp.xpm_p | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
+| expander | xexp.xpi_n | pfet | 14.28 | 0.875 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpi_p | pfet | 14.28 | 0.875 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpic_p | pfet | 14.29 | 0.875 | 0.198 | 0.078 | saturated |
+| expander | xexp.xpic_n | pfet | 14.29 | 0.875 | 0.198 | 0.078 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -145,12 +138,12 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xkd | 0.616 | 0.258 | 0.138 |
-| compressor | xcomp.xpo_n | 0.914 | 0.096 | -0.024 |
-| core | xcore.xk_2n | 0.547 | 0.227 | 0.107 |
-| loop mirror | xloop.xpm_n | 0.876 | 0.141 | 0.021 |
-| expander | xexp.xpi_n | 0.876 | 0.126 | 0.006 |
+| compressor | xcomp.xpo_n | 0.913 | 0.185 | 0.065 |
+| core | xcore.xk_1p | 0.547 | 0.227 | 0.107 |
+| loop mirror | xloop.xpm_p | 0.875 | 0.213 | 0.093 |
+| expander | xexp.xpi_n | 0.875 | 0.197 | 0.077 |
 
-At this corner no conducting signal or bias device is in the linear region. 4 conducting device(s) sit below the 0.12 V knee: xcomp.xpo_p, xcomp.xpm_p, xcomp.xpo_n, xcomp.xpm_n. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.033 V (pfet, xbias.xpc).
+At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -163,21 +156,6 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 | DAC | xdac.xb1 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.74 | 1.501 | 0.000 | -0.120 | trim switch, linear |
-| compressor | xcomp.xpo_n | pfet | 30.04 | 0.844 | 0.127 | 0.007 | saturated |
-| compressor | xcomp.xpo_p | pfet | 30.04 | 0.844 | 0.127 | 0.007 | saturated |
-| compressor | xcomp.xpm_n | pfet | 30.05 | 0.844 | 0.128 | 0.008 | saturated |
-| compressor | xcomp.xpm_p | pfet | 30.05 | 0.844 | 0.128 | 0.008 | saturated |
-| expander | xexp.xpi_n | pfet | 15.02 | 0.806 | 0.156 | 0.036 | saturated |
-| expander | xexp.xpi_p | pfet | 15.02 | 0.806 | 0.156 | 0.036 | saturated |
-| expander | xexp.xpic_n | pfet | 15.03 | 0.806 | 0.157 | 0.037 | saturated |
-| expander | xexp.xpic_p | pfet | 15.03 | 0.806 | 0.157 | 0.037 | saturated |
-| loop mirror | xloop.xpm_n | pfet | 14.96 | 0.805 | 0.171 | 0.051 | saturated |
-| loop mirror | xloop.xpm_p | pfet | 14.96 | 0.805 | 0.171 | 0.051 | saturated |
-| loop mirror | xloop.xpmo_n | pfet | 14.96 | 0.805 | 0.172 | 0.052 | saturated |
-| loop mirror | xloop.xpmo_p | pfet | 14.96 | 0.805 | 0.172 | 0.052 | saturated |
-| compressor | xcomp.xpg | pfet | 9.92 | 0.784 | 0.173 | 0.053 | saturated |
-| compressor | xcomp.xpg_p | pfet | 9.92 | 0.784 | 0.174 | 0.054 | saturated |
-| compressor | xcomp.xpg_n | pfet | 9.92 | 0.784 | 0.174 | 0.054 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -185,12 +163,12 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xb4 | 0.358 | 0.299 | 0.179 |
-| compressor | xcomp.xpo_n | 0.844 | 0.127 | 0.007 |
+| compressor | xcomp.xpo_n | 0.843 | 0.220 | 0.100 |
 | core | xcore.xcg | 0.804 | 0.356 | 0.236 |
-| loop mirror | xloop.xpm_n | 0.805 | 0.171 | 0.051 |
-| expander | xexp.xpi_n | 0.806 | 0.156 | 0.036 |
+| loop mirror | xloop.xpm_n | 0.805 | 0.247 | 0.127 |
+| expander | xexp.xpi_p | 0.805 | 0.232 | 0.112 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.002 V (pfet, xbias.xpc).
+At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ## Gain mismatch
 
@@ -213,35 +191,35 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xdac.xna_2p | P | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xdac.xna_2n | N | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcomp.xpg | shared | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_p | P | pfet | 4/1 | 8.87 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_n | N | pfet | 4/1 | 8.87 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xm1_p | P | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xcomp.xpg_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xpg_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xm1_p | P | nfet | 4/2 | 9.88 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
 | xcomp.xm2_p | P | nfet | 4/2 | 8.88 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xm3_p | P | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xr_p | P | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_p | P | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_p | P | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_p | P | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 4/1 | 29.02 | 18.6 | 5.77 | 1 | 1.00 | 5.77 |
-| xcomp.xpm_p | P | pfet | 4/1 | 29.03 | 18.6 | 5.77 | 1 | 1.00 | 5.77 |
-| xcomp.xm1_n | N | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xcomp.xm4a_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_p | P | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpm_p | P | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xm1_n | N | nfet | 4/2 | 9.88 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
 | xcomp.xm2_n | N | nfet | 4/2 | 8.88 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xm3_n | N | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xr_n | N | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_n | N | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_n | N | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_n | N | nfet | 4/2 | 9.67 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 4/1 | 29.02 | 18.6 | 5.77 | 1 | 1.00 | 5.77 |
-| xcomp.xpm_n | N | pfet | 4/1 | 29.03 | 18.6 | 5.77 | 1 | 1.00 | 5.77 |
+| xcomp.xm4a_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_n | N | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpm_n | N | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
 | xcore.xm1_1p | P | nfet | 4/2 | 14.49 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1p | P | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 14.40 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 14.41 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1p | P | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm1_1n | N | nfet | 4/2 | 14.49 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1n | N | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 14.40 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 14.41 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1n | N | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm1_2p | P | nfet | 4/2 | 14.36 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
@@ -264,12 +242,12 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xcore.xm10_g | P | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm11_g | N | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm12_g | N | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xloop.xpm_p | P | pfet | 4/1 | 14.41 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_p | P | pfet | 4/1 | 14.41 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpm_n | N | pfet | 4/1 | 14.41 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_n | N | pfet | 4/1 | 14.41 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xexp.xpi_p | P | pfet | 4/1 | 14.29 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_p | P | pfet | 4/1 | 14.29 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
+| xloop.xpm_p | P | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
+| xloop.xpmo_p | P | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
+| xloop.xpm_n | N | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
+| xloop.xpmo_n | N | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
+| xexp.xpi_p | P | pfet | 4/1 | 14.28 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xpic_p | P | pfet | 4/1 | 14.29 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
 | xexp.xm1_p | P | nfet | 4/2 | 14.19 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
 | xexp.xm2_p | P | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xexp.xps_p | P | pfet | 16/4 | 8.95 | 19.4 | 1.50 | 1 | 1.00 | 1.50 |
@@ -277,8 +255,8 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xexp.xm3_p | P | nfet | 4/2 | 26.71 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
 | xexp.xm4a_p | P | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
 | xexp.xm4b_p | P | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xpi_n | N | pfet | 4/1 | 14.29 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_n | N | pfet | 4/1 | 14.29 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
+| xexp.xpi_n | N | pfet | 4/1 | 14.28 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xpic_n | N | pfet | 4/1 | 14.29 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
 | xexp.xm1_n | N | nfet | 4/2 | 14.19 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
 | xexp.xm2_n | N | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xexp.xps_n | N | pfet | 16/4 | 8.95 | 19.4 | 1.50 | 1 | 1.00 | 1.50 |
@@ -291,8 +269,8 @@ Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.p
 
 | Part | σ (%) |
 |---|---|
-| side P | 19.02 |
-| side N | 19.02 |
-| shared | 7.20 |
-| differential gain | 15.26 |
+| side P | 19.03 |
+| side N | 19.03 |
+| shared | 7.21 |
+| differential gain | 15.27 |
 | target | 2.50 |
