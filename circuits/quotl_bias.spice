@@ -1,6 +1,7 @@
 * QUOTL bias
 *
-* The IREF pin is the gate line of every Iref copy (nfet w=4 l=8). From it
+* The IREF pin is the gate line of every Iref copy (nfet w=4 l=8, VGS
+* 0.430 V at 10 nA and VA 9.8 V, tables, tt, l=8). From it
 * come the pfet Iref line PREF, the loop mirror's cascode gate PCAS and the
 * nfet cascode gate VCN.
 .subckt quotl_bias VDD VSS IREF PREF PCAS VCN

@@ -1,14 +1,17 @@
 * QUOTL input compressor
 *
 * Per side a stacked translinear multiplier I* = 3·Iin·Ig_f/Iref. The input
-* pin is the diode of the loop, so the pin sits one VGS above VSS. Ig_f
+* pin is the diode of the loop, so the pin sits one VGS above VSS. The loop
+* devices are the core's unit, nfet w=4 l=2 (VGS 0.416 V at 15 nA, tt,
+* tables), and the pfet mirrors are w=4 l=1 (VSG 0.80 V at 15 nA and
+* 0.91 V at 30 nA at ss, 0 C, n 2.0 to 2.3, tables). Ig_f
 * enters as a sink at the pin (from the core) and as a pfet source at the
 * D node, and Iref is sunk at the E node. The output device is three units,
 * which sets k = 3 without a width ratio.
 .subckt quotl_compressor VDD VSS INP INN NREF GMC A1P A1N XS VCN PCAS
 
 * Ig_f pfet mirror, shared by both sides
-* w/l 4 keeps VSG near 0.8 V at 8 nA and the gate load near 20 fF, so its
+* w/l 4 keeps VSG near 0.77 V at 8 nA and the gate load near 11 fF, so its
 * pole stays above 300 kHz at the trough of g. The cascodes on PCAS hold
 * every copy at the diode's VSD, as VDD and the D nodes move.
 xpg SG GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

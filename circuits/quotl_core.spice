@@ -1,13 +1,15 @@
 * QUOTL filter core
 *
 * Four half-integrators (1P, 1N, 2P, 2N) and the generator half (G), all
-* drawn alike. Unit translinear device: nfet_01v8 w=4 l=4, source tied to
-* body. Sizes cite tables/gmid_nfet_01v8.csv (tt, 27 C, l=4): 15 nA at
-* W/L=1 needs VGS 0.43 V, n 1.50, vds_sat 0.10 V, so every stacked node fits
-* 1.5 V at ss, 0 C (VGS 0.47 V there).
+* drawn alike. Unit translinear device: nfet_01v8 w=4 l=2, source tied to
+* body. From tables/gmid_nfet_01v8.csv at l=2 and 15 nA: VGS 0.416 V, gm/ID
+* 24.9, n 1.55, cgg 31 fF (tt, 27 C) and VGS 0.466 V (ss, 0 C), so the D
+* node at two VGS stays under 0.95 V. The unit is small on purpose: every
+* A node carries a current that moves with g, and its gate area sets a pole
+* that moves with it (design notes, IMD sweep of unit sizes).
 *
 * Devices whose source is off VSS sit in their own p-well in deep n-well.
-* Each well's junction to the deep n-well (36 um2, 24 um) is a 16 fF
+* Each well's junction to the deep n-well (24 um2, 20 um) is an 11 fF
 * capacitor to VDD, the kit's pw2dn figure at 1.4 V reverse. The pw2dn diode
 * itself stalls the operating point, so only its capacitance is kept.
 .subckt quotl_core VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F
@@ -20,6 +22,7 @@ cj2_1p A1P VDD 11f
 xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1p C1P VDD 11f
 xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode holds the output device's drain near one VGS, as on its diode
 xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy gates, eight to match the nine gates on CG
 xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,16 +133,19 @@ xc_gd CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * compensation fold
 * F takes 2·Io from the DAC and Io + IC from xm3_g, so Io - IC flows down
 * the common-gate pfet. Its gate sits at VSS, which puts F one VSG above
-* ground (0.75 to 0.9 V), clear of CG + vds_sat and of VDD - 0.12 V.
+* ground (0.75 to 0.9 V), clear of CG + vds_sat and of VDD - 0.12 V. Its
+* n-well sits on F, so body effect does not tie F to VDD.
 xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same unit as the four sinks so the copy is 1:1
+* same unit as the four sinks so the copy is 1:1; w=4 l=8 for matching
+* (sigma 1.1 % from tables/mismatch.csv), VGS 0.444 V at 14 nA (tt)
 xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drain rail of the translinear M3 devices
 * XS takes sixteen Io units from the DAC and holds one pfet VSG above VSS, so
 * every M3 sees about the VDS of its diode M2 whatever VDD is. The nfet's
 * weak-inversion VA is only 8 V (tables, l=4), so a drain at VDD would move
-* each loop's gain by 6 % over the supply range.
+* each loop's gain by 6 % over the supply range. The n-well of xcs sits on
+* XS for the same reason as the fold's.
 xcs VSS VSS XS XS sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * estimated wire loads

@@ -3,7 +3,8 @@
 * Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref, with Io_mid near
 * 13.8 nA so that code 16 gives 8 kHz at tt, 27 C (C = 10 pF, n = 1.50).
 * Every Io source and sink of the five halves hangs on the two Io lines
-* here: pfet sources on IOS, nfet sinks on NIO, all w=8 l=8 or w=4 l=8.
+* here: pfet sources on IOS (w=16 l=4, VSG 0.82 V and VA 73 V at 14 nA,
+* tables, tt) and nfet sinks on NIO (w=4 l=8, VGS 0.444 V, sigma 1.1 %).
 * The CG sink sits in the core on NIO.
 .subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XS NIO

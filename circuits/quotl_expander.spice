@@ -3,7 +3,10 @@
 * Per side a stacked translinear divider Iout = (2/3)·I2·Iref/Ig_f. A pfet
 * mirror lays the core's copy of I2 into the diode, Iref runs in the stacked
 * diode, three copies of Ig_f are sunk at the E node straight from the core,
-* and two output units sink the OUTP or OUTN current.
+* and two output units sink the OUTP or OUTN current. Loop devices are the
+* core's unit, nfet w=4 l=2; the Iref source is pfet w=16 l=4 (VSG 0.82 V,
+* VA 73 V at 14 nA, tables, tt) and the Iref sink nfet w=4 l=8 (VGS 0.43 V
+* at 10 nA).
 .subckt quotl_expander VDD VSS X2P X2N GEP GEN NREF PREF OUTP OUTN XS PCAS
 
 * side P input mirror, cascoded, w/l 4 for VSG 0.8 V at 15 nA

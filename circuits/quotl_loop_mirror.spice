@@ -6,7 +6,7 @@
 .subckt quotl_loop_mirror VDD VSS PCAS L1P L1N A2P A2N
 
 * side P
-* w/l 4 for VSG 0.8 V at 15 nA; l=2 keeps the gate load near 60 fF
+* w/l 4 for VSG 0.80 V at 15 nA (tables, tt, l=1); the gate load is 11 fF
 xpm_p SIP L1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc_p L1P PCAS SIP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpmo_p SOP L1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -84,3 +84,36 @@ units was the largest single node, so the expander now sinks three copies of
 Ig_f at its E node and uses a single-unit diode. The result is -42.8 dBc at
 tt. The smaller devices cost matching: the untrimmed gain spread is the
 reason trim_yield is still pending.
+
+pfet signal mirrors follow VDD
+------------------------------
+
+With the Io sources fixed, the gain at 1 kHz still ran from -0.70 dB at
+ss_cold to +0.78 dB at ff_hot (signoff run). The compressor's output mirror,
+its Ig_f mirror and the expander's input mirror were plain w=4 l=1 pairs, VA
+about 20 V, whose copies sit near 0.4 V while their diodes sit one VSG below
+VDD. Each now has a cascode on PCAS, as the loop mirror had, and the gain runs
+from -0.61 to +0.21 dB over the three corners.
+
+Cascode gate PCAS left no room at ss_cold
+-----------------------------------------
+
+The .op at ss, 1.5 V, 0 C in doc/budgets.md gave the compressor's 30 nA
+output mirror 0.096 V of VSD, under the 0.12 V knee, because PCAS came from a
+w=0.5 l=20 diode at Iref. A w=0.42 diode fails the model's parameter check at
+ss (negative pclm in its bin) and l=40 has no bin. PCAS now comes from the
+same diode at 3·Iref, and the output mirror's cascodes are w=8 l=1. The
+least VSD of a mirror device at ss_cold is now 0.185 V.
+
+Input bias that follows g
+-------------------------
+
+A case from the second plan review: the pin table told users to bias each
+input at 10 nA/g, a figure no bench used. The imd bench with that bias moving
+at once with g (one run outside CI, tt) halved integrator 1's trough to
+0.76 nA and raised the sum product from -45.7 to -37.2 dBc. A bias of
+10 nA/g_f, g_f being g through a first-order low-pass at 5.65 kHz, keeps the
+trough at 1.8 nA but still gives -37.4 dBc, because the bench's 0.5 pF on
+each input pin makes a pole that moves with the bias. The pin table now
+prescribes the 10 nA/g_f bias, and the imd_bias bench holds it to its own row
+at every corner. The 10 dB lost against the fixed bias is open.

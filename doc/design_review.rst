@@ -44,7 +44,7 @@ named there, at tt on the schematic unless stated.
        the spread is larger still. The C-node sinks take their DC from the
        DAC's unit array through the fold, and the D source and A sink of a
        half sit side by side.
-     - trim_yield (10 of 30 at ss_cold), the sigma table of doc/budgets.md,
+     - trim_yield (14 of 30 at ss_cold), the sigma table of doc/budgets.md,
        and later a make target that runs imd on five ss_cold seeds
    * - R4
      - The plan's noise count left out devices that the topology needs, and

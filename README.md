@@ -75,14 +75,14 @@ with low capacitance).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Cutoff, code trimmed at 27 C, 1.8 V and held over 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 7.96 to 8.20 | 7.79 to 8.10 | 7.87 to 8.14 | trim | met |
-| Gain at 1 kHz | ±0.7 dB | -0.20 | -0.61 | +0.21 | ac | met |
+| Cutoff, code trimmed at 27 C, 1.8 V and held over 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 7.96 to 8.20 | 7.80 to 8.10 | 7.87 to 8.14 | trim | met |
+| Gain at 1 kHz | ±0.7 dB | -0.21 | -0.62 | +0.20 | ac | met |
 | Difference product, g moving | ≤ -36 dBc | -44.2 | -45.1 | -43.2 | imd | met |
 | Sum product, g moving | ≤ -36 dBc | -45.7 | -45.9 | -45.4 | imd | met |
 | Worse product, whole macro at typical | ≤ -36 dBc | -44.2 | | | imd | met |
-| Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 10 of 30 | | trim | pending |
-| Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 55.0 | 56.9 | 53.7 | noise | pending |
-| Supply current, g = 1 | ≤ 1000 nA | 697 | | | idd | met |
+| Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 14 of 30 | | trim | pending |
+| Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 55.1 | 57.0 | 53.8 | noise | pending |
+| Supply current, g = 1 | ≤ 1000 nA | 718 | | | idd | met |
 | Model against transistors on IMD | ≤ 3 dB | | | | model | not built |
 | Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | | | | model | not built |
 | IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 21.9 | 23.8 | 20.0 | imd_compare | met |
@@ -95,19 +95,72 @@ with low capacitance).
 Both pictures are drawn by `scripts/plots.py` from the ac and imd benches at
 tt (`make plots`).
 
-The g paths at 5.12 kHz (gpath bench, tt) lag V(C_G) by 1.0 degrees in the
-compressor and 0.2 degrees in the expander, and IC lags its ideal 90 degree
-lead by 4.0 degrees, against the plan's 2 degrees. The g_f modulation depth at
-the core is 14.7 % (imd bench, tt).
+## Budgets
+
+The budgets of the plan are kept device by device in doc/budgets.md, which
+`python3 scripts/budgets.py` writes from operating points of the whole macro
+(tt at 1.8 V and 27 C, and ss at 1.5 V and 0 C, g = 1, code 16). The tables
+below sum them up; each names the run that made it.
+
+Supply current by block (scripts/budgets.py, .op at tt):
+
+| Block | Current (nA) |
+|---|---|
+| bias | 61.7 |
+| DAC, with the Io sources and the 223 nA XS rail source | 366.1 |
+| compressor | 149.9 |
+| loop mirror | 59.8 |
+| expander | 79.9 |
+| all branches, equal to I(VDD) of the same .op | 717.5 |
+
+The largest noise contributors on Ip − In (noise bench at tt, 55.1 pA in
+all), each of them twice, once per side:
+
+| Device | Share of the noise power |
+|---|---|
+| compressor Ig_f mirror copy, xcomp.xpg_p and _n | 3.9 % each |
+| expander stacked diode M2 (Iref), xexp.xm2_p and _n | 3.6 % each |
+| expander diode M1, xexp.xm1_p and _n | 3.0 % each |
+| compressor M3 (Iref), xcomp.xm3_p and _n | 3.0 % each |
+| core copy of I2 to the expander, xcore.xm5_2p and _n | 3.0 % each |
+| compressor stacked diode M2 (Ig_f), xcomp.xm2_p and _n | 3.0 % each |
+
+No device dominates: some thirty devices each add about one input device of
+shot noise, which is why the row misses.
+
+Other budgets:
+
+| Budget | Plan | First cut | Run |
+|---|---|---|---|
+| g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -1.0° | gpath at tt |
+| the same, expander g_f | ≤ 2° | -0.2° | gpath at tt |
+| the same, IC against its 90° lead | ≤ 2° | -4.0° | gpath at tt |
+| gate load on each C node against CG | ≤ 1 % of C | 0.61 % (C1P, C1N) | scripts/budgets.py, .op at tt |
+| sum of moving-pole products (plan's rule) | ≤ -46 dBc | -46.0 dBc, of which -46.5 from the fold node NF | scripts/budgets.py, .op at tt |
+| least headroom, VDS above 0.12 V | 80 mV | 65 mV (compressor output mirror) | scripts/budgets.py, .op at ss, 1.5 V, 0 C |
+| gain sigma from mismatch, differential | ≤ 2.5 % | 15.3 % estimated, 0.84 dB (10 %) simulated | scripts/budgets.py at ss; trim bench with 30 samples at tt |
+
+The fold node NF carries Io − IC rather than a g-scaled current, so its line
+is really the IC phase error above. The moving-pole rule puts every
+g-scaled node under -64 dBc, far below the -44 dBc that the imd bench
+measures, so most of the remaining products come from elsewhere. One imd run
+outside CI, at an earlier sizing with the expander's three-unit diode,
+normalised each stage's output by V(C_G) and found about -48 dBc after the
+compressor, -50 dBc after the core and -42.5 dBc at the output.
+
+The g_f modulation depth at the core is 14.7 % (imd bench, tt), and g reaches
+the core through the generator's pole at about 5.65 kHz.
 
 ## Open items
 
 signoff/pending lists what is not met or not built, each with its reason.
-In short: the noise is 35 % over its limit because every compressor and
-expander device adds about one input device of shot noise; the gain spread
-from mismatch (0.84 dB sigma in the trim bench at tt) fails the yield row,
-because the small units that the IMD row needs match poorly; the Python model,
-the drawn core and their two faults are not built yet.
+The noise is 38 % over its limit, because every compressor and expander
+device adds about one input device of shot noise. The gain spread from
+mismatch (0.84 dB sigma in the trim bench at tt) fails the yield row, because
+the small units that the IMD rows need match poorly. The Python model, the
+drawn core, their two faults and the datasheet are not built yet, and neither
+are the make targets for the g step, the input overload and imd on five
+ss_cold mismatch seeds.
 
 ## Layout of the repository
 
