@@ -117,3 +117,16 @@ trough at 1.8 nA but still gives -37.4 dBc, because the bench's 0.5 pF on
 each input pin makes a pole that moves with the bias. The pin table now
 prescribes the 10 nA/g_f bias, and the imd_bias bench holds it to its own row
 at every corner. The 10 dB lost against the fixed bias is open.
+
+Noise over its limit
+--------------------
+
+The noise bench gives 55.1 pA at tt against 40 pA. Its contributor list
+(tt) spreads the power over some thirty devices of the compressor (34 %),
+the expander (33 %) and the core (29 %), and flicker noise is 52 % of it,
+twice the share the plan assumed. A first attempt at a fix gave every
+translinear unit four times the area at the same w/l (w=8 l=4). That run
+(noise and imd benches at tt, outside CI, on a copy of the project) gave
+46.8 pA and -37.6 dBc, so area alone trades the IMD margin for too little
+noise. The row stays pending until the compressor and expander carry fewer
+devices at the input current level.

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Look up a weak-inversion operating point in the gm/ID tables made by scripts/gmid_sweep.py.
-
-    python3 scripts/gmid_lookup.py nfet tt 27 4 --id 15e-9 --wl 0.5
-
-reads tables/gmid_nfet_01v8.csv, takes the rows for corner tt, 27 C, L = 4 um, and
-interpolates at ID/(W/L) = 15 nA / 0.5 = 30 nA (linearly in ln(ID/(W/L))), printing VGS
-(VSG for the pfet), gm/ID, n, vds_sat, the gate capacitance per um^2 and the Early voltage.
-Currents accept SI suffixes (15n, 2.5u).  The corner, temperature and length must be ones
-that the table holds and the current must lie inside the table's range: nothing is
-extrapolated.  Exit status 1 with a message on stderr otherwise.
-"""
+# gm/ID table lookup
 
 from __future__ import annotations
 
@@ -141,7 +131,7 @@ def report(dev: str, r: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="look up a weak-inversion operating point in the gm/ID tables")
     ap.add_argument("device", help="nfet or pfet (nfet_01v8, sky130_fd_pr__pfet_01v8 also work)")
     ap.add_argument("corner", help="process corner, e.g. tt, ss, ff")
     ap.add_argument("temp_c", type=float, help="temperature in C, e.g. 27")

@@ -1,37 +1,9 @@
 #!/usr/bin/env python3
-"""Generate the gm/ID tables and the mismatch table for sky130 nfet_01v8 and pfet_01v8.
-
-Run from the repository root:
-
-    python3 scripts/gmid_sweep.py            # writes tables/gmid_nfet_01v8.csv,
-                                             # tables/gmid_pfet_01v8.csv, tables/mismatch.csv
-
-What it does
-------------
-* One ngspice batch run (``ngspice -b``) per (device, corner), corners tt, ss, ff.  Each run
-  holds four transistors, W = 4 um and L = 1, 2, 4, 8 um, source tied to body, sharing one
-  gate source and one drain source (each drain through its own 0 V ammeter).  For each
-  temperature (0, 27, 70 C, set with ``option temp``) it does
-
-    - ``dc vg`` at VDS = 0.6 V, saving the drain currents and the model's gm, gds and
-      gate capacitances (cgg + cgso + cgdo + cgbo: the intrinsic cgg of BSIM4 leaves the
-      overlap capacitances out; the sum equals the small-signal gate capacitance that an
-      .ac analysis gives), and
-    - ``dc vd 0 0.6 vg ...`` (nested) for the VDS at which ID reaches 95 % of ID(0.6 V).
-
-  The pfet is simulated with source and body at 0 V and negative gate and drain voltages;
-  its table gives VSG in the ``vgs_v`` column, VSD = 0.6 V, and current magnitudes.
-* One ngspice run per device type at tt_mm, 27 C, with 100 instances of each of five sizes,
-  every instance drawing its own mismatch sample (``.option seed=1``), all on one swept gate
-  source and one drain source (VDS = 0.6 V).  For each size the gate voltage at which the
-  mean drain current is 10 nA is found; sigma(dID/ID) is the spread of the 100 currents at
-  that gate voltage, sigma(Vth) = sigma(dID/ID) / (gm/ID), and sigma(VGS) is the spread of
-  the gate voltages at which each instance carries 10 nA (a direct cross-check).
-  A_VT = sigma(Vth) * sqrt(W*L) (single device; the pair figure is sqrt(2) larger).
-
-At most 3 ngspice processes run at once.  Everything ngspice writes goes to a temporary
-folder outside the repository (kept with --work DIR).
-"""
+# gm/ID and mismatch tables
+#
+# The gate capacitance is cgg + cgso + cgdo + cgbo, because BSIM4's intrinsic
+# cgg leaves the overlaps out. The pfet runs with negative voltages, so its
+# vgs_v column is VSG and its currents are magnitudes.
 
 from __future__ import annotations
 
@@ -334,7 +306,7 @@ def mm_row(r: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="sweep nfet_01v8 and pfet_01v8 into the gm/ID and mismatch tables")
     ap.add_argument("--out", type=Path, default=REPO / "tables", help="output folder (tables/)")
     ap.add_argument("--lib", type=Path, default=None,
                     help="sky130 model library (default $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice)")

@@ -1,11 +1,7 @@
-"""Tests for scripts/gmid_lookup.py (and a consistency check of the committed tables).
-
-The lookup is checked on a synthetic table, written into tests/cases/, whose current is an
-exact exponential ID/(W/L) = I0 * exp((VGS - VT) / (n * UT)): there gm/ID = 1/(n*UT) and the
-VGS for a given current are known in closed form, and a linear interpolation in ln(ID) is
-exact, so any error of the lookup (a lost W/L, a log10 for ln, a wrong UT: each a factor of
-2 or more) shows up far above the tolerances.
-"""
+# gm/ID lookup tests
+#
+# The synthetic table is an exact exponential, so gm/ID, n and VGS are known
+# in closed form and a lost W/L or a log10 for ln shows far above tolerance.
 
 from __future__ import annotations
 

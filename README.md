@@ -126,7 +126,7 @@ all), each of them twice, once per side:
 | compressor stacked diode M2 (Ig_f), xcomp.xm2_p and _n | 3.0 % each |
 
 No device dominates: some thirty devices each add about one input device of
-shot noise, which is why the row misses.
+noise, and flicker noise is 52 % of the power, which is why the row misses.
 
 Other budgets:
 
