@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff tables reference plots clean
+.PHONY: sim check test signoff tables reference plots gstep clean
 
 # imd bench at tt, figures printed
 sim:
@@ -29,6 +29,12 @@ tables:
 # uncompensated bench netlist for imd_compare
 reference:
 	$(PYTHON) benches/make_reference.py
+
+# g step from 1/16 to 1 and back, recorded outside CI
+gstep:
+	$(SIGNOFF) sim signoff/quotl.toml gstep --corner tt
+	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ss_cold
+	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ff_hot
 
 # README curves from the ac and imd benches at tt
 plots:

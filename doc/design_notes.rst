@@ -130,3 +130,16 @@ translinear unit four times the area at the same w/l (w=8 l=4). That run
 46.8 pA and -37.6 dBc, so area alone trades the IMD margin for too little
 noise. The row stays pending until the compressor and expander carry fewer
 devices at the input current level.
+
+Integrator 1 starved on a step of g
+-----------------------------------
+
+The gstep bench steps g from 1/16 to 1 and back with the input bias at
+10 nA/g_f, where g_f follows the generator's own law (ln g_f tracks ln g at
+ω0 and rises no faster than ω0, because the fold limits IC to Io). At tt,
+ss_cold and ff_hot integrator 1's A node still falls to 21 to 30 mV for about
+40 µs after the rise, so its input current is near zero. The output swing
+recovers within 1.5 ms to 0.4 to 0.7 dB of its value at g = 1/16. That last
+difference is static: at g = 1/16 the generator's input is 0.62 nA, and the
+systematic 0.47 nA gap between the D source and A sink of its half (first
+.op) is a large part of it. Both are open.

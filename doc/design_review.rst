@@ -45,7 +45,8 @@ named there, at tt on the schematic unless stated.
        DAC's unit array through the fold, and the D source and A sink of a
        half sit side by side.
      - trim_yield (14 of 30 at ss_cold), the sigma table of doc/budgets.md,
-       and later a make target that runs imd on five ss_cold seeds
+       and the project's row imd_mismatch (five seeds at ss_cold, -43.3 to
+       -47.0 dBc)
    * - R4
      - The plan's noise count left out devices that the topology needs, and
        flicker is about a quarter of the power.
@@ -81,9 +82,9 @@ named there, at tt on the schematic unless stated.
      - Integrator 1's input swings by 0.89 of its bias, so with mismatch its
        trough may cut off.
      - serious
-     - k = 3. The trough is 1.6 nA in the imd bench. The mismatch case is
-       not run yet.
-     - later a make target with imd on five ss_cold seeds
+     - k = 3. The trough is 1.6 nA in the imd bench at tt.
+     - the project's row imd_mismatch, imd on five seeded mismatch samples
+       at ss_cold in CI (-43.3 to -47.0 dBc)
    * - M1
      - With a fold, a pfet source of Io leaves the common-gate device without
        current, and the C-node sinks vanish.
@@ -105,8 +106,11 @@ named there, at tt on the schematic unless stated.
    * - M4
      - A g step from 1/16 to 1 asks each C-node sink for -14·Io, which clips.
      - minor
-     - Not built yet.
-     - later a g-step make target
+     - The generator slews at ω0 and the fold limits IC to Io. Nothing
+       latches, but integrator 1 is starved during the rise (see S1).
+     - gstep bench, ``make gstep`` outside CI: the output settles within
+       1.5 ms to 0.4 to 0.7 dB of its level at g = 1/16 at the three
+       corners
    * - M5
      - A failed operating point silently becomes a transient one.
      - minor
@@ -136,4 +140,7 @@ named there, at tt on the schematic unless stated.
        dBc, because the bench's 0.5 pF on INP makes a pole that moves with
        the bias.
      - the project's row imd_following_bias on the imd_bias bench (-37.4,
-       -37.7, -36.7 dBc at tt, ss_cold, ff_hot); the g step is not built
+       -37.7, -36.7 dBc at tt, ss_cold, ff_hot). The gstep bench, with the
+       bias following the generator's own slew-limited law, still pulls
+       integrator 1's A node to 21 to 30 mV for about 40 µs on a step of g
+       from 1/16 to 1, so the case stays open on the pending list

@@ -1,0 +1,82 @@
+QUOTL step of g from 1/16 to 1 and back
+.include ../circuits/quotl.spice
+
+* supply and trim code 16
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vt4 T4 0 {vdd}
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+rt4 T4 TRIM4 1k
+rt3 T3 TRIM3 1k
+rt2 T2 TRIM2 1k
+rt1 T1 TRIM1 1k
+rt0 T0 TRIM0 1k
+
+* g steps from 1/16 to 1 at 1 ms and back at 3 ms, 1 us edges
+vgs GS 0 pwl(0 0.0625 1m 0.0625 1.001m 1 3m 1 3.001m 0.0625 5m 0.0625)
+
+* input bias rule: ln g_f follows ln g at w0 = 2*pi*5.65 kHz, as the
+* generator does, and rises no faster than w0, where the generator's fold
+* limits IC to Io
+blg 0 LGF i = 1n*35.5k*min(v(GS)*exp(-v(LGF)) - 1, 1)
+clg LGF 0 1n
+bgf GF 0 v = exp(v(LGF))
+
+* input tone, 5.6 kHz at 5 nA peak on a bias of 10 nA/g_f per side
+binp 0 INP i = 10n/v(GF) + 5n*sin(2*3.14159265358979*5600*time)
+rinp INP 0 10g
+cinp INP 0 0.5p
+binn 0 INN i = 10n/v(GF) - 5n*sin(2*3.14159265358979*5600*time)
+rinn INN 0 10g
+cinn INN 0 0.5p
+
+* PTAT reference and IG = g·IREF
+bref 0 IREF i = 10n*(temper+273.15)/300.15
+rref IREF 0 10g
+cref IREF 0 0.5p
+bg 0 IG i = 10n*(temper+273.15)/300.15*v(GS)
+rg IG 0 10g
+cg IG 0 0.5p
+
+* outputs held at 0.6 V, current sensed
+vop OUTPS 0 0.6
+rop OUTP OUTPS 100k
+cop OUTP 0 1p
+von OUTNS 0 0.6
+ron OUTN OUTNS 100k
+con OUTN 0 1p
+
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+
+.options abstol=1e-15 reltol=1e-4 method=gear
+.control
+* check the operating point
+op
+let op_c1p_v = v(xdut.xcore.c1p)
+let op_idd_na = -i(vdd)*1e9
+print op_c1p_v op_idd_na
+if op_c1p_v < 0.25 or op_c1p_v > 0.7
+  echo ERROR: the operating point failed, C1P is off its bias
+end
+
+* output swing before, just after and long after each step
+save i(vop) i(von) v(xdut.a1p) v(xdut.a1n)
+tran 0.5u 5m 0 0.5u
+let iout = i(von) - i(vop)
+meas tran a1_min_up_v min v(xdut.a1p) from=1m to=1.5m
+meas tran a1_min_down_v min v(xdut.a1p) from=3m to=3.5m
+meas tran pp_before pp iout from=0.5m to=1m
+meas tran pp_up_early pp iout from=1.05m to=1.25m
+meas tran pp_up_settled pp iout from=2.5m to=3m
+meas tran pp_down_early pp iout from=3.05m to=3.25m
+meas tran pp_down_settled pp iout from=4.5m to=5m
+let up_early_db = 20*log10(pp_up_early/pp_before)
+let up_settled_db = 20*log10(pp_up_settled/pp_before)
+let down_early_db = 20*log10(pp_down_early/pp_before)
+let down_settled_db = 20*log10(pp_down_settled/pp_before)
+print up_early_db up_settled_db down_early_db down_settled_db
+.endc
+.end

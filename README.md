@@ -43,7 +43,8 @@ The project needs these tools on the machine:
 `.ci/run` installs the Python packages and runs `make check`, then prints
 signoff/pending. Other targets are `make tables` (the gm/ID tables, a minute
 of ngspice), `make reference` (the uncompensated bench netlist) and
-`make plots` (the two curves below).
+`make plots` (the two curves below) and `make gstep` (a step of g from 1/16
+to 1 and back at the three corners, recorded outside CI).
 
 ## Pins
 
@@ -60,7 +61,10 @@ The input bias must follow g no faster than the generator does: set it to
 10 nA/g_f, where g_f is g through a first-order low-pass at 5.65 kHz. A bias
 that jumps with g leaves integrator 1 without current after a fast rise of g.
 The imd bench itself holds the bias at 10 nA, as the specification's bench
-does, and the imd_bias bench runs with the 10 nA/g_f bias.
+does, and the imd_bias bench runs with the 10 nA/g_f bias. After a step of g
+from 1/16 to 1 the generator's g_f rises at ω0 at most, and a bias that
+follows that law still leaves integrator 1 without current for about 40 µs
+(gstep bench); the output recovers within 1.5 ms and nothing latches.
 
 The output current depends on the OUTP and OUTN pin voltage through the
 output devices' VA of about 5 V. Every figure below holds the pins at 0.6 V.
@@ -87,6 +91,7 @@ with low capacitance).
 | Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | | | | model | not built |
 | IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 21.9 | 23.8 | 20.0 | imd_compare | met |
 | Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -37.4 | -37.7 | -36.7 | imd_bias | met |
+| Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -43.3 to -47.0 | | imd | met |
 
 ![Differential response at g = 1 and code 16](doc/ac_response.png)
 
