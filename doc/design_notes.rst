@@ -141,5 +141,7 @@ ss_cold and ff_hot integrator 1's A node still falls to 21 to 30 mV for about
 40 µs after the rise, so its input current is near zero. The output swing
 recovers within 1.5 ms to 0.4 to 0.7 dB of its value at g = 1/16. That last
 difference is static: at g = 1/16 the generator's input is 0.62 nA, and the
-systematic 0.47 nA gap between the D source and A sink of its half (first
-.op) is a large part of it. Both are open.
+A sink of its half takes 0.42 nA more than its D source gives (15.01 against
+14.59 nA in an .op of the idd bench's circuit at tt), which is a large part
+of it. The NIO line is fed by a pfet copy at 1.35 V of VSD while the D
+sources sit near 0.9 V, which accounts for much of that gap. Both are open.
