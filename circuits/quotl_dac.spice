@@ -50,7 +50,12 @@ xpf_b F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps
 xpx XS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=4 ad=74.2 as=74.2 pd=512.6 ps=512.6
 
 * nfet Io line and the A sinks
-xpn NIO IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The copy feeding NIO runs into a stacked diode, so it sits at the D
+* sources' VSD (D near two VGS) and the A sinks match the D sources. Without
+* it the sinks took 0.42 nA more than the sources at tt.
+xpn DN IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns DN DN NIO NIO sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_ns NIO VDD 11f
 xnn NIO NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_1p A1P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna_1n A1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,4 +69,5 @@ cw_ios IOS VSS 40f
 cw_nio NIO VSS 40f
 cw_f F VSS 5f
 cw_sum SUM VSS 10f
+cw_dn DN VSS 3f
 .ends quotl_dac

@@ -139,9 +139,15 @@ The gstep bench steps g from 1/16 to 1 and back with the input bias at
 ω0 and rises no faster than ω0, because the fold limits IC to Io). At tt,
 ss_cold and ff_hot integrator 1's A node still falls to 21 to 30 mV for about
 40 µs after the rise, so its input current is near zero. The output swing
-recovers within 1.5 ms to 0.4 to 0.7 dB of its value at g = 1/16. That last
-difference is static: at g = 1/16 the generator's input is 0.62 nA, and the
-A sink of its half takes 0.42 nA more than its D source gives (15.01 against
-14.59 nA in an .op of the idd bench's circuit at tt), which is a large part
-of it. The NIO line is fed by a pfet copy at 1.35 V of VSD while the D
-sources sit near 0.9 V, which accounts for much of that gap. Both are open.
+recovers within 1.5 ms to 0.4 to 0.7 dB of its value at g = 1/16.
+
+That last difference is static, so it was first put down to the generator's
+half, whose input is only 0.62 nA at g = 1/16: its A sink took 0.42 nA more
+than its D source gave (15.01 against 14.59 nA, .op of the idd bench's
+circuit at tt), because the pfet copy feeding the NIO line sat at 1.35 V of
+VSD while the D sources sit near 0.9 V. That copy now runs into a stacked
+diode, as a half's D source does, and the gap is 0.08 nA. The step's
+static difference stayed at 0.49 dB (gstep, tt), so the gap was not its
+cause. The likelier cause is that the loops' devices run at 1 to 30 nA,
+from weak into moderate inversion, where n is not the same for every device
+of a loop. Both points are open.
