@@ -31,6 +31,7 @@ xr_p ECP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 xm4a_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4b_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode on VCN holds the output units' drain near one VGS, as on M1
 xk_p OCP VCN KCP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascoded output mirror into A1P, w/l 4 for VSG 0.8 V at 30 nA, cascodes
 * at w/l 8 to leave the mirror devices their VSD at 30 nA

@@ -25,6 +25,8 @@ xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * cascode holds the output device's drain near one VGS, as on its diode
 xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy gates, eight to match the nine gates on CG
+* Drain, source and body at VSS. budgets.md shows 38 fF each against 30 fF
+* for a conducting copy, 0.6 % of C in all, inside the 1 % allowed.
 xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

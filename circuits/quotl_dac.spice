@@ -19,6 +19,8 @@ xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=22.3 l=8 ad=6.47 as=6.47 pd=45.1
 xbase SUM NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24.84 l=8 ad=7.2 as=7.2 pd=50.3 ps=50.3
 
 * binary units of Io_mid/62, each through a switch on its TRIM pin
+* The units keep l=8 of the reference diode so the ratios are widths only.
+* The switches are minimum size, since they pass static nA currents.
 xb0 B0 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=0.534 l=8 ad=0.16 as=0.16 pd=1.65 ps=1.65
 xb1 B1 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.068 l=8 ad=0.31 as=0.31 pd=2.72 ps=2.72
 xb2 B2 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2.137 l=8 ad=0.62 as=0.62 pd=4.85 ps=4.85

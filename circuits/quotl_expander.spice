@@ -20,8 +20,10 @@ xm1_p AEP AEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xm2_p DEP DEP AEP AEP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj2_p AEP VDD 11f
 * Iref source at D and its return sink at A, one pair
-xps_p DEP PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrs_p AEP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both run 3 % over Iref, which centres the gain over the corners: at 1:1
+* the ac bench gave -0.26, -0.68 and +0.17 dB at tt, ss_cold and ff_hot.
+xps_p DEP PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=4 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xrs_p AEP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4.12 l=8 ad=1.19 as=1.19 pd=8.82 ps=8.82
 xm3_p XS DEP GEP GEP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_p GEP VDD 11f
 xm4a_p OUTP GEP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,8 +39,8 @@ xpib_n AEN PCAS SCN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xm1_n AEN AEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_n DEN DEN AEN AEN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj2_n AEN VDD 11f
-xps_n DEN PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrs_n AEN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps_n DEN PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=4 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xrs_n AEN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4.12 l=8 ad=1.19 as=1.19 pd=8.82 ps=8.82
 xm3_n XS DEN GEN GEN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_n GEN VDD 11f
 xm4a_n OUTN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

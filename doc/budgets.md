@@ -26,24 +26,24 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | DAC | xdac.xpf_a | pfet | 14.8 |
 | DAC | xdac.xpf_b | pfet | 14.8 |
 | DAC | xdac.xpx | pfet | 223.0 |
-| DAC | xdac.xpn | pfet | 14.9 |
-| compressor | xcomp.xpg | pfet | 9.9 |
-| compressor | xcomp.xpg_p | pfet | 9.9 |
-| compressor | xcomp.xpg_n | pfet | 9.9 |
-| compressor | xcomp.xpo_p | pfet | 30.0 |
-| compressor | xcomp.xpm_p | pfet | 30.0 |
-| compressor | xcomp.xpo_n | pfet | 30.0 |
-| compressor | xcomp.xpm_n | pfet | 30.0 |
-| loop mirror | xloop.xpm_p | pfet | 15.0 |
-| loop mirror | xloop.xpmo_p | pfet | 15.0 |
-| loop mirror | xloop.xpm_n | pfet | 15.0 |
-| loop mirror | xloop.xpmo_n | pfet | 15.0 |
-| expander | xexp.xpi_p | pfet | 15.0 |
-| expander | xexp.xpic_p | pfet | 15.0 |
-| expander | xexp.xps_p | pfet | 9.9 |
-| expander | xexp.xpi_n | pfet | 15.0 |
-| expander | xexp.xpic_n | pfet | 15.0 |
-| expander | xexp.xps_n | pfet | 9.9 |
+| DAC | xdac.xpn | pfet | 14.8 |
+| compressor | xcomp.xpg | pfet | 10.0 |
+| compressor | xcomp.xpg_p | pfet | 10.0 |
+| compressor | xcomp.xpg_n | pfet | 10.0 |
+| compressor | xcomp.xpo_p | pfet | 30.3 |
+| compressor | xcomp.xpm_p | pfet | 30.3 |
+| compressor | xcomp.xpo_n | pfet | 30.3 |
+| compressor | xcomp.xpm_n | pfet | 30.3 |
+| loop mirror | xloop.xpm_p | pfet | 15.1 |
+| loop mirror | xloop.xpmo_p | pfet | 15.1 |
+| loop mirror | xloop.xpm_n | pfet | 15.1 |
+| loop mirror | xloop.xpmo_n | pfet | 15.1 |
+| expander | xexp.xpi_p | pfet | 15.2 |
+| expander | xexp.xpic_p | pfet | 15.2 |
+| expander | xexp.xps_p | pfet | 10.2 |
+| expander | xexp.xpi_n | pfet | 15.2 |
+| expander | xexp.xpic_n | pfet | 15.2 |
+| expander | xexp.xps_n | pfet | 10.2 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
@@ -51,11 +51,11 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 |---|---|
 | bias | 61.7 |
 | DAC | 366.1 |
-| compressor | 149.9 |
-| loop mirror | 59.8 |
-| expander | 79.9 |
-| sum of the branches | 717.5 |
-| I(VDD), same .op | 717.5 |
+| compressor | 151.4 |
+| loop mirror | 60.4 |
+| expander | 81.1 |
+| sum of the branches | 720.6 |
+| I(VDD), same .op | 720.6 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
@@ -69,11 +69,11 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 334.5 | 24.5 | 3.4 | 31.0 | 393.4 | 61.0 | 0.61 |
-| xcore.c1n | 334.5 | 24.5 | 3.4 | 31.0 | 393.4 | 61.0 | 0.61 |
-| xcore.c2p | 328.2 | 24.5 | 3.3 | 31.0 | 387.1 | 54.7 | 0.55 |
-| xcore.c2n | 328.2 | 24.5 | 3.3 | 31.0 | 387.1 | 54.7 | 0.55 |
-| cg | 273.4 | 24.6 | 3.4 | 31.0 | 332.4 | 0.0 | 0.00 |
+| xcore.c1p | 334.8 | 24.5 | 3.3 | 31.0 | 393.7 | 61.0 | 0.61 |
+| xcore.c1n | 334.8 | 24.5 | 3.3 | 31.0 | 393.7 | 61.0 | 0.61 |
+| xcore.c2p | 328.5 | 24.5 | 3.3 | 31.0 | 387.4 | 54.7 | 0.55 |
+| xcore.c2n | 328.5 | 24.5 | 3.3 | 31.0 | 387.4 | 54.7 | 0.55 |
+| cg | 273.6 | 24.6 | 3.4 | 31.0 | 332.6 | 0.0 | 0.00 |
 
 The largest difference from CG is 61.0 fF, 0.61 % of C, against the limit of 1 %.
 
@@ -87,23 +87,23 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 75.1 | 14.88 | 1.552 | 785 | -65.6 |
-| a1n | xcore.xm1_1n | 75.1 | 14.88 | 1.552 | 785 | -65.6 |
-| a2p | xcore.xm1_2p | 72.0 | 14.94 | 1.552 | 824 | -66.0 |
-| a2n | xcore.xm1_2n | 72.0 | 14.94 | 1.552 | 824 | -66.0 |
-| xcomp.ocp | xcomp.xpo_p | 36.2 | 30.04 | 2.155 | 2368 | -75.1 |
-| xcomp.ocn | xcomp.xpo_n | 36.2 | 30.04 | 2.155 | 2368 | -75.1 |
-| l1p | xloop.xpm_p | 34.2 | 14.95 | 2.047 | 1313 | -70.0 |
-| l1n | xloop.xpm_n | 34.2 | 14.95 | 2.047 | 1313 | -70.0 |
-| x2p | xexp.xpi_p | 32.4 | 15.02 | 2.048 | 1394 | -70.5 |
-| x2n | xexp.xpi_n | 32.4 | 15.02 | 2.048 | 1394 | -70.5 |
-| xexp.aep | xexp.xm1_p | 69.7 | 15.01 | 1.552 | 853 | -66.3 |
-| xexp.aen | xexp.xm1_n | 69.7 | 15.01 | 1.552 | 853 | -66.3 |
-| gep | xexp.xm3_p | 108.3 | 29.70 | 1.584 | 1065 | -68.2 |
-| gen | xexp.xm3_n | 108.3 | 29.70 | 1.584 | 1065 | -68.2 |
-| gmc | xcomp.xpg | 47.2 | 9.92 | 1.965 | 658 | -64.0 |
-| f | xcore.xcg | 38.5 | 14.82 | 2.045 | 1158 | -68.9 |
-| xcore.nf | xcore.xnf | 646.1 | 14.82 | 1.613 | 87 | -46.5 |
+| a1p | xcore.xm1_1p | 75.1 | 15.08 | 1.552 | 796 | -65.7 |
+| a1n | xcore.xm1_1n | 75.1 | 15.08 | 1.552 | 796 | -65.7 |
+| a2p | xcore.xm1_2p | 72.0 | 15.15 | 1.553 | 834 | -66.1 |
+| a2n | xcore.xm1_2n | 72.0 | 15.15 | 1.553 | 834 | -66.1 |
+| xcomp.ocp | xcomp.xpo_p | 36.2 | 30.33 | 2.157 | 2387 | -75.2 |
+| xcomp.ocn | xcomp.xpo_n | 36.2 | 30.33 | 2.157 | 2387 | -75.2 |
+| l1p | xloop.xpm_p | 34.3 | 15.09 | 2.049 | 1323 | -70.1 |
+| l1n | xloop.xpm_n | 34.3 | 15.09 | 2.049 | 1323 | -70.1 |
+| x2p | xexp.xpi_p | 32.4 | 15.15 | 2.049 | 1405 | -70.6 |
+| x2n | xexp.xpi_n | 32.4 | 15.15 | 2.049 | 1405 | -70.6 |
+| xexp.aep | xexp.xm1_p | 69.9 | 15.08 | 1.552 | 855 | -66.3 |
+| xexp.aen | xexp.xm1_n | 69.9 | 15.08 | 1.552 | 855 | -66.3 |
+| gep | xexp.xm3_p | 108.5 | 30.01 | 1.584 | 1074 | -68.3 |
+| gen | xexp.xm3_n | 108.5 | 30.01 | 1.584 | 1074 | -68.3 |
+| gmc | xcomp.xpg | 47.2 | 10.02 | 1.967 | 664 | -64.1 |
+| f | xcore.xcg | 38.5 | 14.88 | 2.046 | 1162 | -69.0 |
+| xcore.nf | xcore.xnf | 646.3 | 14.88 | 1.614 | 88 | -46.5 |
 
 The products sum to -46.0 dBc as power and -39.1 dBc as amplitude (worst case).
 
@@ -122,15 +122,15 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | DAC | xdac.xb1 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.33 | 1.171 | 0.000 | -0.120 | trim switch, linear |
-| compressor | xcomp.xpo_n | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpo_p | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_n | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_p | pfet | 29.03 | 0.913 | 0.185 | 0.065 | saturated |
-| expander | xexp.xpi_n | pfet | 14.28 | 0.875 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpi_p | pfet | 14.28 | 0.875 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xpo_p | pfet | 29.43 | 0.913 | 0.184 | 0.064 | saturated |
+| compressor | xcomp.xpo_n | pfet | 29.43 | 0.913 | 0.184 | 0.064 | saturated |
+| compressor | xcomp.xpm_p | pfet | 29.43 | 0.913 | 0.185 | 0.065 | saturated |
+| compressor | xcomp.xpm_n | pfet | 29.43 | 0.913 | 0.185 | 0.065 | saturated |
+| expander | xexp.xpi_n | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpi_p | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpic_n | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpic_p | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_p | pfet | 14.29 | 0.875 | 0.198 | 0.078 | saturated |
-| expander | xexp.xpic_n | pfet | 14.29 | 0.875 | 0.198 | 0.078 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -138,10 +138,10 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xkd | 0.616 | 0.258 | 0.138 |
-| compressor | xcomp.xpo_n | 0.913 | 0.185 | 0.065 |
-| core | xcore.xk_1p | 0.547 | 0.227 | 0.107 |
-| loop mirror | xloop.xpm_p | 0.875 | 0.213 | 0.093 |
-| expander | xexp.xpi_n | 0.875 | 0.197 | 0.077 |
+| compressor | xcomp.xpo_p | 0.913 | 0.184 | 0.064 |
+| core | xcore.xk_1p | 0.548 | 0.227 | 0.107 |
+| loop mirror | xloop.xpm_p | 0.876 | 0.212 | 0.092 |
+| expander | xexp.xpi_n | 0.876 | 0.197 | 0.077 |
 
 At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
@@ -163,9 +163,9 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xb4 | 0.358 | 0.299 | 0.179 |
-| compressor | xcomp.xpo_n | 0.843 | 0.220 | 0.100 |
+| compressor | xcomp.xpo_p | 0.843 | 0.219 | 0.099 |
 | core | xcore.xcg | 0.804 | 0.356 | 0.236 |
-| loop mirror | xloop.xpm_n | 0.805 | 0.247 | 0.127 |
+| loop mirror | xloop.xpm_p | 0.805 | 0.247 | 0.127 |
 | expander | xexp.xpi_p | 0.805 | 0.232 | 0.112 |
 
 At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
@@ -186,91 +186,91 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xdac.xpd_1n | N | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
 | xdac.xpd_2p | P | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
 | xdac.xpd_2n | N | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xna_1p | P | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_1n | N | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_2p | P | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_2n | N | nfet | 4/8 | 13.27 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcomp.xpg | shared | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xm1_p | P | nfet | 4/2 | 9.88 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_p | P | nfet | 4/2 | 8.88 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xdac.xna_1p | P | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_1n | N | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_2p | P | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_2n | N | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xcomp.xpg | shared | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xpg_p | P | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xpg_n | N | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xm1_p | P | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xcomp.xm2_p | P | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xm3_p | P | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xr_p | P | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_p | P | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_p | P | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xm1_n | N | nfet | 4/2 | 9.88 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_n | N | nfet | 4/2 | 8.88 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcomp.xm4a_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_p | P | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpm_p | P | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xm1_n | N | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xcomp.xm2_n | N | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xm3_n | N | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcomp.xr_n | N | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_n | N | nfet | 4/2 | 9.68 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_n | N | pfet | 4/1 | 29.03 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcore.xm1_1p | P | nfet | 4/2 | 14.49 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcomp.xm4a_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_n | N | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpm_n | N | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcore.xm1_1p | P | nfet | 4/2 | 14.78 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1p | P | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 14.41 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1p | P | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_1n | N | nfet | 4/2 | 14.49 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 14.60 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xcore.xm1_1n | N | nfet | 4/2 | 14.78 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1n | N | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 14.41 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1n | N | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2p | P | nfet | 4/2 | 14.36 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 14.60 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xcore.xm1_2p | P | nfet | 4/2 | 14.64 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2p | P | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2p | P | nfet | 4/2 | 14.50 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2p | P | nfet | 4/2 | 14.28 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xcore.xs_2p | P | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2n | N | nfet | 4/2 | 14.36 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_2p | P | nfet | 4/2 | 14.69 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2p | P | nfet | 4/2 | 14.47 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xcore.xs_2p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xcore.xm1_2n | N | nfet | 4/2 | 14.64 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2n | N | nfet | 4/2 | 13.20 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2n | N | nfet | 4/2 | 14.50 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2n | N | nfet | 4/2 | 14.28 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xcore.xs_2n | N | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm4_g | shared | nfet | 4/2 | 8.88 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm6_g | N | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.90 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xloop.xpm_p | P | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_p | P | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
-| xloop.xpm_n | N | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_n | N | pfet | 4/1 | 14.41 | 19.2 | 5.94 | 0.5 | 1.00 | 2.97 |
-| xexp.xpi_p | P | pfet | 4/1 | 14.28 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xpic_p | P | pfet | 4/1 | 14.29 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xm1_p | P | nfet | 4/2 | 14.19 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_p | P | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xexp.xps_p | P | pfet | 16/4 | 8.95 | 19.4 | 1.50 | 1 | 1.00 | 1.50 |
-| xexp.xrs_p | P | nfet | 4/8 | 9.05 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xexp.xm3_p | P | nfet | 4/2 | 26.71 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_p | P | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_p | P | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xpi_n | N | pfet | 4/1 | 14.28 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xpic_n | N | pfet | 4/1 | 14.29 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xm1_n | N | nfet | 4/2 | 14.19 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_n | N | nfet | 4/2 | 8.95 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xexp.xps_n | N | pfet | 16/4 | 8.95 | 19.4 | 1.50 | 1 | 1.00 | 1.50 |
-| xexp.xrs_n | N | nfet | 4/8 | 9.05 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xexp.xm3_n | N | nfet | 4/2 | 26.71 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_n | N | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_n | N | nfet | 4/2 | 4.89 | 28.1 | 3.82 | 1 | 0.50 | 1.91 |
+| xcore.xm3_2n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_2n | N | nfet | 4/2 | 14.69 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2n | N | nfet | 4/2 | 14.47 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xcore.xs_2n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xcore.xm4_g | shared | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm5_g | P | nfet | 4/2 | 9.09 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm6_g | N | nfet | 4/2 | 9.09 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm7_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xloop.xpm_p | P | pfet | 4/1 | 14.60 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
+| xloop.xpmo_p | P | pfet | 4/1 | 14.61 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
+| xloop.xpm_n | N | pfet | 4/1 | 14.60 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
+| xloop.xpmo_n | N | pfet | 4/1 | 14.61 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
+| xexp.xpi_p | P | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xpic_p | P | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xm1_p | P | nfet | 4/2 | 14.31 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xexp.xm2_p | P | nfet | 4/2 | 9.22 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xexp.xps_p | P | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
+| xexp.xrs_p | P | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
+| xexp.xm3_p | P | nfet | 4/2 | 27.11 | 26.7 | 3.65 | 1 | 1.00 | 3.65 |
+| xexp.xm4a_p | P | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xm4b_p | P | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xpi_n | N | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xpic_n | N | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
+| xexp.xm1_n | N | nfet | 4/2 | 14.31 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xexp.xm2_n | N | nfet | 4/2 | 9.22 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
+| xexp.xps_n | N | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
+| xexp.xrs_n | N | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
+| xexp.xm3_n | N | nfet | 4/2 | 27.11 | 26.7 | 3.65 | 1 | 1.00 | 3.65 |
+| xexp.xm4a_n | N | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xm4b_n | N | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
 | Part | σ (%) |
 |---|---|
-| side P | 19.03 |
-| side N | 19.03 |
-| shared | 7.21 |
-| differential gain | 15.27 |
+| side P | 19.02 |
+| side N | 19.02 |
+| shared | 7.20 |
+| differential gain | 15.25 |
 | target | 2.50 |
