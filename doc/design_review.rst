@@ -24,7 +24,7 @@ named there, at tt on the schematic unless stated.
      - k = 3 runs the core at 15 nA. Units shrank to w=4 l=2 (translinear)
        and w=4 l=1 (pfet mirrors) after the sweep in the design notes, and
        the expander sinks 3·Ig_f at its E node.
-     - imd rows at tt, ss_cold and ff_hot (-44.2 dBc at tt), imd_compare,
+     - imd rows at tt, ss_cold and ff_hot (-44.3 dBc at tt), imd_compare,
        and the moving-pole table of doc/budgets.md
    * - R2
      - The compressor's g_f passes a pfet mirror, the expander's does not,
@@ -44,9 +44,9 @@ named there, at tt on the schematic unless stated.
        the spread is larger still. The C-node sinks take their DC from the
        DAC's unit array through the fold, and the D source and A sink of a
        half sit side by side.
-     - trim_yield (14 of 30 at ss_cold), the sigma table of doc/budgets.md,
-       and the project's row imd_mismatch (five seeds at ss_cold, -43.3 to
-       -47.0 dBc)
+     - trim_yield (18 of 30 at ss_cold), the sigma table of doc/budgets.md,
+       and the project's row imd_mismatch (five seeds at ss_cold, -43.5 to
+       -46.4 dBc)
    * - R4
      - The plan's noise count left out devices that the topology needs, and
        flicker is about a quarter of the power.
@@ -84,7 +84,7 @@ named there, at tt on the schematic unless stated.
      - serious
      - k = 3. The trough is 1.6 nA in the imd bench at tt.
      - the project's row imd_mismatch, imd on five seeded mismatch samples
-       at ss_cold in CI (-43.3 to -47.0 dBc)
+       at ss_cold in CI (-43.5 to -46.4 dBc)
    * - M1
      - With a fold, a pfet source of Io leaves the common-gate device without
        current, and the C-node sinks vanish.
@@ -130,7 +130,7 @@ named there, at tt on the schematic unless stated.
    * - S1
      - Users are told to supply 10 nA/g, but no bench uses that bias. With
        10 nA/g that follows g at once, integrator 1's trough falls from 1.6
-       to 0.76 nA and the sum product rises from -44.2 to -37.2 dBc (imd
+       to 0.76 nA and the sum product rises from -45.7 to -37.2 dBc (imd
        bench with that bias, tt, one run outside CI). A fast rise of g
        would cut integrator 1 off.
      - serious

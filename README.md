@@ -79,19 +79,19 @@ with low capacitance).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Cutoff, code trimmed at 27 C, 1.8 V and held over 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 7.96 to 8.20 | 7.80 to 8.10 | 7.87 to 8.14 | trim | met |
-| Gain at 1 kHz | ±0.7 dB | -0.21 | -0.62 | +0.20 | ac | met |
-| Difference product, g moving | ≤ -36 dBc | -44.2 | -45.1 | -43.2 | imd | met |
+| Cutoff, code trimmed at 27 C, 1.8 V and held over 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 7.96 to 8.20 | 7.79 to 8.10 | 7.86 to 8.14 | trim | met |
+| Gain at 1 kHz | ±0.7 dB | -0.02 | -0.44 | +0.41 | ac | met |
+| Difference product, g moving | ≤ -36 dBc | -44.3 | -45.3 | -43.2 | imd | met |
 | Sum product, g moving | ≤ -36 dBc | -45.7 | -45.9 | -45.4 | imd | met |
-| Worse product, whole macro at typical | ≤ -36 dBc | -44.2 | | | imd | met |
-| Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 14 of 30 | | trim | pending |
+| Worse product, whole macro at typical | ≤ -36 dBc | -44.3 | | | imd | met |
+| Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 18 of 30 | | trim | pending |
 | Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 55.1 | 57.0 | 53.8 | noise | pending |
-| Supply current, g = 1 | ≤ 1000 nA | 718 | | | idd | met |
+| Supply current, g = 1 | ≤ 1000 nA | 721 | | | idd | met |
 | Model against transistors on IMD | ≤ 3 dB | | | | model | not built |
 | Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | | | | model | not built |
-| IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 21.9 | 23.8 | 20.0 | imd_compare | met |
-| Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -37.4 | -37.7 | -36.7 | imd_bias | met |
-| Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -43.3 to -47.0 | | imd | met |
+| IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 21.9 | 23.9 | 20.0 | imd_compare | met |
+| Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -37.4 | -37.8 | -36.7 | imd_bias | met |
+| Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -43.5 to -46.4 | | imd | met |
 
 ![Differential response at g = 1 and code 16](doc/ac_response.png)
 
@@ -113,10 +113,10 @@ Supply current by block (scripts/budgets.py, .op at tt):
 |---|---|
 | bias | 61.7 |
 | DAC, with the Io sources and the 223 nA XS rail source | 366.1 |
-| compressor | 149.9 |
-| loop mirror | 59.8 |
-| expander | 79.9 |
-| all branches, equal to I(VDD) of the same .op | 717.5 |
+| compressor | 151.4 |
+| loop mirror | 60.4 |
+| expander | 81.1 |
+| all branches, equal to I(VDD) of the same .op | 720.6 |
 
 The largest noise contributors on Ip − In (noise bench at tt, 55.1 pA in
 all), each of them twice, once per side:
@@ -139,11 +139,11 @@ Other budgets:
 |---|---|---|---|
 | g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -1.0° | gpath at tt |
 | the same, expander g_f | ≤ 2° | -0.2° | gpath at tt |
-| the same, IC against its 90° lead | ≤ 2° | -4.0° | gpath at tt |
+| the same, IC against its 90° lead | ≤ 2° | -3.9° | gpath at tt |
 | gate load on each C node against CG | ≤ 1 % of C | 0.61 % (C1P, C1N) | scripts/budgets.py, .op at tt |
 | sum of moving-pole products (plan's rule) | ≤ -46 dBc | -46.0 dBc, of which -46.5 from the fold node NF | scripts/budgets.py, .op at tt |
 | least headroom, VDS above 0.12 V | 80 mV | 65 mV (compressor output mirror) | scripts/budgets.py, .op at ss, 1.5 V, 0 C |
-| gain sigma from mismatch, differential | ≤ 2.5 % | 15.3 % estimated, 0.84 dB (10 %) simulated | scripts/budgets.py at ss; trim bench with 30 samples at tt |
+| gain sigma from mismatch, differential | ≤ 2.5 % | 15.3 % estimated, 1.23 dB (15 %) simulated | scripts/budgets.py at ss; trim bench with 30 samples at tt |
 
 The fold node NF carries Io − IC rather than a g-scaled current, so its line
 is really the IC phase error above. The moving-pole rule puts every
@@ -161,7 +161,7 @@ the core through the generator's pole at about 5.65 kHz.
 signoff/pending lists what is not met or not built, each with its reason.
 The noise is 38 % over its limit, because every compressor and expander
 device adds about one input device of shot noise. The gain spread from
-mismatch (0.84 dB sigma in the trim bench at tt) fails the yield row, because
+mismatch (1.23 dB sigma in the trim bench at tt) fails the yield row, because
 the small units that the IMD rows need match poorly. The Python model, the
 drawn core, their two faults and the datasheet are not built yet, and neither
 are the make targets for the g step, the input overload and imd on five
