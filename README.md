@@ -42,9 +42,9 @@ The project needs these tools on the machine:
 
 `.ci/run` installs the Python packages and runs `make check`, then prints
 signoff/pending. Other targets are `make tables` (the gm/ID tables, a minute
-of ngspice), `make reference` (the uncompensated bench netlist) and
-`make plots` (the two curves below) and `make gstep` (a step of g from 1/16
-to 1 and back at the three corners, recorded outside CI).
+of ngspice), `make reference` (the uncompensated bench netlist), `make plots`
+(the two curves below) and `make gstep` (a step of g from 1/16 to 1 and back
+at the three corners, recorded outside CI).
 
 ## Pins
 
