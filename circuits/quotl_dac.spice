@@ -72,4 +72,9 @@ cw_nio NIO VSS 40f
 cw_f F VSS 5f
 cw_sum SUM VSS 10f
 cw_dn DN VSS 3f
+cw_b0 B0 VSS 1f
+cw_b1 B1 VSS 1f
+cw_b2 B2 VSS 1f
+cw_b3 B3 VSS 1f
+cw_b4 B4 VSS 1f
 .ends quotl_dac
