@@ -2,8 +2,8 @@
 *
 * The IREF pin is the gate line of every Iref copy (nfet w=4 l=8, VGS
 * 0.430 V at 10 nA and VA 9.8 V, tables, tt, l=8). From it
-* come the pfet Iref line PREF, the loop mirror's cascode gate PCAS and the
-* nfet cascode gate VCN.
+* come the pfet Iref line PREF, the cascode gate PCAS of every pfet signal
+* mirror and the nfet cascode gate VCN.
 .subckt quotl_bias VDD VSS IREF PREF PCAS VCN
 
 * IREF diode, same unit as every Iref sink
@@ -22,6 +22,8 @@ xnv PV IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpvc VCN PV VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xv2 VCN VCN VB1 VB1 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* p-well junction of the stacked diode, taken at the 16 fF of a w=4 l=4 well
+* although this well is larger; only VCN's settling depends on it
 cj_v2 VB1 VDD 16f
 xv1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -25,8 +25,8 @@ xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * cascode holds the output device's drain near one VGS, as on its diode
 xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy gates, eight to match the nine gates on CG
-* Drain, source and body at VSS. budgets.md shows 38 fF each against 30 fF
-* for a conducting copy, 0.6 % of C in all, inside the 1 % allowed.
+* Drain, source and body at VSS. The gate-load budget table gives 38 fF each
+* against 30 fF for a conducting copy, 0.6 % of C in all, inside the 1 %.
 xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -139,7 +139,7 @@ xc_gd CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * n-well sits on F, so body effect does not tie F to VDD.
 xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same unit as the four sinks so the copy is 1:1; w=4 l=8 for matching
-* (sigma 1.1 % from tables/mismatch.csv), VGS 0.444 V at 14 nA (tt)
+* (sigma 1.7 % from tables/mismatch.csv), VGS 0.444 V at 14 nA (tt)
 xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drain rail of the translinear M3 devices

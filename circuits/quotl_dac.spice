@@ -1,10 +1,12 @@
 * QUOTL tuning DAC
 *
-* Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref, with Io_mid near
-* 13.8 nA so that code 16 gives 8 kHz at tt, 27 C (C = 10 pF, n = 1.50).
+* Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref. Code 16 gives
+* 14.8 nA and 7.99 kHz at tt, 27 C (ac bench; n 1.55 from the tables at l=2,
+* C 10 pF plus 0.33 to 0.39 pF of device load).
 * Every Io source and sink of the five halves hangs on the two Io lines
 * here: pfet sources on IOS (w=16 l=4, VSG 0.82 V and VA 73 V at 14 nA,
-* tables, tt) and nfet sinks on NIO (w=4 l=8, VGS 0.444 V, sigma 1.1 %).
+* tables, tt) and nfet sinks on NIO (w=4 l=8, VGS 0.444 V, sigma 1.7 % from
+* tables/mismatch.csv).
 * The CG sink sits in the core on NIO.
 .subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XS NIO

@@ -97,7 +97,7 @@ named there, at tt on the schematic unless stated.
        so the uncompensated products are near -23 dBc.
      - minor
      - imd prints the g_f modulation depth.
-     - imd (gf_depth_pct 14.7 at tt), datasheet later
+     - imd (gf_depth_pct 14.6 at tt), datasheet later
    * - M3
      - The supply-drift line read "≥ 1 %".
      - minor

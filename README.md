@@ -67,7 +67,8 @@ follows that law still leaves integrator 1 without current for about 40 µs
 (gstep bench); the output recovers within 1.5 ms and nothing latches.
 
 The output current depends on the OUTP and OUTN pin voltage through the
-output devices' VA of about 5 V. Every figure below holds the pins at 0.6 V.
+output devices' VA of about 5 V (nfet at l=2, tables/gmid_nfet_01v8.csv, tt).
+Every figure below holds the pins at 0.6 V.
 
 ## Results
 
@@ -142,7 +143,7 @@ Other budgets:
 | the same, IC against its 90° lead | ≤ 2° | -3.9° | gpath at tt |
 | gate load on each C node against CG | ≤ 1 % of C | 0.61 % (C1P, C1N) | scripts/budgets.py, .op at tt |
 | sum of moving-pole products (plan's rule) | ≤ -46 dBc | -46.0 dBc, of which -46.5 from the fold node NF | scripts/budgets.py, .op at tt |
-| least headroom, VDS above 0.12 V | 80 mV | 65 mV (compressor output mirror) | scripts/budgets.py, .op at ss, 1.5 V, 0 C |
+| least headroom, VDS above 0.12 V | 80 mV | 64 mV (compressor output mirror) | scripts/budgets.py, .op at ss, 1.5 V, 0 C |
 | gain sigma from mismatch, differential | ≤ 2.5 % | 15.3 % estimated, 1.23 dB (15 %) simulated | scripts/budgets.py at ss; trim bench with 30 samples at tt |
 
 The fold node NF carries Io − IC rather than a g-scaled current, so its line
@@ -153,7 +154,7 @@ outside CI, at an earlier sizing with the expander's three-unit diode,
 normalised each stage's output by V(C_G) and found about -48 dBc after the
 compressor, -50 dBc after the core and -42.5 dBc at the output.
 
-The g_f modulation depth at the core is 14.7 % (imd bench, tt), and g reaches
+The g_f modulation depth at the core is 14.6 % (imd bench, tt), and g reaches
 the core through the generator's pole at about 5.65 kHz.
 
 ## Open items
