@@ -23,10 +23,26 @@ def with_overrides(overrides):
     return measure
 
 
-def write_sweep(path, fc, columns=3):
+# gain trim: the DAC scales the gain by 0.58 + code·1.14/127, and this sample needs code 50.3
+GAIN_STEP = 1.14 / 127
+GAIN_SCALE = 1 / (0.58 + 50.3 * GAIN_STEP)
+
+
+def linear_gain_db(gain_code):
+    return 20 * math.log10(GAIN_SCALE * (0.58 + gain_code * GAIN_STEP))
+
+
+def both_with_overrides(fc_overrides=None, gain_overrides=None):
+    def measure(code, gain_code):
+        fc = (fc_overrides or {}).get(code, linear_fc(code))
+        return fc, (gain_overrides or {}).get(gain_code, linear_gain_db(gain_code))
+    return measure
+
+
+def write_sweep(path, fc, columns=3, gain_db=0.0):
     frequency = 10.0 * 10 ** (np.arange(161) / 40)
     ratio = frequency / fc
-    response = 1 / (1 - ratio ** 2 + 1j * math.sqrt(2) * ratio)
+    response = 10 ** (gain_db / 20) / (1 - ratio ** 2 + 1j * math.sqrt(2) * ratio)
     with open(path, "w") as handle:
         for f, h in zip(frequency, response):
             if columns == 3:
@@ -102,6 +118,76 @@ def test_nan_measurement_fails():
         trim.search(lambda code: None)
 
 
+# Gain code prediction
+
+def test_predicts_nearest_gain_code():
+    # a line in dB through the same readings would give 53
+    assert trim.predict_gain_code(24, linear_gain_db(24), 72, linear_gain_db(72)) == 50
+
+
+def test_predicts_same_gain_code_in_swapped_order():
+    assert trim.predict_gain_code(72, linear_gain_db(72), 24, linear_gain_db(24)) == 50
+
+
+def test_gain_prediction_is_clamped():
+    assert trim.predict_gain_code(24, 3.0, 72, 6.0) == 0
+    assert trim.predict_gain_code(24, -9.0, 72, -8.0) == 127
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((24, -1.0, 24, 1.0), "different gain codes"),
+    ((24, 1.0, 72, -1.0), "does not rise"),
+    ((24, math.nan, 72, 1.0), "finite number"),
+    ((24, "garbage", 72, 1.0), "finite number"),
+    ((24, -1.0, 128, 1.0), "gain code"),
+    ((-1, -1.0, 72, 1.0), "gain code"),
+])
+def test_gain_prediction_rejects(arguments, message):
+    with pytest.raises(DataError, match=message):
+        trim.predict_gain_code(*arguments)
+
+
+# Search of both codes
+
+def test_search_both_finds_both_codes():
+    result = trim.search_both(both_with_overrides())
+    assert (result.code, result.gain_code, result.inside) == (12, 50, True)
+    assert result.gain_db == pytest.approx(linear_gain_db(50))
+    assert sorted(result.measured) == [(8, 24), (12, 50), (24, 72)]
+
+
+def test_search_both_swapped_first_codes():
+    result = trim.search_both(both_with_overrides(), first_codes=(24, 8), gain_first_codes=(72, 24))
+    assert (result.code, result.gain_code, result.inside) == (12, 50, True)
+
+
+def test_gain_miss_steps_the_gain_code_alone():
+    result = trim.search_both(both_with_overrides(gain_overrides={50: -0.3, 51: -0.05}))
+    assert (result.code, result.gain_code, result.inside) == (12, 51, True)
+    assert sorted(result.measured) == [(8, 24), (12, 50), (12, 51), (24, 72)]
+
+
+def test_high_gain_steps_down():
+    result = trim.search_both(both_with_overrides(gain_overrides={50: 0.25, 49: 0.02}))
+    assert (result.code, result.gain_code, result.inside) == (12, 49, True)
+
+
+def test_both_misses_step_together():
+    result = trim.search_both(both_with_overrides({12: 7840.0, 13: 8010.0}, {50: -0.3, 51: 0.0}))
+    assert (result.code, result.gain_code, result.inside) == (13, 51, True)
+
+
+def test_gain_stepping_stops_after_two_codes():
+    result = trim.search_both(both_with_overrides(gain_overrides={50: -0.5, 51: -0.4, 52: -0.3, 53: 0.0}))
+    assert (result.code, result.gain_code, result.inside) == (12, 52, False)
+
+
+@pytest.mark.parametrize("reading", [None, 8000.0, (8000.0,), (8000.0, math.nan), (math.nan, 0.0)])
+def test_garbled_point_fails(reading):
+    with pytest.raises(DataError):
+        trim.search_both(lambda code, gain_code: reading)
+
+
 # Sweep files
 
 @pytest.mark.parametrize("columns", [3, 2])
@@ -133,3 +219,26 @@ def test_command_line_over_sweep_files(tmp_path, capsys):
 def test_command_line_missing_code_file(tmp_path):
     write_sweep(tmp_path / "code08.txt", linear_fc(8))
     assert trim.main([str(tmp_path / "code{code:02d}.txt")]) != 0
+
+
+def test_point_from_sweep_file(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", 7900.0, gain_db=-0.42)
+    fc, gain_db = trim.point_from_sweep_file(path)
+    assert fc == pytest.approx(7900.0, rel=0.002)
+    assert gain_db == pytest.approx(-0.42, abs=0.005)
+
+
+def test_garbled_point_file_fails():
+    with pytest.raises(DataError, match=":6:"):
+        trim.point_from_sweep_file(CASES / "trim_sweep_garbled.txt")
+
+
+def test_command_line_over_both_codes(tmp_path, capsys):
+    for code in (8, 12, 24):
+        for gain_code in (24, 50, 72):
+            write_sweep(tmp_path / f"code{code:02d}_gain{gain_code:03d}.txt", linear_fc(code),
+                        gain_db=linear_gain_db(gain_code))
+    assert trim.main([str(tmp_path / "code{code:02d}_gain{gain_code:03d}.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert (printed["code"], printed["gain_code"], printed["pass"]) == ("12", "50", "1")
+    assert float(printed["gain_1k_db"]) == pytest.approx(linear_gain_db(50), abs=0.005)
