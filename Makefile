@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff tables reference plots gstep clean
+.PHONY: sim check test signoff tables reference plots gstep sensitivity crossings clean
 
 # imd bench at tt, figures printed
 sim:
@@ -35,6 +35,16 @@ gstep:
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner tt
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ss_cold
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ff_hot
+
+# change of the worse IMD product with 50 fF at each node, about 20 minutes
+sensitivity:
+	$(PYTHON) scripts/imd_sensitivity.py --jobs 2
+
+# ac, noise and imd at the crossings of process, supply and temperature, recorded outside CI
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/quotl.toml ac noise imd --corner ss_cold,ff_hot --at vdd=1.5,1.98 --at temp=0,70 \
+		--samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # README curves from the ac and imd benches at tt
 plots:
