@@ -5,15 +5,31 @@
 * body. From tables/gmid_nfet_01v8.csv at l=2 and 15 nA: VGS 0.416 V, gm/ID
 * 24.9, n 1.55, cgg 31 fF (tt, 27 C) and VGS 0.466 V (ss, 0 C), so the D
 * node at two VGS stays under 0.95 V. The unit is small on purpose: every
-* A node carries a current that moves with g, and its gate area sets a pole
-* that moves with it (design notes, IMD sweep of unit sizes).
+* A and D node carries a current that moves with g, and its gate area sets a
+* pole that moves with it (design notes, IMD sweep of unit sizes).
+*
+* M4 and M5, whose gates sit on the 10 pF C nodes, and M1 of integrator 2
+* are four units each, two in parallel over two in parallel, for a quarter
+* of the unit's flicker noise. The composite keeps the unit's W/L and bin: at
+* the same VGS it carries 1.054 to 1.079 times the unit's current over the
+* corners, where a single w=8 l=4 device carries 1.39 to 1.74 times. Only
+* M4 of integrator 1 has no composite partner in its loop, so its ratio
+* moves that integrator's gain by about 1 % over temperature (design notes).
+*
+* Matched groups, each drawn together:
+*   - each half's loop: M1 to M5 and the half's cascode
+*   - the Ig_f copies xm4_g to xm12_g with the dummy gates of every C node
+*   - the Io sinks on NIO: xs_1p to xs_2n and xs_g
+*   - the fold mirror: xnf and xf_1p to xf_2n
+*   - the XS holder xh with its bias stack xha, xhb, xhr
 *
 * Devices whose source is off VSS sit in their own p-well in deep n-well.
-* Each well's junction to the deep n-well (24 um2, 20 um) is an 11 fF
-* capacitor to VDD, the kit's pw2dn figure at 1.4 V reverse. The pw2dn diode
+* Each well's junction to the deep n-well is a capacitor to VDD at the
+* kit's pw2dn figure at 1.4 V reverse, 11 fF for the 24 um2 well of a w=4
+* l=2 device and in proportion to well area for the others. The pw2dn diode
 * itself stalls the operating point, so only its capacitance is kept.
 .subckt quotl_core VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F
-+ L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN NIO
++ L1P L1N X2P X2N GMC GAP GAN GEP GEN XS XG NIO
 
 * half 1P
 xm1_1p A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,21 +37,26 @@ xm2_1p D1P D1P A1P A1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 cj2_1p A1P VDD 11f
 xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1p C1P VDD 11f
-xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode holds the output device's drain near one VGS, as on its diode
-xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummy gates, eight to match the nine gates on CG
-* Drain, source and body at VSS. The gate-load budget table gives 38 fF each
-* against 30 fF for a conducting copy, 0.6 % of C in all, inside the 1 %.
+xm4a_1p K1P C1P S4_1P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_1p K1P C1P S4_1P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_1p S4_1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d_1p S4_1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
+xk_1p L1P XB2 K1P K1P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_k1p K1P VDD 8f
+* dummy gates, so the C node carries the gate load of CG
+* Drain, source and body at VSS. A dummy unit loads its node with 38 fF
+* against 30 fF for a conducting one, so the count is set by the gate-load
+* table of the budgets, not by the number of gates on CG.
 xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy4_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy5_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy6_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy7_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy8_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_1p C1P NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C-node sink, its DC part Io - Ib from NIO and Ib - IC from the fold
+* w=10.74 takes 2/3 of the w=16 diode's Io in the same bin, sigma 1.1 %
+* (gm/ID 27.3 at ss, 0 C, A_VT from tables/mismatch.csv). Ib = Io/3.
+xs_1p C1P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
+xf_1p C1P NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_1pa C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1pb C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1pc C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -47,61 +68,71 @@ xm2_1n D1N D1N A1N A1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 cj2_1n A1N VDD 11f
 xm3_1n XS D1N C1N C1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1n C1N VDD 11f
-xm4_1n K1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_1n L1N VCN K1N VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_1n K1N C1N S4_1N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_1n K1N C1N S4_1N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_1n S4_1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d_1n S4_1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
+xk_1n L1N XB2 K1N K1N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_k1n K1N VDD 8f
 xy1_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy4_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy5_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy6_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy7_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy8_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_1n C1N NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_1n C1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
+xf_1n C1N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_1na C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1nb C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1nc C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1nd C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * half 2P, with the feedback copy of I2 into A1P and the copy to the expander
-xm1_2p A2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a_2p A2P A2P S1_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b_2p A2P A2P S1_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c_2p S1_2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1d_2p S1_2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2p D2P D2P A2P A2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj2_2p A2P VDD 11f
 xm3_2p XS D2P C2P C2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_2p C2P VDD 11f
-xm4_2p A1P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_2p K2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_2p X2P VCN K2P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy1_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy2_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy3_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy4_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy5_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy6_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy7_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_2p C2P NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_2p A1P C2P S4_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_2p A1P C2P S4_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_2p S4_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d_2p S4_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5a_2p K2P C2P S5_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b_2p K2P C2P S5_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5d_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk_2p X2P XB2 K2P K2P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_k2p K2P VDD 8f
+xs_2p C2P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
+xf_2p C2P NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2pa C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2pb C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2pc C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2pd C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
-* half 2N
-xm1_2n A2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half 2N, with the feedback copy of I2 into A1N and the copy to the expander
+xm1a_2n A2N A2N S1_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b_2n A2N A2N S1_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c_2n S1_2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1d_2n S1_2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2n D2N D2N A2N A2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj2_2n A2N VDD 11f
 xm3_2n XS D2N C2N C2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_2n C2N VDD 11f
-xm4_2n A1N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_2n K2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_2n X2N VCN K2N VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy1_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy2_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy3_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy4_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy5_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy6_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy7_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_2n C2N NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_2n A1N C2N S4_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_2n A1N C2N S4_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_2n S4_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d_2n S4_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5a_2n K2N C2N S5_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b_2n K2N C2N S5_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5d_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk_2n X2N XB2 K2N K2N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_k2n K2N VDD 8f
+xs_2n C2N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
+xf_2n C2N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2na C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nb C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nc C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -116,7 +147,8 @@ cj2_g IG VDD 11f
 xm3_g F DG CG CG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_g CG VDD 11f
 xm4_g KG CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_g GMC VCN KG VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk_g GMC XB2 KG KG sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_kg KG VDD 8f
 xm5_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -126,31 +158,44 @@ xm10_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xm11_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C_G sink, plain Io on the DAC's nfet line
-xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc_ga CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gb CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gc CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gd CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * compensation fold
-* F takes 2·Io from the DAC and Io + IC from xm3_g, so Io - IC flows down
-* the common-gate pfet. Its gate sits at VSS, which puts F one VSG above
-* ground (0.75 to 0.9 V), clear of CG + vds_sat and of VDD - 0.12 V. Its
-* n-well sits on F, so body effect does not tie F to VDD.
-xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same unit as the four sinks so the copy is 1:1; w=4 l=8 for matching
-* (sigma 1.7 % from tables/mismatch.csv), VGS 0.444 V at 14 nA (tt)
-xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* F takes Io + Ib from the DAC and Io + IC from xm3_g, so Ib - IC flows down
+* the common-gate pfet into the NF diode. Its gate sits at VSS, which puts F
+* one VSG above ground (0.64 to 0.80 V), clear of CG + vds_sat and of
+* VDD - 0.12 V. Its n-well sits on F, so body effect does not tie F to VDD.
+* w=1 l=1 keeps F's capacitance low, because F and NF set IC's lag.
+xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NF diode and the four copies are one size, so each copy is 1:1. w=1 l=2
+* at Ib = 5 nA (VGS 0.43 V, gm/ID 24.7, tables, tt) puts NF's pole near
+* 420 kHz. Their sigma of 7.4 % (ss, 0 C) enters each sink at a third.
+xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drain rail of the translinear M3 devices
-* XS takes sixteen Io units from the DAC and holds one pfet VSG above VSS, so
-* every M3 sees about the VDS of its diode M2 whatever VDD is. The nfet's
-* weak-inversion VA is only 8 V (tables, l=4), so a drain at VDD would move
-* each loop's gain by 6 % over the supply range. The n-well of xcs sits on
-* XS for the same reason as the fold's.
-xcs VSS VSS XS XS sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The follower xh passes the M3 currents alone and holds XS at two VGS of
+* the unit, so every M3 sees the VDS of its diode M2 at every corner and
+* supply. Its gate XG sits one replica VGS above XB2, where two diodes at
+* the unit's density (xha, xhb, 2.7 nA from the DAC) stand in for M1 and M2.
+* xh and xhr run at about the same density, 1.9 nA a square, so their VGS
+* cancel and XS stays within 11 mV of D over the three corners.
+* XG reaches 1.36 V at ss, 1.5 V, 0 C, which leaves the DAC's pfet feed
+* 0.14 V of VSD.
+xh VDD XG XS XS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+cj_h XS VDD 106f
+xhr XG XG XB2 XB2 sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+cj_hr XB2 VDD 5f
+xhb XB2 XB2 XB1 XB1 sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+cj_hb XB1 VDD 9f
+xha XB1 XB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * estimated wire loads
+* The fold mirror is drawn as one group, so NF is a short wire; the C nodes
+* carry the long runs to their sinks.
 cw_a1p A1P VSS 5f
 cw_a1n A1N VSS 5f
 cw_a2p A2P VSS 5f
@@ -167,8 +212,11 @@ cw_c2p C2P VSS 20f
 cw_c2n C2N VSS 20f
 cw_cg CG VSS 20f
 cw_f F VSS 5f
-cw_nf NF VSS 20f
+cw_nf NF VSS 10f
 cw_xs XS VSS 60f
+cw_xg XG VSS 5f
+cw_xb1 XB1 VSS 2f
+cw_xb2 XB2 VSS 5f
 cw_k1p K1P VSS 2f
 cw_k1n K1N VSS 2f
 cw_k2p K2P VSS 2f
