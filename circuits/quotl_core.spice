@@ -8,13 +8,14 @@
 * A and D node carries a current that moves with g, and its gate area sets a
 * pole that moves with it (design notes, IMD sweep of unit sizes).
 *
-* M4 and M5, whose gates sit on the 10 pF C nodes, and M1 of integrator 2
-* are four units each, two in parallel over two in parallel, for a quarter
-* of the unit's flicker noise. The composite keeps the unit's W/L and bin: at
-* the same VGS it carries 1.054 to 1.079 times the unit's current over the
-* corners, where a single w=8 l=4 device carries 1.39 to 1.74 times. Only
-* M4 of integrator 1 has no composite partner in its loop, so its ratio
-* moves that integrator's gain by about 1 % over temperature (design notes).
+* In integrator 2, M1, M4 and M5 are four units each, two in parallel over
+* two in parallel, for a third of the unit's noise power. The composite keeps
+* the unit's W/L and bin, but at the same VGS it carries 1.054 to 1.079 times
+* the unit's current over the corners (a single w=8 l=4 device 1.39 to 1.74
+* times). M1 cancels that factor in the half's copies of I2, so the copies
+* stay exact at every corner. M4 of integrator 1 has no such partner short of
+* a composite M1 on A1, whose capacitance cost 0.5 dB of IMD, so it stays a
+* unit (design notes).
 *
 * Matched groups, each drawn together:
 *   - each half's loop: M1 to M5 and the half's cascode
@@ -37,10 +38,7 @@ xm2_1p D1P D1P A1P A1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 cj2_1p A1P VDD 11f
 xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1p C1P VDD 11f
-xm4a_1p K1P C1P S4_1P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_1p K1P C1P S4_1P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_1p S4_1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4d_1p S4_1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
 xk_1p L1P XB2 K1P K1P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_k1p K1P VDD 8f
@@ -52,6 +50,8 @@ xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy2_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy4_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy5_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy6_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C-node sink, its DC part Io - Ib from NIO and Ib - IC from the fold
 * w=10.74 takes 2/3 of the w=16 diode's Io in the same bin, sigma 1.1 %
 * (gm/ID 27.3 at ss, 0 C, A_VT from tables/mismatch.csv). Ib = Io/3.
@@ -68,10 +68,7 @@ xm2_1n D1N D1N A1N A1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 cj2_1n A1N VDD 11f
 xm3_1n XS D1N C1N C1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1n C1N VDD 11f
-xm4a_1n K1N C1N S4_1N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_1n K1N C1N S4_1N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_1n S4_1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4d_1n S4_1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_1n K1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
 xk_1n L1N XB2 K1N K1N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_k1n K1N VDD 8f
@@ -79,6 +76,8 @@ xy1_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy2_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy4_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy5_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy6_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_1n C1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_1n C1N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_1na C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2

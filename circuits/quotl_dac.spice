@@ -1,26 +1,35 @@
 * QUOTL tuning DAC
 *
 * Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref. Code 16 gives
-* 14.8 nA and 7.99 kHz at tt, 27 C (ac bench; n 1.55 from the tables at l=2,
-* C 10 pF plus 0.33 to 0.39 pF of device load).
+* 14.9 nA at tt, 27 C.
 * Every Io source and sink of the five halves hangs on the two Io lines
 * here: pfet sources on IOS (w=16 l=4, VSG 0.82 V and VA 73 V at 14 nA,
-* tables, tt) and nfet sinks on NIO (w=4 l=8, VGS 0.444 V, sigma 1.7 % from
-* tables/mismatch.csv).
-* The CG sink sits in the core on NIO.
+* tables, tt) and nfet sinks on NIO (w=16 l=8, sigma 0.9 % from
+* tables/mismatch.csv at gm/ID 27). The C-node and CG sinks sit in the core
+* on NIO.
+*
+* Matched groups, each drawn together:
+*   - the pfet Io sources on IOS: xpm, xpd_1p to xpd_g, xpf, xpn
+*   - the nfet Io sinks on NIO: xnn, xna_1p to xna_g
+*
+* A copy whose width differs from the unit's sits in the unit's bin (W of
+* 7 um or more), where the current follows W plus 1.12 um for the pfet
+* and W less 0.21 um for the nfet at l=8 (.op of the kit's models at the
+* three corners, within 0.3 %).
 .subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XG NIO
 
 * reference diode
-* w=22.3 puts code 16 at 8.0 kHz at tt, 27 C (ac bench), and keeps the LSB
-* device at 0.53 um, above the 0.42 um minimum
+* xpr takes Iref/2, and the IOS diode below takes Io/2, which saves 12 nA
+* of supply without a change of the unit widths. w=22.3 keeps the LSB
+* device at 0.53 um, above the 0.42 um minimum.
 xpr NDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
 xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=22.3 l=8 ad=6.47 as=6.47 pd=45.18 ps=45.18
 
-* base, 0.75·Io_mid = 1.035·Iref
+* base, 0.75·Io_mid at half scale on SUM
 xbase SUM NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24.84 l=8 ad=7.2 as=7.2 pd=50.3 ps=50.3
 
-* binary units of Io_mid/62, each through a switch on its TRIM pin
+* binary units of Io_mid/62 at half scale, each through a switch on its TRIM pin
 * The units keep l=8 of the reference diode so the ratios are widths only.
 * The switches are minimum size, since they pass static nA currents.
 xb0 B0 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=0.534 l=8 ad=0.16 as=0.16 pd=1.65 ps=1.65
@@ -39,17 +48,19 @@ xs4 SUM TRIM4 B4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * follow VDD through the nfet's 8 V of VA.
 xkd IOS VCN SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pfet Io line and the D sources of the five halves
+* pfet Io line at Io/2 and the D sources of the five halves
 xpm IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
 xpd_1p D1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpd_1n D1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpd_2p D2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpd_2n D2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpd_g DG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* fold source, 2·Io as two units
+* fold source, Io + Ib with Ib = Io/3
 xpf F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=21.71 l=4 ad=6.296 as=6.296 pd=44 ps=44
 
-* XS rail source, sixteen units against about 9·Io drawn by the M3 devices
+* feed of the XS holder's bias stack in the core, 2.7 nA at tt
+* Two w=1 l=4 devices in series, because the w=1 bins at l=6 and l=8 fail the
+* model's parameter check (negative pclm) at ss.
 xpxa XG IOS SX VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpxb SX IOS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -74,6 +85,8 @@ cw_nio NIO VSS 40f
 cw_f F VSS 5f
 cw_sum SUM VSS 10f
 cw_dn DN VSS 3f
+cw_xg XG VSS 3f
+cw_sx SX VSS 1f
 cw_b0 B0 VSS 1f
 cw_b1 B1 VSS 1f
 cw_b2 B2 VSS 1f
