@@ -54,9 +54,11 @@ C_NODES = ["xcore.c1p", "xcore.c1n", "xcore.c2p", "xcore.c2n", "cg"]
 REFERENCE_NODE = "cg"
 
 # g-scaled nodes and the diode or translinear device that sets each
+# A setter written a+b is the parallel top pair of a composite of two units in
+# series, which counts as one device of their summed W and twice their L.
 POLE_NODES = [
     ("a1p", "xcore.xm1_1p"), ("a1n", "xcore.xm1_1n"),
-    ("a2p", "xcore.xm1_2p"), ("a2n", "xcore.xm1_2n"),
+    ("a2p", "xcore.xm1a_2p+xcore.xm1b_2p"), ("a2n", "xcore.xm1a_2n+xcore.xm1b_2n"),
     ("xcomp.ocp", "xcomp.xpo_p"), ("xcomp.ocn", "xcomp.xpo_n"),
     ("l1p", "xloop.xpm_p"), ("l1n", "xloop.xpm_n"),
     ("x2p", "xexp.xpi_p"), ("x2n", "xexp.xpi_n"),
@@ -78,13 +80,24 @@ SENSITIVITY = [
     (r"xexp\.x(ps|rs)_[pn]", 1.0),
     (r"xexp\.xpic?_[pn]", 1.0),
     (r"xcore\.xm([4-9]|1[0-2])_g", 1.0),
-    (r"xcore\.xm5_2[pn]", 1.0),
-    (r"xcore\.xm[1-4]_[12][pn]", 0.5),
+    (r"xcore\.xm5[a-d]?_2[pn]", 1.0),
+    (r"xcore\.xm[1-4][a-d]?_[12][pn]", 0.5),
     (r"xloop\.xpmo?_[pn]", 0.5),
     (r"xdac\.x(pd|na)_[12][pn]", 0.5),
-    (r"xcore\.xs_[12][pn]", 0.5),
+    (r"xcore\.x[sf]_[12][pn]", 0.5),
+    (r"xdac\.x(pf|pn|nn)|xcore\.x(s_g|nf)", 1.0),
 ]
-SHARED = {"xcomp.xpg", "xcore.xm4_g"}
+SHARED = {"xcomp.xpg", "xcore.xm4_g", "xdac.xpf", "xdac.xpn", "xdac.xnn", "xcore.xs_g", "xcore.xnf"}
+
+# Each C-node sink is xs (Io - Ib from NIO) plus xf (Ib - IC from the fold).
+# The fold's source xpf, the C_G sink xs_g and the NF diode xnf move all four
+# sinks together by their current over Io; the NIO line (xpn, xnn) moves the
+# xs parts and xs_g against each other, which leaves Ib/Io of its error.
+C_SINK = re.compile(r"xcore\.x[sf]_[12][pn]")
+FOLD = {"xdac.xpf", "xcore.xs_g", "xcore.xnf"}
+NIO_LINE = {"xdac.xpn", "xdac.xnn"}
+# a device with its source or drain on one of these is half of a series pair
+SERIES_MIDDLE = re.compile(r"xdut\.xcore\.s\d_\w+|xdut\.xdac\.sx")
 SIDE_BY_DRAIN = {"inp": "P", "gep": "P", "inn": "N", "gen": "N"}
 
 
@@ -553,6 +566,8 @@ def supply_section(tt, devices) -> list[str]:
     if not rows:
         raise BudgetError("no device draws from VDD")
     summary = [[block, fmt(value)] for block, value in subtotals.items()]
+    holder = sum(tt["ops"][d.path]["id"] for d in devices if short(d.path) == "xcore.xh") * 1e9
+    tuning = subtotals.get("DAC", 0.0) + subtotals.get("loop mirror", 0.0) + holder
     summary += [["sum of the branches", fmt(total)], ["I(VDD), same .op", fmt(tt["idd"] * 1e9)]]
     return [
         "## Supply current",
@@ -570,6 +585,10 @@ def supply_section(tt, devices) -> list[str]:
         *table(["Block", "Current (nA)"], summary),
         "",
         "The supply-current row is judged on the transient of the idd bench, not on this .op.",
+        "",
+        f"The DAC, the loop mirror and the XS holder xh of the core draw {tuning:.1f} nA together "
+        f"against their budget of 330 nA. Of that, xh passes {holder:.1f} nA, which is the M3 "
+        "currents of the core, the compressor and the expander and nothing else.",
         "",
     ]
 
@@ -619,20 +638,23 @@ def pole_section(tt, devices, capacitors, lookup_module) -> tuple[list[str], dic
     ut = thermal_voltage(tt["run"].temp)
     rows, products = [], []
     for net, setter in POLE_NODES:
-        device = by_path.get(setter)
+        tops = [by_path.get(name) for name in setter.split("+")]
         flat = f"xdut.{net}"
-        if device is None:
+        if None in tops:
             raise BudgetError(f"no device {setter} for node {net}")
-        if flat not in (device.nets["g"], device.nets["s"]):
+        device = tops[0]
+        if any(flat not in (top.nets["g"], top.nets["s"]) for top in tops):
             raise BudgetError(f"{setter} has neither gate nor source on {net}")
         load = node_load(flat, devices, capacitors, tt["ops"])
-        current = tt["ops"][device.path]["id"]
+        current = sum(tt["ops"][top.path]["id"] for top in tops)
         if current <= 0:
             raise BudgetError(f"{setter} carries no current ({current:g} A)")
+        width = sum(top.w for top in tops)
+        length = device.l * (2 if len(tops) > 1 else 1)
         try:
             point = lookup_module.lookup(lookup_module.table_path(device.kind, TABLES),
-                                         tt["run"].section, tt["run"].temp, device.l,
-                                         current, device.w / device.l)
+                                         tt["run"].section, tt["run"].temp, length,
+                                         current, width / length)
         except lookup_module.GmidLookupError as error:
             raise BudgetError(f"{setter}: {error}") from None
         n = point["n"]
@@ -667,17 +689,45 @@ def pole_section(tt, devices, capacitors, lookup_module) -> tuple[list[str], dic
 
 
 def headroom_rows(result, devices):
+    # a series pair counts as one device: the upper takes the lower's VDS too
+    below = {d.nets["d"]: result["ops"][d.path]["vds"] for d in devices
+             if SERIES_MIDDLE.fullmatch(d.nets["d"])}
     rows = []
     for device in devices:
         op = result["ops"][device.path]
         dummy = len(set(device.nets[t] for t in "dsb")) == 1
+        lower = SERIES_MIDDLE.fullmatch(device.nets["d"]) is not None
+        vds = op["vds"] + below.get(device.nets["s"], 0.0)
         off = op["id"] < 1e-12
         switch = device.nets["g"] in TRIM_NETS
-        rows.append({"device": device, "vgs": op["vgs"], "vds": op["vds"],
-                     "margin": op["vds"] - VDS_KNEE, "linear": op["vds"] < op["vdsat"],
-                     "vdsat": op["vdsat"], "dummy": dummy, "off": off, "switch": switch,
+        rows.append({"device": device, "vgs": op["vgs"], "vds": vds,
+                     "margin": vds - VDS_KNEE, "linear": op["vds"] < op["vdsat"] and not lower,
+                     "vdsat": op["vdsat"], "dummy": dummy or lower, "off": off, "switch": switch,
                      "id": op["id"]})
     return rows
+
+
+def holder_rows(result, devices):
+    # every M3 on XS against the stacked diode M2 on its gate
+    rows = []
+    for m3 in devices:
+        if m3.nets["d"] != "xdut.xs" or m3.kind != "nfet":
+            continue
+        diodes = [d for d in devices if d.nets["d"] == m3.nets["g"] and d.nets["g"] == m3.nets["g"]]
+        if not diodes:
+            raise BudgetError(f"no stacked diode on the gate of {short(m3.path)}")
+        vds3 = result["ops"][m3.path]["vds"]
+        vds2 = result["ops"][diodes[0].path]["vds"] + below_vds(result, devices, diodes[0])
+        rows.append([short(m3.path), short(diodes[0].path), fmt(vds3, 3), fmt(vds2, 3),
+                     fmt(1e3 * (vds3 - vds2), 0)])
+    if not rows:
+        raise BudgetError("no M3 device on XS")
+    return rows
+
+
+def below_vds(result, devices, upper):
+    lowers = [d for d in devices if d.nets["d"] == upper.nets["s"] and SERIES_MIDDLE.fullmatch(d.nets["d"])]
+    return result["ops"][lowers[0].path]["vds"] if lowers else 0.0
 
 
 def headroom_part(result, devices) -> tuple[list[str], dict]:
@@ -741,7 +791,8 @@ def headroom_part(result, devices) -> tuple[list[str], dict]:
         "",
         *table(["Block", "Device", "VGS (V)", "VDS (V)", "Margin (V)"], block_rows),
         "",
-        verdict + f" The {dummies} dummy gates (drain, source and body on one net) are left out. "
+        verdict + f" The {dummies} dummy gates (drain, source and body on one net) and lower halves "
+        "of series pairs are left out; the upper half of a pair shows the pair's VDS. "
         f"Outside the switches, the largest VGS is {vgs_max['nfet']['vgs']:.3f} V (nfet, "
         f"{short(vgs_max['nfet']['device'].path)}) and the largest VSG is "
         f"{vgs_max['pfet']['vgs']:.3f} V (pfet, {short(vgs_max['pfet']['device'].path)}).",
@@ -770,7 +821,19 @@ def headroom_section(ss, tt, devices):
         "### Typical corner",
         "",
         *tt_lines,
+        "### Drain rail XS",
+        "",
+        "The follower xh holds XS at two VGS of the core's unit, so that every M3 sees about the "
+        "VDS of the stacked diode M2 on its gate. A difference moves its loop's gain through the "
+        "nfet's VA of 5 to 9 V (tables/gmid_nfet_01v8.csv), and what counts is how much it "
+        "changes between corners.",
+        "",
     ]
+    for result in (ss, tt):
+        lines += [f"VDS of each M3 on XS against its M2, {result['run'].caption}, made by "
+                  "scripts/budgets.py.", "",
+                  *table(["M3", "M2", "VDS3 (V)", "VDS2 (V)", "Difference (mV)"],
+                         holder_rows(result, devices)), ""]
     return lines, {"ss": ss_info, "tt": tt_info}
 
 
@@ -780,6 +843,16 @@ def sigma_section(ss, devices, avt) -> tuple[list[str], dict]:
         key = (device.block, device.kind, tuple(device.nets[t] for t in "dgsb"))
         groups.setdefault(key, []).append(device)
     rows, entries = [], []
+    current = {d.path: ss["ops"][d.path]["id"] for d in devices}
+    sinks = {}
+    for device in devices:
+        if C_SINK.fullmatch(short(device.path)):
+            sinks.setdefault(device.nets["d"], []).append(device)
+    d_sources = [current[d.path] for d in devices if re.fullmatch(r"xdac\.xpd_[12][pn]", short(d.path))]
+    if not d_sources or len(sinks) != 4:
+        raise BudgetError("cannot find the D sources and the four C-node sinks")
+    io = sum(d_sources) / len(d_sources)
+    nio_share = 1 - max(current[d.path] for d in devices if re.fullmatch(r"xcore\.xs_[12][pn]", short(d.path))) / io
     for device in devices:
         factor = sensitivity(device)
         if factor == 0:
@@ -787,8 +860,20 @@ def sigma_section(ss, devices, avt) -> tuple[list[str], dict]:
         op = ss["ops"][device.path]
         if op["id"] <= 0 or op["gm"] <= 0:
             raise BudgetError(f"{short(device.path)} has no current or gm at {ss['run'].name}")
-        group = groups[(device.block, device.kind, tuple(device.nets[t] for t in "dgsb"))]
-        share = op["id"] / sum(ss["ops"][d.path]["id"] for d in group)
+        name = short(device.path)
+
+        # the part of the gain's current that this device carries
+        if C_SINK.fullmatch(name):
+            share = op["id"] / sum(current[d.path] for d in sinks[device.nets["d"]])
+        elif name in FOLD:
+            share = op["id"] / io
+        elif name in NIO_LINE:
+            share = nio_share
+        else:
+            group = groups[(device.block, device.kind, tuple(device.nets[t] for t in "dgsb"))]
+            share = op["id"] / sum(ss["ops"][d.path]["id"] for d in group)
+        if SERIES_MIDDLE.fullmatch(device.nets["s"]) or SERIES_MIDDLE.fullmatch(device.nets["d"]):
+            share /= 2
         gm_id = op["gm"] / op["id"]
         sigma_i = gm_id * avt[device.kind] / math.sqrt(device.w * device.l)
         weighted = factor * share * sigma_i
@@ -811,11 +896,20 @@ def sigma_section(ss, devices, avt) -> tuple[list[str], dict]:
         "their Iref sinks and sources, the compressor's output mirror and Ig_f mirror), for the "
         "core's Ig_f copies xm4_g to xm12_g, for the I2 copy xm5_2p/n and for the expander's "
         "input mirror. It is 1/2 inside the filter loop, for M1 to M4 of the four halves, the "
-        "feedback copies xm4_2p/n, the loop mirror, and the D sources, A sinks and C-node sinks "
-        "of the four halves. Every other device counts 0. That includes cascodes, which pass "
-        "their current unchanged, and the generator's own M1 to M3, D source, A sink and C_G "
-        "sink, which move every Ig_f copy alike, so the compressor's product and the expander's "
-        "quotient cancel their error.",
+        "feedback copies xm4_2p/n, the loop mirror, and the D sources, A sinks and the two parts "
+        "of each C-node sink (xs from NIO, xf from the fold) of the four halves. The fold's "
+        "source xpf, the C_G sink xs_g, the NF diode xnf and the NIO line (xpn, xnn) move all "
+        "four C-node sinks together, and a common sink error moves the differential gain in "
+        "full, so they count 1 on the shared line. Every other device counts 0. That includes "
+        "cascodes, which pass their current unchanged, and the generator's own M1 to M3, D "
+        "source and A sink, which move every Ig_f copy alike, so the compressor's product and "
+        "the expander's quotient cancel their error.",
+        "",
+        "The share is the part of the gain's current that a device carries: its part of a "
+        "parallel group, its part of its C-node sink, its current over Io for xpf, xs_g and xnf, "
+        "and Ib/Io for the NIO line, whose error the xs parts and xs_g take in opposite "
+        "directions. A unit of a composite (two parallel units in series with two more) counts "
+        "half again, because each series half carries half of the composite's error.",
         "",
         "Each side's error is the root-sum-square over its devices. The sides are independent, "
         "so the differential gain's σ is (σP² + σN²)^½/2, which is σ_side/√2 for equal sides. "

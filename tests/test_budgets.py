@@ -107,3 +107,98 @@ def test_sigma_of_a_shared_device_adds_in_full():
     assert tally["differential"] == pytest.approx(math.sqrt(0.02 ** 2 / 2 + 0.02 ** 2))
     with pytest.raises(budgets.BudgetError):
         budgets.sigma_tally([("Q", 0.01)])
+
+
+# split C-node sinks, the fold and series pairs
+
+def nfet(path, d, g, s, w=4.0, l=2.0, kind="nfet"):
+    block = path.split(".")[1]
+    return budgets.Device(path, kind, block, {"d": d, "g": g, "s": s, "b": "vss"}, w, l)
+
+
+def op(current, vds=0.4, gm_id=25.0):
+    values = {name: 0.0 for name in budgets.OP_PARAMS}
+    values.update(id=current, gm=gm_id * current, vds=vds, vgs=0.4, vdsat=0.1)
+    return values
+
+
+def sink_case(xs_currents):
+    devices, ops = [], {}
+    for half, xs in zip(("1p", "1n", "2p", "2n"), xs_currents):
+        node = f"xdut.xcore.c{half}"
+        for device, current in ((nfet(f"xdut.xdac.xpd_{half}", f"xdut.d{half}", "xdut.ios", "vdd",
+                                      16.0, 4.0, "pfet"), 15e-9),
+                                (nfet(f"xdut.xcore.xs_{half}", node, "xdut.nio", "vss", 10.74, 8.0), xs),
+                                (nfet(f"xdut.xcore.xf_{half}", node, "xdut.xcore.nf", "vss", 1.0, 2.0), 15e-9 - xs)):
+            devices.append(device)
+            ops[device.path] = op(current)
+    for device, current in ((nfet("xdut.xcore.xnf", "xdut.xcore.nf", "xdut.xcore.nf", "vss", 1.0, 2.0), 5e-9),
+                            (nfet("xdut.xdac.xnn", "xdut.nio", "xdut.nio", "vss", 16.0, 8.0), 15e-9),
+                            (nfet("xdut.xcore.xm4a_2p", "xdut.a1p", "xdut.xcore.c2p", "xdut.xcore.s4_2p"), 7.5e-9),
+                            (nfet("xdut.xcore.xm4c_2p", "xdut.xcore.s4_2p", "xdut.xcore.c2p", "vss"), 7.5e-9)):
+        devices.append(device)
+        ops[device.path] = op(current)
+    return devices, {"ops": ops, "run": budgets.Run("ss", 1.5, 0.0)}
+
+
+def weights(devices, result):
+    avt = {"nfet": 4e-3, "pfet": 6e-3}
+    lines, _ = budgets.sigma_section(result, devices, avt)
+    rows = {}
+    for line in lines:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 10 and cells[0].startswith("x"):
+            rows[cells[0]] = (cells[1], float(cells[7]), float(cells[8]))
+    return rows
+
+
+@pytest.mark.parametrize("xs_currents", [
+    (10e-9, 10e-9, 10e-9, 9e-9),
+    (9e-9, 10e-9, 10e-9, 10e-9),
+])
+def test_sink_parts_and_fold_take_their_share_of_io(xs_currents):
+    print("C-node sink DC parts:", xs_currents)
+    rows = weights(*sink_case(xs_currents))
+
+    # each sink part counts by its part of its own C node's sink
+    assert rows["xcore.xs_1n"] == ("N", 0.5, pytest.approx(10 / 15, abs=0.005))
+    assert rows["xcore.xf_1n"] == ("N", 0.5, pytest.approx(5 / 15, abs=0.005))
+
+    # the NF diode counts Ib/Io on the shared line, the NIO line Io less the largest DC part
+    assert rows["xcore.xnf"] == ("shared", 1.0, pytest.approx(1 / 3, abs=0.005))
+    assert rows["xdac.xnn"] == ("shared", 1.0, pytest.approx(1 / 3, abs=0.005))
+
+    # a unit of a composite counts half of its parallel pair's share
+    assert rows["xcore.xm4a_2p"][2] == pytest.approx(0.5)
+    assert rows["xcore.xm4c_2p"][2] == pytest.approx(0.5)
+
+
+def test_sink_tally_needs_four_sinks():
+    devices, result = sink_case((10e-9, 10e-9, 10e-9, 10e-9))
+    devices = [d for d in devices if not d.path.endswith("_2n")]
+    with pytest.raises(budgets.BudgetError, match="four C-node sinks"):
+        budgets.sigma_section(result, devices, {"nfet": 4e-3, "pfet": 6e-3})
+
+
+def test_series_pair_shows_its_whole_vds():
+    upper = nfet("xdut.xcore.xm5a_2p", "xdut.xcore.k2p", "xdut.xcore.c2p", "xdut.xcore.s5_2p")
+    lower = nfet("xdut.xcore.xm5c_2p", "xdut.xcore.s5_2p", "xdut.xcore.c2p", "vss")
+    result = {"ops": {upper.path: op(7e-9, vds=0.30), lower.path: op(7e-9, vds=0.02)}}
+    rows = {r["device"].path: r for r in budgets.headroom_rows(result, [upper, lower])}
+    print("series pair:", {p: round(r["vds"], 3) for p, r in rows.items()})
+    assert rows[upper.path]["vds"] == pytest.approx(0.32)
+    assert rows[upper.path]["margin"] == pytest.approx(0.20)
+    assert rows[lower.path]["dummy"] and not rows[lower.path]["linear"]
+
+
+@pytest.mark.parametrize("vds3, vds2", [(0.45, 0.42), (0.42, 0.45)])
+def test_holder_table_gives_m3_against_its_diode(vds3, vds2):
+    m2 = nfet("xdut.xcore.xm2_1p", "xdut.d1p", "xdut.d1p", "xdut.a1p")
+    m3 = nfet("xdut.xcore.xm3_1p", "xdut.xs", "xdut.d1p", "xdut.xcore.c1p")
+    result = {"ops": {m2.path: op(15e-9, vds=vds2), m3.path: op(15e-9, vds=vds3)}}
+    rows = budgets.holder_rows(result, [m2, m3])
+    print("holder rows:", rows)
+    assert rows == [["xcore.xm3_1p", "xcore.xm2_1p", f"{vds3:.3f}", f"{vds2:.3f}",
+                     f"{1e3 * (vds3 - vds2):.0f}"]]
+    with pytest.raises(budgets.BudgetError, match="stacked diode"):
+        budgets.holder_rows(result, [m3])
