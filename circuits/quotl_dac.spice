@@ -12,18 +12,24 @@
 *   - the pfet Io sources on IOS: xpm, xpd_1p to xpd_g, xpf, xpn
 *   - the nfet Io sinks on NIO: xnn, xna_1p to xna_g
 *
+* Every pfet copy of Iref and Io sits under a cascode on PCAS, at the same
+* VSD of about 0.2 V whatever VDD is. Uncascoded, Io rose 1.1 % from 1.5 to
+* 1.98 V through the copies' VA of 73 V (.op at tt, 27 C); cascoded it rises
+* 0.2 %, and the copies keep their ratios to each other.
+*
 * A copy whose width differs from the unit's sits in the unit's bin (W of
 * 7 um or more), where the current follows W plus 1.12 um for the pfet
 * and W less 0.21 um for the nfet at l=8 (.op of the kit's models at the
 * three corners, within 0.3 %).
-.subckt quotl_dac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt quotl_dac VDD VSS PREF VCN PCAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XG NIO
 
 * reference diode
 * xpr takes Iref/2, and the IOS diode below takes Io/2, which saves 12 nA
 * of supply without a change of the unit widths. w=22.3 keeps the LSB
 * device at 0.53 um, above the 0.42 um minimum.
-xpr NDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
+xpr SNDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
+xcr NDAC PCAS SNDAC VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=22.3 l=8 ad=6.47 as=6.47 pd=45.18 ps=45.18
 
 * base, 0.75·Io_mid at half scale on SUM
@@ -50,13 +56,19 @@ xkd IOS VCN SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * pfet Io line at Io/2 and the D sources of the five halves
 xpm IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
-xpd_1p D1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpd_1n D1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpd_2p D2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpd_2n D2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpd_g DG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpd_1p SD1P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcd_1p D1P PCAS SD1P VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_1n SD1N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcd_1n D1N PCAS SD1N VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_2p SD2P IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcd_2p D2P PCAS SD2P VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_2n SD2N IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcd_2n D2N PCAS SD2N VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_g SDG IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcd_g DG PCAS SDG VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fold source, Io + Ib with Ib = Io/3
-xpf F IOS VDD VDD sky130_fd_pr__pfet_01v8 w=21.71 l=4 ad=6.296 as=6.296 pd=44 ps=44
+xpf SF IOS VDD VDD sky130_fd_pr__pfet_01v8 w=21.71 l=4 ad=6.296 as=6.296 pd=44 ps=44
+xcf F PCAS SF VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * feed of the XS holder's bias stack in the core, 2.7 nA at tt
 * Two w=1 l=4 devices in series, because the w=1 bins at l=6 and l=8 fail the
@@ -68,7 +80,8 @@ xpxb SX IOS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * The copy feeding NIO runs into a stacked diode, so it sits at the D
 * sources' VSD (D near two VGS) and the A sinks match the D sources. Without
 * it the sinks took 0.42 nA more than the sources at tt.
-xpn DN IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpn SDN IOS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcn DN PCAS SDN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns DN DN NIO NIO sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_ns NIO VDD 11f
 xnn NIO NIO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -85,6 +98,14 @@ cw_nio NIO VSS 40f
 cw_f F VSS 5f
 cw_sum SUM VSS 10f
 cw_dn DN VSS 3f
+cw_sndac SNDAC VSS 1f
+cw_sd1p SD1P VSS 1f
+cw_sd1n SD1N VSS 1f
+cw_sd2p SD2P VSS 1f
+cw_sd2n SD2N VSS 1f
+cw_sdg SDG VSS 1f
+cw_sf SF VSS 1f
+cw_sdn SDN VSS 1f
 cw_xg XG VSS 3f
 cw_sx SX VSS 1f
 cw_b0 B0 VSS 1f
