@@ -151,3 +151,159 @@ static difference stayed at 0.49 dB (gstep, tt), so the gap was not its
 cause. The likelier cause is that the loops' devices run at 1 to 30 nA,
 from weak into moderate inversion, where n is not the same for every device
 of a loop. Both points are open.
+
+Split C-node sinks and the fold's lag
+-------------------------------------
+
+Each C-node sink used to be one copy of the fold's NF diode carrying
+Io - IC. NF then held 646 fF at 14.9 nA, a pole at 88 kHz that gave 3.3
+degrees of IC's 3.9-degree lag (gpath, tt), and the fold's devices moved all
+four sinks together. Each sink is now two devices on its C node: xs takes
+the DC part Io - Ib from the DAC's NIO line and xf takes Ib - IC from the
+fold, whose source is Io + Ib. The NF diode and the four xf copies are
+w=1 l=2.
+
+With Ib = Io/4, the plan's figure, IC still lagged 2.2 degrees (gpath, tt).
+An .ac at 5.12 kHz with current probes in the generator (tt) split that into
+0.53 degrees from the C_G sink's output conductance, 0.51 from F and 1.12
+from NF. Ib = Io/3, a w=1 l=1 common-gate pfet and a cascode under the fold
+source bring the lag to 1.51, 1.52 and 1.53 degrees at tt, ss_cold and
+ff_hot (gpath). Ib above the plan also lets IC reach Io/3 on a fast rise of g, where
+the fold clips it. On the gstep bench (tt) integrator 1's A node still falls
+to 30 mV after the rise and the output settles 0.47 dB from its level at
+g = 1/16, as with the old fold.
+
+The lag that the 2-degree line removes had been helping. Capacitance added
+at NF on a copy of the circuits moved imd_worst as follows (imd and gpath
+benches, tt, before the cascodes of the DAC):
+
+=====================  ==================  =============
+Added at NF            IC lag (degrees)    Worse product
+=====================  ==================  =============
+none                   1.75                -41.2 dBc
+50 fF                  2.47                -42.0 dBc
+100 fF                 3.19                -42.8 dBc
+200 fF                 not run             -44.1 dBc
+300 fF                 6.07                -44.8 dBc
+400 fF                 7.50                -44.6 dBc
+=====================  ==================  =============
+
+Normalising each stage of the imd bench by g_f from V(CG) shows why. With
+the lag at 1.75 degrees the copy of I2 to the expander carries -48.6 dBc of
+its own at its worse product and the output -41.2 dBc; with 200 fF more the
+copy carries -52.7 dBc.
+The core's states scale with a g that lags V(CG), through the compressor's
+g_f (1.2 degrees, gpath) and the poles of the A nodes and mirrors, so an IC
+that lags by about as much suits them better than one on V(CG). IC is kept
+within 2 degrees of V(CG) as the budget asks, and imd_typical is -41.2 dBc
+instead of the -44.3 dBc of the first cut. The budget line would serve the
+IMD better if it were taken against the compressor's g_f.
+
+The fold's devices move all four sinks together, so they count 1 on the
+shared line of the gain-sigma table: xpf 1.7 %, xs_g 1.0 %, xnf 2.5 %, xpn
+and xnn 0.5 and 0.3 %, 3.2 % in all (doc/budgets.md, ss). The NF diode
+gives most of it, and it cannot grow without slowing NF again, so the
+shared error stays above the 1.2 % that the plan expected.
+
+Drain rail XS held by a follower
+--------------------------------
+
+The pfet shunt that held XS took 84 nA beside the 139.5 nA of the M3
+drains, and it held XS at one pfet VSG, 30 to 60 mV above the D nodes
+(.op at ss_cold and tt). An nfet follower xh in its own p-well now passes
+the M3 currents alone (138 nA at tt). Its gate sits on a stack of two
+diodes at the unit's current density and one replica of xh, fed with 2.7 nA
+from the DAC, so XS sits 2.6 mV below D at tt, 4.8 mV above at ss_cold and
+11 mV below at ff_hot (.op of the idd bench's circuit). The gate reaches
+1.355 V at ss, 1.5 V, 0 C, which leaves the feed 0.145 V of VSD.
+
+The feed first was a single w=1 l=8 pfet, then w=1 l=6: both abort the .op
+at ss, because the kit's bin for w from 1 to 3 um and l from 4 to 8 um has a
+negative pclm there. Two w=1 l=4 pfets in series work at every corner.
+
+Supply current at tt fell from 721 to 606 nA (idd), with the DAC's
+reference and Io diodes also taken to half current. The DAC, the loop
+mirror and the holder draw 317 nA together (.op at tt, scripts/budgets.py),
+of which about 76 nA are the compressor's and expander's M3 currents.
+
+Gain held over supply and temperature
+-------------------------------------
+
+Without mismatch the macro's gain at 1 kHz moved -0.26 dB from 27 C and
+1.8 V to ss_cold and +0.26 dB to ff_hot, at the same process. An .ac at
+100 Hz with current probes at the compressor's output, the loop mirror and
+the copies of I2 split the drift by stage. After the XS follower it was
+-1.22 % in the compressor, -0.63 % in the core and -0.62 % in the expander
+at ss_cold, and +1.35, +0.64 and +0.39 % at ff_hot.
+
+The core's share came from the output devices' drains. The cascodes on VCN
+held M4 and M5 at VCN less a body-affected VGS, 42 mV below the A nodes at
+tt, 66 mV at ss_cold and 9 mV at ff_hot, while the feedback copy M4 of
+integrator 2 sits on A1. Their VDS moved with the corner, and the nfet's
+weak-inversion VA of 5 V turned that into gain. The cascodes now sit in
+their own p-wells with their gates on XB2, two unit VGS from the holder's
+stack, so every K node is within 5 mV of its A node at the three corners.
+With the final sizes and the cascodes of the DAC the shares are -0.78 %
+in the compressor, +0.08 % in the core and -0.65 % in the expander at
+ss_cold, and +0.80, -0.19 and +0.39 % at ff_hot; the loop mirror's ratio
+moves under 0.02 %. The drift is -0.12 dB at ss_cold and +0.09 dB at ff_hot
+(the same .ac, gain at 1 kHz). The pfet shunt had also put XS on the pfet's
+process corner, which moved the gain at 27 C by -0.16 and +0.16 dB at ss
+and ff; with XS on nfet VGS the spread is under 0.07 dB.
+
+The rest is the compressor and the expander, whose Ig_f copies sit at
+different drain voltages (KG against GEP and GEN).
+
+Io over the supply
+------------------
+
+Every pfet copy of the DAC sat at a VSD of VDD less two VGS, so Io rose
+1.1 % from 1.5 to 1.98 V through the copies' VA (tt, 27 C), over the 1 %
+that the cutoff budget allows a source. All of them (the reference feed,
+the five D sources, the fold source and the NIO feed) now have a cascode on
+PCAS, and Io rises 0.2 %. The cutoff held from 27 C and 1.8 V then stays
+within -1.6 % and +1.4 % of its trimmed value (trim bench at the three
+corners), against -1.9 and +1.5 % before.
+
+Noise of the core
+-----------------
+
+The contributors of the core, the loop mirror and the DAC gave 1013 pA² of
+input-referred power at tt, 53 % of it flicker (noise bench contributor
+list). The four copies that leave the filter, M5 of integrator 2 (92 pA²
+each) and the Ig_f sinks on INP and INN (90 pA² each), were the largest.
+Devices grow as composites of four units, two in parallel over two in
+parallel, because a single larger device at the same W/L sits in another
+bin: w=8 l=4 carries 1.39 to 1.74 times the unit's current over the corners,
+the composite 1.054 to 1.079 times. The composite also has lower white noise
+in the models. Each attempt, noise and imd benches at tt:
+
+======================================================  =======  =========  ========
+Composites                                               Noise    Core,      Worse
+                                                                  loop, DAC  product
+======================================================  =======  =========  ========
+none (sinks split, VCN cascodes)                        55.6 pA  1039 pA²   -41.2 dBc
+M4 of both integrators                                  54.0 pA  907 pA²    -41.0 dBc
+M4 of both, M5, M1 of integrator 2                      52.8 pA  792 pA²    -41.2 dBc
+the same and M1 of integrator 1                         53.2 pA  803 pA²    -40.5 dBc
+M5, M1 and M4 of integrator 2 (kept)                    54.0 pA  866 pA²    -41.0 dBc
+all of integrator 2 (M2 and M3 too)                     53.2 pA  not run    -40.6 dBc
+loop mirror w=8 l=2 beside the kept set                 53.9 pA  853 pA²    -40.9 dBc
+======================================================  =======  =========  ========
+
+The third line is the quietest, but M4 of integrator 1 then has no
+composite partner in its loop: its factor of 1.065 raised the gain by
+0.3 dB and added 0.06 to 0.08 dB to the gain's drift (.ac stage gains at ss
+and ff). A composite M1 there as well cost 0.7 dB of IMD
+through A1's capacitance. Growing M2 and M3 puts them on the D nodes, the
+most sensitive nodes of the core (0.5 dB per 50 fF in the IMD sensitivity
+table), and it took imd_following_bias at ff_hot to -35.3 dBc. The kept set
+gives exact ratios in every loop.
+
+With the cascodes of the DAC the macro reads 54.1, 55.7 and 53.0 pA at tt,
+ss_cold and ff_hot (noise bench). The core, the loop mirror and the DAC give
+870 pA² of it at tt, 48 % of that flicker, against 400 pA² and a quarter. Their white noise alone is about
+450 pA². The Ig_f sinks on INP and INN still give 173 pA², and the model's
+channel noise of a unit at 15 nA is 1.76 times 2qI (.noise of one device at
+50 kHz). Without more current in the copies that leave the filter, the
+figure cannot reach 400 pA²; it is reported as missed.

@@ -16,16 +16,16 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | bias | xbias.xpv | pfet | 10.5 |
 | bias | xbias.xpvc | pfet | 10.5 |
 | bias | xbias.xpc | pfet | 30.7 |
-| DAC | xdac.xpr | pfet | 5.0 |
-| DAC | xdac.xpm | pfet | 7.5 |
-| DAC | xdac.xpd_1p | pfet | 14.9 |
-| DAC | xdac.xpd_1n | pfet | 14.9 |
-| DAC | xdac.xpd_2p | pfet | 14.9 |
-| DAC | xdac.xpd_2n | pfet | 14.9 |
-| DAC | xdac.xpd_g | pfet | 14.9 |
-| DAC | xdac.xpf | pfet | 19.9 |
-| DAC | xdac.xpxb | pfet | 2.7 |
-| DAC | xdac.xpn | pfet | 14.9 |
+| DAC | xdac.xpr | pfet | 4.9 |
+| DAC | xdac.xpm | pfet | 7.3 |
+| DAC | xdac.xpd_1p | pfet | 14.5 |
+| DAC | xdac.xpd_1n | pfet | 14.5 |
+| DAC | xdac.xpd_2p | pfet | 14.5 |
+| DAC | xdac.xpd_2n | pfet | 14.5 |
+| DAC | xdac.xpd_g | pfet | 14.5 |
+| DAC | xdac.xpf | pfet | 19.4 |
+| DAC | xdac.xpxb | pfet | 2.6 |
+| DAC | xdac.xpn | pfet | 14.5 |
 | compressor | xcomp.xpg | pfet | 9.8 |
 | compressor | xcomp.xpg_p | pfet | 9.8 |
 | compressor | xcomp.xpg_n | pfet | 9.8 |
@@ -33,16 +33,16 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | compressor | xcomp.xpm_p | pfet | 29.7 |
 | compressor | xcomp.xpo_n | pfet | 29.7 |
 | compressor | xcomp.xpm_n | pfet | 29.7 |
-| core | xcore.xh | nfet | 138.1 |
+| core | xcore.xh | nfet | 136.4 |
 | loop mirror | xloop.xpm_p | pfet | 14.8 |
 | loop mirror | xloop.xpmo_p | pfet | 14.8 |
 | loop mirror | xloop.xpm_n | pfet | 14.8 |
 | loop mirror | xloop.xpmo_n | pfet | 14.8 |
-| expander | xexp.xpi_p | pfet | 14.7 |
-| expander | xexp.xpic_p | pfet | 14.7 |
+| expander | xexp.xpi_p | pfet | 14.8 |
+| expander | xexp.xpic_p | pfet | 14.8 |
 | expander | xexp.xps_p | pfet | 10.2 |
-| expander | xexp.xpi_n | pfet | 14.7 |
-| expander | xexp.xpic_n | pfet | 14.7 |
+| expander | xexp.xpi_n | pfet | 14.8 |
+| expander | xexp.xpic_n | pfet | 14.8 |
 | expander | xexp.xps_n | pfet | 10.2 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
@@ -50,17 +50,17 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 | Block | Current (nA) |
 |---|---|
 | bias | 61.7 |
-| DAC | 124.7 |
-| compressor | 148.3 |
-| core | 138.1 |
-| loop mirror | 59.3 |
-| expander | 79.4 |
-| sum of the branches | 611.4 |
-| I(VDD), same .op | 611.5 |
+| DAC | 121.4 |
+| compressor | 148.2 |
+| core | 136.4 |
+| loop mirror | 59.2 |
+| expander | 79.5 |
+| sum of the branches | 606.4 |
+| I(VDD), same .op | 606.4 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
-The DAC, the loop mirror and the XS holder xh of the core draw 322.1 nA together against their budget of 330 nA. Of that, xh passes 138.1 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
+The DAC, the loop mirror and the XS holder xh of the core draw 317.0 nA together against their budget of 330 nA. Of that, xh passes 136.4 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
 
 ## Gate load on the C nodes
 
@@ -72,13 +72,13 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 258.3 | 24.6 | 9.6 | 31.0 | 323.5 | -18.3 | -0.18 |
-| xcore.c1n | 258.3 | 24.6 | 9.6 | 31.0 | 323.5 | -18.3 | -0.18 |
-| xcore.c2p | 264.1 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
-| xcore.c2n | 264.1 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
+| xcore.c1p | 258.3 | 24.6 | 9.6 | 31.0 | 323.4 | -18.4 | -0.18 |
+| xcore.c1n | 258.3 | 24.6 | 9.6 | 31.0 | 323.4 | -18.4 | -0.18 |
+| xcore.c2p | 264.2 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
+| xcore.c2n | 264.2 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
 | cg | 273.0 | 24.7 | 13.2 | 31.0 | 341.8 | 0.0 | 0.00 |
 
-The largest difference from CG is 18.3 fF, 0.18 % of C, against the limit of 1 %.
+The largest difference from CG is 18.4 fF, 0.18 % of C, against the limit of 1 %.
 
 ## Moving poles
 
@@ -90,25 +90,25 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 88.0 | 14.87 | 1.552 | 670 | -64.2 |
-| a1n | xcore.xm1_1n | 88.0 | 14.87 | 1.552 | 670 | -64.2 |
-| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 177.3 | 14.77 | 1.542 | 333 | -58.1 |
-| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 177.3 | 14.77 | 1.542 | 333 | -58.1 |
-| xcomp.ocp | xcomp.xpo_p | 36.2 | 29.68 | 2.154 | 2343 | -75.0 |
-| xcomp.ocn | xcomp.xpo_n | 36.2 | 29.68 | 2.154 | 2343 | -75.0 |
-| l1p | xloop.xpm_p | 34.5 | 14.82 | 2.045 | 1294 | -69.9 |
-| l1n | xloop.xpm_n | 34.5 | 14.82 | 2.045 | 1294 | -69.9 |
-| x2p | xexp.xpi_p | 32.6 | 14.75 | 2.044 | 1363 | -70.3 |
-| x2n | xexp.xpi_n | 32.6 | 14.75 | 2.044 | 1363 | -70.3 |
-| xexp.aep | xexp.xm1_p | 69.8 | 14.67 | 1.551 | 833 | -66.1 |
-| xexp.aen | xexp.xm1_n | 69.8 | 14.67 | 1.551 | 833 | -66.1 |
+| a1p | xcore.xm1_1p | 87.9 | 14.84 | 1.552 | 669 | -64.2 |
+| a1n | xcore.xm1_1n | 87.9 | 14.84 | 1.552 | 669 | -64.2 |
+| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 177.3 | 14.77 | 1.542 | 332 | -58.1 |
+| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 177.3 | 14.77 | 1.542 | 332 | -58.1 |
+| xcomp.ocp | xcomp.xpo_p | 36.2 | 29.66 | 2.154 | 2342 | -75.0 |
+| xcomp.ocn | xcomp.xpo_n | 36.2 | 29.66 | 2.154 | 2342 | -75.0 |
+| l1p | xloop.xpm_p | 34.5 | 14.81 | 2.045 | 1293 | -69.9 |
+| l1n | xloop.xpm_n | 34.5 | 14.81 | 2.045 | 1293 | -69.9 |
+| x2p | xexp.xpi_p | 32.6 | 14.76 | 2.045 | 1364 | -70.3 |
+| x2n | xexp.xpi_n | 32.6 | 14.76 | 2.045 | 1364 | -70.3 |
+| xexp.aep | xexp.xm1_p | 69.8 | 14.68 | 1.551 | 834 | -66.1 |
+| xexp.aen | xexp.xm1_n | 69.8 | 14.68 | 1.551 | 834 | -66.1 |
 | gep | xexp.xm3_p | 108.4 | 29.22 | 1.583 | 1047 | -68.1 |
 | gen | xexp.xm3_n | 108.4 | 29.22 | 1.583 | 1047 | -68.1 |
 | gmc | xcomp.xpg | 47.4 | 9.85 | 1.963 | 651 | -63.9 |
-| f | xcore.xcg | 25.7 | 4.98 | 2.097 | 570 | -62.8 |
-| xcore.nf | xcore.xnf | 46.4 | 4.98 | 1.565 | 422 | -60.2 |
+| f | xcore.xcg | 17.7 | 4.82 | 2.092 | 800 | -65.7 |
+| xcore.nf | xcore.xnf | 46.3 | 4.82 | 1.563 | 410 | -59.9 |
 
-The products sum to -51.5 dBc as power and -40.5 dBc as amplitude (worst case).
+The products sum to -51.7 dBc as power and -40.6 dBc as amplitude (worst case).
 
 ## Headroom
 
@@ -124,21 +124,22 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | DAC | xdac.xb2 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.67 | 1.149 | 0.000 | -0.120 | trim switch, linear |
-| DAC | xdac.xpxa | pfet | 2.59 | 0.891 | 0.145 | 0.025 | saturated |
-| core | xcore.xk_2p | nfet | 14.56 | 0.459 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_2n | nfet | 14.56 | 0.459 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_1n | nfet | 14.61 | 0.459 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_1p | nfet | 14.61 | 0.459 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_g | nfet | 8.89 | 0.441 | 0.172 | 0.052 | saturated |
-| compressor | xcomp.xpo_n | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpo_p | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_n | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
+| DAC | xdac.xs4 | nfet | 1.65 | 1.149 | 0.000 | -0.120 | trim switch, linear |
+| DAC | xdac.xpxa | pfet | 2.56 | 0.890 | 0.146 | 0.026 | saturated |
+| core | xcore.xk_2p | nfet | 14.60 | 0.459 | 0.165 | 0.045 | saturated |
+| core | xcore.xk_2n | nfet | 14.60 | 0.459 | 0.165 | 0.045 | saturated |
+| core | xcore.xk_1p | nfet | 14.61 | 0.459 | 0.165 | 0.045 | saturated |
+| core | xcore.xk_1n | nfet | 14.61 | 0.459 | 0.165 | 0.045 | saturated |
+| core | xcore.xk_g | nfet | 8.89 | 0.441 | 0.173 | 0.053 | saturated |
+| compressor | xcomp.xpo_p | pfet | 29.25 | 0.913 | 0.185 | 0.065 | saturated |
+| compressor | xcomp.xpo_n | pfet | 29.25 | 0.913 | 0.185 | 0.065 | saturated |
 | compressor | xcomp.xpm_p | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
-| expander | xexp.xpi_p | pfet | 14.56 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpi_n | pfet | 14.56 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_p | pfet | 14.56 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_n | pfet | 14.56 | 0.876 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xpm_n | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
+| DAC | xdac.xpf | pfet | 17.38 | 0.912 | 0.189 | 0.069 | saturated |
+| expander | xexp.xpi_p | pfet | 14.60 | 0.876 | 0.196 | 0.076 | saturated |
+| expander | xexp.xpi_n | pfet | 14.60 | 0.876 | 0.196 | 0.076 | saturated |
+| expander | xexp.xpic_p | pfet | 14.60 | 0.876 | 0.197 | 0.077 | saturated |
+| expander | xexp.xpic_n | pfet | 14.60 | 0.876 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
@@ -146,11 +147,11 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
-| DAC | xdac.xpxa | 0.891 | 0.145 | 0.025 |
-| compressor | xcomp.xpo_n | 0.913 | 0.185 | 0.065 |
-| core | xcore.xk_2p | 0.459 | 0.164 | 0.044 |
-| loop mirror | xloop.xpm_n | 0.876 | 0.212 | 0.092 |
-| expander | xexp.xpi_p | 0.876 | 0.197 | 0.077 |
+| DAC | xdac.xpxa | 0.890 | 0.146 | 0.026 |
+| compressor | xcomp.xpo_p | 0.913 | 0.185 | 0.065 |
+| core | xcore.xk_2p | 0.459 | 0.165 | 0.045 |
+| loop mirror | xloop.xpm_p | 0.876 | 0.212 | 0.092 |
+| expander | xexp.xpi_p | 0.876 | 0.196 | 0.076 |
 
 At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 25 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.594 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
@@ -160,24 +161,24 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
-| DAC | xdac.xb3 | nfet | 0.00 | 0.332 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb2 | nfet | 0.00 | 0.332 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb1 | nfet | 0.00 | 0.332 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb0 | nfet | 0.00 | 0.332 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.88 | 1.477 | 0.000 | -0.120 | trim switch, linear |
+| DAC | xdac.xb3 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb2 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb1 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb0 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xs4 | nfet | 1.86 | 1.477 | 0.000 | -0.120 | trim switch, linear |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
-| DAC | xdac.xb4 | 0.332 | 0.323 | 0.203 |
-| compressor | xcomp.xpo_p | 0.842 | 0.220 | 0.100 |
-| core | xcore.xcg | 0.759 | 0.326 | 0.206 |
+| DAC | xdac.xpf | 0.847 | 0.222 | 0.102 |
+| compressor | xcomp.xpo_n | 0.842 | 0.220 | 0.100 |
+| core | xcore.xcg | 0.757 | 0.326 | 0.206 |
 | loop mirror | xloop.xpm_p | 0.804 | 0.248 | 0.128 |
 | expander | xexp.xpi_n | 0.804 | 0.233 | 0.113 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 25 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.544 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 25 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.543 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ### Drain rail XS
 
@@ -187,27 +188,27 @@ VDS of each M3 on XS against its M2, ngspice .op at ss, 1.5 V, 0 C, g = 1, made 
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xm3_p | xcomp.xm2_p | 0.480 | 0.448 | 33 |
-| xcomp.xm3_n | xcomp.xm2_n | 0.480 | 0.448 | 33 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.466 | 0.462 | 4 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.466 | 0.462 | 4 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.468 | 0.462 | 6 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.468 | 0.462 | 6 |
-| xexp.xm3_p | xexp.xm2_p | 0.505 | 0.449 | 56 |
-| xexp.xm3_n | xexp.xm2_n | 0.505 | 0.449 | 56 |
+| xcomp.xm3_p | xcomp.xm2_p | 0.479 | 0.448 | 32 |
+| xcomp.xm3_n | xcomp.xm2_n | 0.479 | 0.448 | 32 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.465 | 0.462 | 4 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.465 | 0.462 | 4 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.467 | 0.462 | 5 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.467 | 0.462 | 5 |
+| xexp.xm3_p | xexp.xm2_p | 0.504 | 0.449 | 55 |
+| xexp.xm3_n | xexp.xm2_n | 0.504 | 0.449 | 55 |
 
 VDS of each M3 on XS against its M2, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xm3_p | xcomp.xm2_p | 0.430 | 0.401 | 29 |
-| xcomp.xm3_n | xcomp.xm2_n | 0.430 | 0.401 | 29 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.414 | 0.418 | -3 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.414 | 0.418 | -3 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.417 | 0.418 | -1 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.417 | 0.418 | -1 |
-| xexp.xm3_p | xexp.xm2_p | 0.457 | 0.402 | 54 |
-| xexp.xm3_n | xexp.xm2_n | 0.457 | 0.402 | 54 |
+| xcomp.xm3_p | xcomp.xm2_p | 0.429 | 0.401 | 28 |
+| xcomp.xm3_n | xcomp.xm2_n | 0.429 | 0.401 | 28 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.413 | 0.416 | -3 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.413 | 0.416 | -3 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.416 | 0.416 | -1 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.416 | 0.416 | -1 |
+| xexp.xm3_p | xexp.xm2_p | 0.455 | 0.402 | 53 |
+| xexp.xm3_n | xexp.xm2_n | 0.455 | 0.402 | 53 |
 
 ## Gain mismatch
 
@@ -223,17 +224,17 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 
 | Device | Side | Type | W/L (µm) | I (nA) | gm/ID (1/V) | σI/I (%) | Sensitivity | Share | Weighted (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| xdac.xpd_1p | P | pfet | 16/4 | 13.33 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_1n | N | pfet | 16/4 | 13.33 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2p | P | pfet | 16/4 | 13.34 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2n | N | pfet | 16/4 | 13.34 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpf | shared | pfet | 21.71/4 | 17.84 | 19.0 | 1.26 | 1 | 1.34 | 1.69 |
-| xdac.xpn | shared | pfet | 16/4 | 13.34 | 19.0 | 1.47 | 1 | 0.33 | 0.49 |
-| xdac.xnn | shared | nfet | 16/8 | 13.34 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
-| xdac.xna_1p | P | nfet | 16/8 | 13.40 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_1n | N | nfet | 16/8 | 13.40 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2p | P | nfet | 16/8 | 13.40 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2n | N | nfet | 16/8 | 13.40 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xpd_1p | P | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_1n | N | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2p | P | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2n | N | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpf | shared | pfet | 21.71/4 | 17.38 | 19.0 | 1.26 | 1 | 1.33 | 1.69 |
+| xdac.xpn | shared | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 1 | 0.33 | 0.49 |
+| xdac.xnn | shared | nfet | 16/8 | 13.02 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
+| xdac.xna_1p | P | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_1n | N | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2p | P | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2n | N | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
 | xcomp.xpg | shared | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
 | xcomp.xpg_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
 | xcomp.xpg_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
@@ -244,7 +245,7 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xcomp.xm4a_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
 | xcomp.xm4b_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
 | xcomp.xm4c_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpo_p | P | pfet | 4/1 | 29.25 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
 | xcomp.xpm_p | P | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
 | xcomp.xm1_n | N | nfet | 4/2 | 10.00 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
 | xcomp.xm2_n | N | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
@@ -253,85 +254,85 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xcomp.xm4a_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
 | xcomp.xm4b_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
 | xcomp.xm4c_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
+| xcomp.xpo_n | N | pfet | 4/1 | 29.25 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
 | xcomp.xpm_n | N | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcore.xm1_1p | P | nfet | 4/2 | 14.63 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1p | P | nfet | 4/2 | 13.33 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1p | P | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_1p | P | nfet | 4/2 | 14.58 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm4_1p | P | nfet | 4/2 | 14.61 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1p | P | nfet | 10.74/8 | 8.89 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_1p | P | nfet | 1/2 | 4.45 | 27.4 | 7.48 | 0.5 | 0.33 | 1.25 |
-| xcore.xm1_1n | N | nfet | 4/2 | 14.63 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1n | N | nfet | 4/2 | 13.33 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1n | N | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
+| xcore.xf_1p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1_1n | N | nfet | 4/2 | 14.58 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm4_1n | N | nfet | 4/2 | 14.61 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1n | N | nfet | 10.74/8 | 8.89 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_1n | N | nfet | 1/2 | 4.45 | 27.4 | 7.48 | 0.5 | 0.33 | 1.25 |
+| xcore.xs_1n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
+| xcore.xf_1n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
 | xcore.xm1a_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
 | xcore.xm1b_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2p | P | nfet | 4/2 | 7.27 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2p | P | nfet | 4/2 | 7.27 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2p | P | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2p | P | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xs_2p | P | nfet | 10.74/8 | 8.89 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_2p | P | nfet | 1/2 | 4.45 | 27.4 | 7.48 | 0.5 | 0.33 | 1.25 |
+| xcore.xm1c_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2p | P | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2p | P | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2p | P | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2p | P | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2p | P | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2p | P | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2p | P | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2p | P | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xs_2p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
+| xcore.xf_2p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
 | xcore.xm1a_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
 | xcore.xm1b_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2n | N | nfet | 4/2 | 7.27 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2n | N | nfet | 4/2 | 7.27 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2n | N | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2n | N | nfet | 4/2 | 13.34 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xs_2n | N | nfet | 10.74/8 | 8.89 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_2n | N | nfet | 1/2 | 4.45 | 27.4 | 7.48 | 0.5 | 0.33 | 1.25 |
+| xcore.xm1c_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2n | N | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2n | N | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2n | N | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2n | N | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2n | N | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2n | N | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2n | N | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2n | N | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xs_2n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
+| xcore.xf_2n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
 | xcore.xm4_g | shared | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 8.84 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm6_g | N | nfet | 4/2 | 8.84 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm5_g | P | nfet | 4/2 | 8.85 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm6_g | N | nfet | 4/2 | 8.85 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcore.xm7_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm8_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm9_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm10_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm11_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm12_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xs_g | shared | nfet | 16/8 | 13.37 | 27.7 | 0.94 | 1 | 1.00 | 0.95 |
-| xcore.xnf | shared | nfet | 1/2 | 4.46 | 27.4 | 7.48 | 1 | 0.33 | 2.50 |
+| xcore.xs_g | shared | nfet | 16/8 | 13.05 | 27.7 | 0.94 | 1 | 1.00 | 0.95 |
+| xcore.xnf | shared | nfet | 1/2 | 4.32 | 27.5 | 7.49 | 1 | 0.33 | 2.49 |
 | xloop.xpm_p | P | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
 | xloop.xpmo_p | P | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
 | xloop.xpm_n | N | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
 | xloop.xpmo_n | N | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xexp.xpi_p | P | pfet | 4/1 | 14.56 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_p | P | pfet | 4/1 | 14.56 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xm1_p | P | nfet | 4/2 | 14.40 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xexp.xpi_p | P | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
+| xexp.xpic_p | P | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
+| xexp.xm1_p | P | nfet | 4/2 | 14.44 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
 | xexp.xm2_p | P | nfet | 4/2 | 9.21 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
 | xexp.xps_p | P | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
 | xexp.xrs_p | P | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_p | P | nfet | 4/2 | 26.39 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_p | P | nfet | 4/2 | 5.14 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_p | P | nfet | 4/2 | 5.14 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xpi_n | N | pfet | 4/1 | 14.56 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_n | N | pfet | 4/1 | 14.56 | 19.2 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xm1_n | N | nfet | 4/2 | 14.40 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xexp.xm3_p | P | nfet | 4/2 | 26.40 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
+| xexp.xm4a_p | P | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xm4b_p | P | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xpi_n | N | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
+| xexp.xpic_n | N | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
+| xexp.xm1_n | N | nfet | 4/2 | 14.44 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
 | xexp.xm2_n | N | nfet | 4/2 | 9.21 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
 | xexp.xps_n | N | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
 | xexp.xrs_n | N | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_n | N | nfet | 4/2 | 26.39 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_n | N | nfet | 4/2 | 5.14 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_n | N | nfet | 4/2 | 5.14 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xm3_n | N | nfet | 4/2 | 26.40 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
+| xexp.xm4a_n | N | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xexp.xm4b_n | N | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
@@ -340,5 +341,5 @@ Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.p
 | side P | 18.63 |
 | side N | 18.63 |
 | shared | 7.89 |
-| differential gain | 15.36 |
+| differential gain | 15.35 |
 | target | 2.50 |
