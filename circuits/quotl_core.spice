@@ -40,6 +40,8 @@ xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 cj3_1p C1P VDD 11f
 xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
+* It keeps 0.165 V of VDS at ss, 1.5 V, 0 C, seven UT, under the plan's
+* spare but well clear of weak inversion's four UT.
 xk_1p L1P XB2 K1P K1P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_k1p K1P VDD 8f
 * dummy gates, so the C node carries the gate load of CG
@@ -69,7 +71,6 @@ cj2_1n A1N VDD 11f
 xm3_1n XS D1N C1N C1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj3_1n C1N VDD 11f
 xm4_1n K1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
 xk_1n L1N XB2 K1N K1N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_k1n K1N VDD 8f
 xy1_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -166,13 +167,13 @@ xc_gd CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * compensation fold
 * F takes Io + Ib from the DAC and Io + IC from xm3_g, so Ib - IC flows down
 * the common-gate pfet into the NF diode. Its gate sits at VSS, which puts F
-* one VSG above ground (0.64 to 0.80 V), clear of CG + vds_sat and of
+* one VSG above ground (0.66 to 0.83 V), clear of CG + vds_sat and of
 * VDD - 0.12 V. Its n-well sits on F, so body effect does not tie F to VDD.
 * w=1 l=1 keeps F's capacitance low, because F and NF set IC's lag.
 xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NF diode and the four copies are one size, so each copy is 1:1. w=1 l=2
 * at Ib = 5 nA (VGS 0.43 V, gm/ID 24.7, tables, tt) puts NF's pole near
-* 420 kHz. Their sigma of 7.4 % (ss, 0 C) enters each sink at a third.
+* 410 kHz. Their sigma of 7.4 % (ss, 0 C) enters each sink at a third.
 xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drain rail of the translinear M3 devices
