@@ -1,7 +1,7 @@
 * QUOTL tuning DAC
 *
 * Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref. Code 16 gives
-* 14.9 nA at tt, 27 C.
+* 14.5 nA and 7.90 kHz at tt, 27 C (ac bench).
 * Every Io source and sink of the five halves hangs on the two Io lines
 * here: pfet sources on IOS (w=16 l=4, VSG 0.82 V and VA 73 V at 14 nA,
 * tables, tt) and nfet sinks on NIO (w=16 l=8, sigma 0.9 % from
