@@ -8,19 +8,16 @@
 * A node carries a current that moves with g, and its gate area sets a pole
 * that moves with it (design notes, IMD sweep of unit sizes).
 *
-* Devices whose source is off VSS sit in their own p-well in deep n-well.
-* Each well's junction to the deep n-well (24 um2, 20 um) is an 11 fF
-* capacitor to VDD, the kit's pw2dn figure at 1.4 V reverse. The pw2dn diode
-* itself stalls the operating point, so only its capacitance is kept.
+* Devices whose source is off VSS sit in their own p-well in deep n-well,
+* whose n-well is tied to VDD. The cell is drawn by layout/quotl_core.py, and
+* its wire loads and well junctions come from the extracted netlist.
 .subckt quotl_core VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F
 + L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN NIO
 
 * half 1P
 xm1_1p A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_1p D1P D1P A1P A1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_1p A1P VDD 11f
 xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_1p C1P VDD 11f
 xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode holds the output device's drain near one VGS, as on its diode
 xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,9 +41,7 @@ xc_1pd C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * half 1N
 xm1_1n A1N A1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_1n D1N D1N A1N A1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_1n A1N VDD 11f
 xm3_1n XS D1N C1N C1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_1n C1N VDD 11f
 xm4_1n K1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_1n L1N VCN K1N VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy1_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,9 +61,7 @@ xc_1nd C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * half 2P, with the feedback copy of I2 into A1P and the copy to the expander
 xm1_2p A2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2p D2P D2P A2P A2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_2p A2P VDD 11f
 xm3_2p XS D2P C2P C2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_2p C2P VDD 11f
 xm4_2p A1P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_2p K2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2p X2P VCN K2P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,9 +81,7 @@ xc_2pd C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * half 2N
 xm1_2n A2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2n D2N D2N A2N A2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_2n A2N VDD 11f
 xm3_2n XS D2N C2N C2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_2n C2N VDD 11f
 xm4_2n A1N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_2n K2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2n X2N VCN K2N VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,9 +103,7 @@ xc_2nd C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * moves three times higher and the expander's diode can be a single unit.
 xm1_g IG IG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_g DG DG IG IG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_g IG VDD 11f
 xm3_g F DG CG CG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_g CG VDD 11f
 xm4_g KG CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_g GMC VCN KG VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,29 +138,4 @@ xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * each loop's gain by 6 % over the supply range. The n-well of xcs sits on
 * XS for the same reason as the fold's.
 xcs VSS VSS XS XS sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* estimated wire loads
-cw_a1p A1P VSS 5f
-cw_a1n A1N VSS 5f
-cw_a2p A2P VSS 5f
-cw_a2n A2N VSS 5f
-cw_ig IG VSS 5f
-cw_d1p D1P VSS 3f
-cw_d1n D1N VSS 3f
-cw_d2p D2P VSS 3f
-cw_d2n D2N VSS 3f
-cw_dg DG VSS 3f
-cw_c1p C1P VSS 20f
-cw_c1n C1N VSS 20f
-cw_c2p C2P VSS 20f
-cw_c2n C2N VSS 20f
-cw_cg CG VSS 20f
-cw_f F VSS 5f
-cw_nf NF VSS 20f
-cw_xs XS VSS 60f
-cw_k1p K1P VSS 2f
-cw_k1n K1N VSS 2f
-cw_k2p K2P VSS 2f
-cw_k2n K2N VSS 2f
-cw_kg KG VSS 2f
 .ends quotl_core
