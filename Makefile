@@ -4,17 +4,30 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff tables reference plots gstep clean
+.PHONY: sim check test layout layout-png core-load signoff tables reference plots gstep clean
 
 # imd bench at tt, figures printed
 sim:
 	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
 
-# unit tests, then every sign-off configuration
-check: test signoff
+# unit tests, the core's GDS, then every sign-off configuration
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core, written to build/gds (never committed)
+layout:
+	$(PYTHON) layout/quotl_core.py -o build/gds/quotl_core.gds
+
+# picture of the drawn core for the docs
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/gds/quotl_core.gds doc/layout.png
+
+# C-node load table of the extracted core at tt
+core-load: layout
+	$(SIGNOFF) extract signoff/quotl_core.toml quotl_core
+	$(PYTHON) benches/core_load.py --netlist build/extracted/quotl_core.spice --table
 
 signoff:
 	@for config in $(CONFIGS); do \
