@@ -151,3 +151,54 @@ static difference stayed at 0.49 dB (gstep, tt), so the gap was not its
 cause. The likelier cause is that the loops' devices run at 1 to 30 nA,
 from weak into moderate inversion, where n is not the same for every device
 of a loop. Both points are open.
+
+Top-plate contacts under a via4
+-------------------------------
+
+The first capacitor units carried a full column of via3 on the top plate
+under the met4 strap, and the via4 from each met5 track landed on top of
+some of them. Magic read each stacked pair as a MIM contact narrower than
+0.32 um and gave 104 errors of "MiM cap contact width" (signoff run
+signoff/quotl_core.toml --only drc). The strap of every unit now holds no
+via3 within 1 um of any track height that can cross it, so every unit has
+the same via3 pattern whichever track it takes.
+
+C nodes coupled through the array wiring
+----------------------------------------
+
+The first array placed one unit of each node in every row, which needs five
+met5 tracks per row, and ran them at 1.6 um spacing into five met4 spines at
+0.5 um spacing. Magic's extraction (signoff extract) gave 107 fF between
+neighbouring C nodes, such as C1P and C1N, and 324 to 373 fF of wiring per
+node, the outer two nodes lighter than the inner three. VSS shields between
+every pair of lines removed the coupling (8 fF) but raised the wiring to
+414 fF per node, 4 % of C. The array now stacks each node's units in pairs,
+two pairs placed point-symmetrically about the centre, so one met5 track per
+node serves a band of two rows. The tracks sit 14.6 um apart, beyond Magic's
+8 um coupling halo, and only the met4 lines down the left side and under the
+array keep VSS shields between them. The same extraction gives 211 to 214 fF
+of wiring per node and 3.8 to 4.0 fF between any two C nodes.
+
+Holding pfet drawn as fingers
+-----------------------------
+
+The XS holding pfet (w=16 l=2) was first drawn as four fingers of w=4. LVS
+merges them, but the extracted netlist simulates four w=4 devices, which fall
+in another bin of the kit's model. The ac bench at tt then gave a gain of
+-0.107 dB at 1 kHz against -0.016 dB for the schematic. The device is now one
+finger of w=16, and the same bench gives -0.016 dB. Its 16 um diffusion is
+too tall for the latch-up reach of the tap above it (Magic's LU.3), so a tap
+also runs down its side.
+
+Well junctions in the extracted core
+------------------------------------
+
+The schematic carried an 11 fF capacitor from each isolated p-well to VDD,
+the kit's pw2dn junction at 1.4 V of reverse bias. Magic extracts the
+p-well to deep n-well junction as an area capacitance of 0.12 fF/um² of the
+p-well that it grows around each device and tap (its technology file), and
+the extracted core gives 2.8 to 3.2 fF from each A and C node to VDD
+(signoff extract signoff/quotl_core.toml quotl_core). The extracted core
+therefore carries about a quarter of the junction capacitance that the
+schematic assumed. The junction's voltage dependence and leakage are not
+modelled either way.
