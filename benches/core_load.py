@@ -19,7 +19,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 MATRIX = [f"c{i}{j}" for i in "gdsb" for j in "gdsb"]
 OVERLAP = {("g", "s"): "cgso", ("g", "d"): "cgdo", ("g", "b"): "cgbo"}
 JUNCTION = {("d", "b"): "capbd", ("s", "b"): "capbs"}
-PARAMS = MATRIX + list(OVERLAP.values()) + list(JUNCTION.values())
+PARAMS = MATRIX + list(OVERLAP.values()) + list(JUNCTION.values()) + ["vds"]
+SWAP = {"d": "s", "s": "d"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 TIMEOUT_S = 600
 
@@ -118,9 +119,19 @@ def read_core(path, name="quotl_core"):
 
 # Loads
 
-def terminal_capacitance(op, on):
-    """Small-signal capacitance of the terminals in on, every other terminal at AC ground."""
-    total = sum(op[f"c{i}{j}"] for i in on for j in on)
+def reversed_mode(model, op):
+    """True where the drain named in the netlist is the device's source."""
+    return op["vds"] < 0 if "nfet" in model else op["vds"] > 0
+
+
+def terminal_capacitance(op, on, reverse=False):
+    """Small-signal capacitance of the terminals in on, every other terminal at AC ground.
+
+    ngspice gives the intrinsic charge matrix in the device's own orientation, so the drain and
+    source of a device that runs reversed are swapped for it; the junctions follow the netlist.
+    """
+    inner = {SWAP.get(terminal, terminal) for terminal in on} if reverse else on
+    total = sum(op[f"c{i}{j}"] for i in inner for j in inner)
     for pairs in (OVERLAP, JUNCTION):
         for (a, b), name in pairs.items():
             if (a in on) != (b in on):
@@ -130,14 +141,15 @@ def terminal_capacitance(op, on):
 
 def node_loads(node, fets, wires, ops):
     load = {"gate": 0.0, "source": 0.0, "drain": 0.0, "wiring": 0.0}
-    for name, (_, nets) in fets.items():
+    for name, (model, nets) in fets.items():
         on = {terminal for terminal, net in nets.items() if net == node}
         if not on or on == {"b"} or len(on) == 4:
             continue
         if name not in ops:
             raise LoadError(f"no operating point for {name}")
-        kind = "gate" if on == {"g"} or on == {"g", "b"} else ("source" if "s" in on else "drain")
-        load[kind] += terminal_capacitance(ops[name], on)
+        reverse = reversed_mode(model, ops[name])
+        kind = "gate" if on == {"g"} or on == {"g", "b"} else ("source" if ("s" in on) != reverse else "drain")
+        load[kind] += terminal_capacitance(ops[name], on, reverse)
     for a, b, farads in wires:
         if (a == node) != (b == node):
             load["wiring"] += farads

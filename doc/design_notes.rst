@@ -202,3 +202,27 @@ the extracted core gives 2.8 to 3.2 fF from each A and C node to VDD
 therefore carries about a quarter of the junction capacitance that the
 schematic assumed. The junction's voltage dependence and leakage are not
 modelled either way.
+
+N-well taps checked in windows
+------------------------------
+
+The second netlist version puts the XS follower and its replica stack in
+p-well islands at the right end of the deep n-well, which then ran 250 um
+from its single VDD tap on the left. Magic gave 14 errors of "All nwells
+must contain metal-connected N+ taps" on the right part of the ring, although
+the n-well is one piece (signoff run on the second design, drc only). Magic
+computes that rule in windows of about 100 um. A tap with contacts now runs
+along the whole bottom edge of the ring, inside the deep n-well.
+
+Charge matrix of a reversed device
+----------------------------------
+
+benches/core_load.py first took ngspice's cgg to cbb parameters in the
+netlist's terminal order. ngspice gives them in the device's own
+orientation, with the source on the lower voltage, while capbd and capbs
+follow the netlist. Magic names drain and source as it finds them, so the
+extracted C-node sinks of the second version, drawn with the C node on the
+left, showed 204 fF of source load on C1P against 12 fF of drain load on
+C1N, an error of 2.4 % of C. The script now swaps drain and source of the
+matrix for a device whose vds has the reverse sign, and the same sinks give
+12.3 fF on every node.

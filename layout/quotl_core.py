@@ -2,27 +2,18 @@
 # QUOTL core layout
 
 import argparse
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
-# Device sizes (um), as in circuits/quotl_core.spice
-W = 4               # every nfet and the fold pfet
-W_HOLD = 16         # XS holding pfet, one finger to keep the model bin of w=16
-L_LOOP = 2          # M1 to M5, the copies and the dummies
-L_CASCODE = 1
-L_SINK = 8          # C-node sinks and the NF diode
-L_FOLD = 1          # common-gate pfet on F
-L_HOLD = 2
-MIM_SIDE = 35.2
-
-PORTS = ("VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC "
-         "GAP GAN GEP GEN XS VCN NIO").split()
+SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "quotl_core.spice"
 
 # Capacitor array, bottom row first, inside a ring of dummy units. Each node's
 # four units are point-symmetric about the centre, as two pairs stacked in a
 # column, so that one met5 track of each node serves a band of two rows.
+MIM_SIDE = 35.2
 ARRAY = [
     ["C1P", "C2P", "CG", "C2N", "C1N"],
     ["C1P", "C2P", "CG", "C2N", "C1N"],
@@ -31,10 +22,32 @@ ARRAY = [
 ]
 NODES = ["C2P", "C1N", "C1P", "C2N", "CG"]     # order of the tracks in a band, bottom first
 
+# Device sizes (um), as in circuits/quotl_core.spice
+W = 4               # translinear units, copies, dummies and cascodes
+L_LOOP = 2
+L_CASCODE = 1
+L_SINK = 8          # C-node sinks on NIO or NF
+# first version
+L_FOLD_FIRST = 1    # common-gate pfet on F
+W_HOLD_PFET = 16    # XS holding pfet, one finger to keep the model bin of w=16
+L_HOLD_PFET = 2
+# second version
+W_SINK = 10.74      # NIO part of each integrator's sink
+W_SINK_G = 16       # C_G sink
+W_FOLD = 1          # fold mirror xnf, xf_*, and the common-gate pfet xcg
+L_FOLD = 2
+L_FOLD_PFET = 1
+W_HOLD = 75         # XS follower xh, drawn as fingers in the kit's bin of w >= 7
+HOLD_FINGERS = 5
+L_HOLD = 1
+W_REPLICA = 1.4     # its bias stack xhr, xhb, xha
+L_REPLICA = 1
+L_REPLICA_BASE = 4
+
 
 @dataclass
 class Group:
-    segments: list
+    segments: list      # diffusion nets and gates (net, l) in turn, from diffusion to diffusion
     body: str
     kind: str = "n"
     well: str = ""      # "island" (p-well in deep n-well) or "nwell" (own n-well)
@@ -48,65 +61,141 @@ class Slice:
     links: dict = field(default_factory=dict)    # net: level its riser must reach
 
 
-def dummies(node, count):
-    chain = ["VSS"]
-    for _ in range(count):
-        chain += [(node, L_LOOP), "VSS"]
+@dataclass
+class Design:
+    ports: list
+    slices: list
+    shared: dict        # level: tracks shared by all slices, top first; each slice's own nets follow
+    array: list = field(default_factory=lambda: ARRAY)
+    nodes: list = field(default_factory=lambda: NODES)
+    name: str = "quotl_core"
+
+
+def fingers(drain, gate, source, count, length):
+    chain = [drain]
+    for finger in range(count):
+        chain += [(gate, length), source if finger % 2 == 0 else drain]
     return chain
 
 
-def half(name, a, d, c, m3_drain, sink_gate, outputs, links=None):
-    return Slice(name, {
-        1: [Group([[a, (d, L_LOOP), d]], a, well="island"),            # M2
-            Group([[c, (d, L_LOOP), m3_drain]], c, well="island")],    # M3
-        2: [Group([[a, (a, L_LOOP), "VSS", (sink_gate, L_SINK), c]], "VSS")],   # M1, sink
-        3: [Group(outputs, "VSS")],
-    }, {c: 0} | (links or {}))
+def first_design():
+    """The core as first landed: cascodes on VCN, sinks on NF, a pfet holding XS."""
+
+    def half(name, a, d, c, m3_drain, sink_gate, outputs, links=None):
+        return Slice(name, {
+            1: [Group([[a, (d, L_LOOP), d]], a, well="island"),            # M2
+                Group([[c, (d, L_LOOP), m3_drain]], c, well="island")],    # M3
+            2: [Group([[a, (a, L_LOOP), "VSS", (sink_gate, L_SINK), c]], "VSS")],   # M1, sink
+            3: [Group(outputs, "VSS")],                                     # cascode, M4, M5, dummies
+        }, links or {})
+
+    def dummies(node, count):
+        return fingers("VSS", node, "VSS", count, L_LOOP)
+
+    slices = [
+        half("1P", "A1P", "D1P", "C1P", "XS", "NF",
+             [["L1P", ("VCN", L_CASCODE), "K1P", ("C1P", L_LOOP)] + dummies("C1P", 8)], {"A1P": 3}),
+        half("2P", "A2P", "D2P", "C2P", "XS", "NF",
+             [["X2P", ("VCN", L_CASCODE), "K2P", ("C2P", L_LOOP), "VSS", ("C2P", L_LOOP), "A1P"],
+              dummies("C2P", 7)]),
+        half("G", "IG", "DG", "CG", "F", "NIO",
+             [["GMC", ("VCN", L_CASCODE), "KG", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GAP"],
+              ["GAN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
+              ["GEN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
+              ["GEP", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEN"],
+              ["GEN", ("CG", L_LOOP), "VSS"]]),
+        half("2N", "A2N", "D2N", "C2N", "XS", "NF",
+             [["X2N", ("VCN", L_CASCODE), "K2N", ("C2N", L_LOOP), "VSS", ("C2N", L_LOOP), "A1N"],
+              dummies("C2N", 7)]),
+        half("1N", "A1N", "D1N", "C1N", "XS", "NF",
+             [["L1N", ("VCN", L_CASCODE), "K1N", ("C1N", L_LOOP)] + dummies("C1N", 8)], {"A1N": 3}),
+        Slice("fold", {
+            1: [Group([["NF", ("VSS", L_FOLD_FIRST), "F"]], "F", "p", "nwell")],                   # xcg
+            2: [Group([["NF", ("NF", L_SINK), "VSS"]], "VSS")],                                     # xnf
+            3: [Group([["VSS", ("VSS", L_HOLD_PFET), "XS"]], "XS", "p", "nwell", W_HOLD_PFET)],     # xcs
+        }, {"XS": 1}),
+    ]
+    ports = ("VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC "
+             "GAP GAN GEP GEN XS VCN NIO").split()
+    shared = {1: [("XS",), ("F",)], 2: [("VSS",), ("NF",), ("NIO",)], 3: [("VSS",), ("VCN",), ("A1P", "A1N")]}
+    return Design(ports, slices, shared)
 
 
-# Slices, left to right
-SLICES = [
-    half("1P", "A1P", "D1P", "C1P", "XS", "NF",
-         [["L1P", ("VCN", L_CASCODE), "K1P", ("C1P", L_LOOP)] + dummies("C1P", 8)],
-         {"A1P": 3}),
-    half("2P", "A2P", "D2P", "C2P", "XS", "NF",
-         [["X2P", ("VCN", L_CASCODE), "K2P", ("C2P", L_LOOP), "VSS", ("C2P", L_LOOP), "A1P"],
-          dummies("C2P", 7)]),
-    half("G", "IG", "DG", "CG", "F", "NIO",
-         [["GMC", ("VCN", L_CASCODE), "KG", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GAP"],
-          ["GAN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
-          ["GEN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
-          ["GEP", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEN"],
-          ["GEN", ("CG", L_LOOP), "VSS"]]),
-    half("2N", "A2N", "D2N", "C2N", "XS", "NF",
-         [["X2N", ("VCN", L_CASCODE), "K2N", ("C2N", L_LOOP), "VSS", ("C2N", L_LOOP), "A1N"],
-          dummies("C2N", 7)]),
-    half("1N", "A1N", "D1N", "C1N", "XS", "NF",
-         [["L1N", ("VCN", L_CASCODE), "K1N", ("C1N", L_LOOP)] + dummies("C1N", 8)],
-         {"A1N": 3}),
-    Slice("fold", {
-        1: [Group([["NF", ("VSS", L_FOLD), "F"]], "F", "p", "nwell")],     # common-gate pfet
-        2: [Group([["NF", ("NF", L_SINK), "VSS"]], "VSS")],                # NF diode
-        3: [Group([["VSS", ("VSS", L_HOLD), "XS"]], "XS", "p", "nwell", W_HOLD)],   # XS holder
-    }, {"XS": 1}),
-]
+def second_design():
+    """Split sinks on NIO and the Ib fold, an nfet follower holding XS, cascodes on XB2 in their own wells."""
 
-# Channel tracks shared by all slices, top first; each slice's own nets follow
-SHARED = {1: [("XS",), ("F",)], 2: [("VSS",), ("NF",)], 3: [("VSS",), ("VCN",), ("A1P", "A1N")]}
+    def half(name, a, d, c, m3_drain, k, out, loop_row, extra=None, links=None):
+        levels = {
+            1: [Group([[a, (d, L_LOOP), d]], a, well="island"),            # M2
+                Group([[c, (d, L_LOOP), m3_drain]], c, well="island"),     # M3
+                Group([[out, ("XB2", L_CASCODE), k]], k, well="island")],  # cascode
+            2: [Group(loop_row, "VSS")],                                    # M1, M4, M5
+        }
+        return Slice(name, levels | (extra or {}), links or {})
+
+    def composite(drain, gate, middle):
+        """Two units in parallel over two in parallel."""
+        return [drain, (gate, L_LOOP), middle, (gate, L_LOOP), "VSS", (gate, L_LOOP), middle, (gate, L_LOOP), drain]
+
+    def dummies(first, second, count):
+        chain = ["VSS"]
+        for number in range(count):
+            chain += [(first if number % 2 == 0 else second, L_LOOP), "VSS"]
+        return chain
+
+    copies = [dummies("C1P", "C1N", 6),
+              ["KG", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GAP"],
+              ["GAN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
+              ["GEN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
+              ["GEP", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEN"],
+              ["GEN", ("CG", L_LOOP), "VSS"],
+              dummies("C1N", "C1P", 6)]
+    sink_g = Group([["CG", ("NIO", L_SINK), "VSS"]], "VSS", w=W_SINK_G)
+    fold = Group([["C1P", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C2P"], ["NF", ("NF", L_FOLD), "VSS"],
+                  ["C2N", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C1N"]], "VSS", w=W_FOLD)
+    slices = [
+        half("1P", "A1P", "D1P", "C1P", "XS", "K1P", "L1P", [["A1P", ("A1P", L_LOOP), "VSS", ("C1P", L_LOOP), "K1P"]],
+             {3: [Group([["C1P", ("NIO", L_SINK), "VSS", ("NIO", L_SINK), "C1N"]], "VSS", w=W_SINK), sink_g,
+                  Group([["C2P", ("NIO", L_SINK), "VSS", ("NIO", L_SINK), "C2N"]], "VSS", w=W_SINK)]}),
+        half("2P", "A2P", "D2P", "C2P", "XS", "K2P", "X2P",
+             [composite("A2P", "A2P", "S1_2P"), composite("A1P", "C2P", "S4_2P"), composite("K2P", "C2P", "S5_2P")],
+             {3: [fold, Group([["NF", ("VSS", L_FOLD_PFET), "F"]], "F", "p", "nwell", W_FOLD)]}, {"F": 1}),
+        half("G", "IG", "DG", "CG", "F", "KG", "GMC", [["IG", ("IG", L_LOOP), "VSS"]],
+             {3: [Group(copies, "VSS")]}),                                  # M4 to M12 and the dummies
+        half("2N", "A2N", "D2N", "C2N", "XS", "K2N", "X2N",
+             [composite("A2N", "A2N", "S1_2N"), composite("A1N", "C2N", "S4_2N"), composite("K2N", "C2N", "S5_2N")]),
+        half("1N", "A1N", "D1N", "C1N", "XS", "K1N", "L1N", [["A1N", ("A1N", L_LOOP), "VSS", ("C1N", L_LOOP), "K1N"]]),
+        Slice("holder", {
+            1: [Group([fingers("VDD", "XG", "XS", HOLD_FINGERS, L_HOLD)], "XS", well="island", w=W_HOLD / HOLD_FINGERS),
+                Group([["XG", ("XG", L_REPLICA), "XB2"]], "XB2", well="island", w=W_REPLICA),
+                Group([["XB2", ("XB2", L_REPLICA_BASE), "XB1"]], "XB1", well="island", w=W_REPLICA)],
+            2: [Group([["XB1", ("XB1", L_REPLICA_BASE), "VSS"]], "VSS", w=W_REPLICA)]}),
+    ]
+    ports = ("VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC "
+             "GAP GAN GEP GEN XS XG NIO").split()
+    shared = {1: [("XS",), ("F",), ("XB2",), ("VDD",)], 2: [("VSS",), ("A1P", "A1N")], 3: [("VSS",)]}
+    return Design(ports, slices, shared)
 
 
-@dataclass
-class Design:
-    name: str
-    ports: list
-    slices: list
-    array: list
-    nodes: list
-    shared: dict
+DESIGNS = {"first": first_design(), "second": second_design()}
 
 
-DESIGNS = {"first": Design("quotl_core", PORTS, SLICES, ARRAY, NODES, SHARED)}
-DEFAULT = "first"
+def schematic_ports(path=SCHEMATIC):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(r"(?im)^\.subckt\s+quotl_core\s+(.*)$", text)
+    if not match:
+        raise ValueError(f"{path} holds no .subckt quotl_core")
+    return match[1].split()
+
+
+def matching_design(path=SCHEMATIC):
+    """The version whose ports are those of the schematic."""
+    ports = schematic_ports(path)
+    for name, design in DESIGNS.items():
+        if design.ports == ports:
+            return name
+    raise ValueError(f"no design here has the ports of {path}")
+
 
 # layers of the sky130 map (layer, datatype)
 LAYER = {
@@ -364,10 +453,13 @@ def draw_slices(lay, design, channels, c_track_y, x):
     points, holes, wells = {}, [], []
     for piece in design.slices:
         present = {}
-        for level in (0,) + LEVELS:
+        for level in LEVELS:
             for net in level_nets(piece, level):
                 present.setdefault(net, []).append(level)
-        risers = [net for net in sorted(present, key=lambda net: (piece.links.get(net) != 0, net != "VSS", net))
+        for net, levels in present.items():
+            if net in design.nodes:
+                levels.insert(0, 0)
+        risers = [net for net in sorted(present, key=lambda net: (net not in design.nodes, net != "VSS", net))
                   if len(present[net]) > 1]
         riser_x = {net: x + 0.6 + i * RISER_PITCH for i, net in enumerate(risers)}
         start = end = x + 1.2 + len(risers) * RISER_PITCH
@@ -414,12 +506,15 @@ def draw_slices(lay, design, channels, c_track_y, x):
 
 def rail(lay, design, x0, x1, y, net):
     lay.rect("met2", x0 - 0.2, y - RAIL / 2, x1 + 0.2, y + RAIL / 2)
-    if net in design.ports:
+    if net in design.ports or net in design.nodes:
         lay.label("met2", net, x0, y)
 
 
 def draw_deep_nwell(lay, holes, wells):
-    """One deep n-well under every p-well hole, its n-well tied to VDD on the left."""
+    """One deep n-well under every p-well hole, its n-well tied to VDD on the left.
+
+    Returns the x and the bottom of the VDD tap's met1.
+    """
     x0 = min(h[0] for h in holes) - DNW_MARGIN - 2.0
     y0 = min(h[1] for h in holes) - DNW_MARGIN
     x1 = max(h[2] for h in holes) + DNW_MARGIN
@@ -431,12 +526,19 @@ def draw_deep_nwell(lay, holes, wells):
     lay.rect("dnwell", x0, y0, x1, y1)
     well = gdstk.rectangle((x0 - DNW_NWELL, y0 - DNW_NWELL), (x1 + DNW_NWELL, y1 + DNW_NWELL))
     lay.polygons("nwell", gdstk.boolean(well, [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not"))
+
+    # Magic checks the n-well's taps in windows of about 100 um, so a tap runs along the whole ring
+    lay.rect("tap", x0 + 0.6, y0 + 0.4, x1 - 0.6, y0 + 0.81)
+    lay.rect("nsdm", x0 + 0.47, y0 + 0.27, x1 - 0.47, y0 + 0.94)
+    lay.cuts("licon", x0 + 0.7, y0 + 0.52, x1 - 0.7, y0 + 0.69, 0.17, 0.17)
+    lay.rect("li", x0 + 0.6, y0 + 0.44, x1 - 0.6, y0 + 0.77)
     tap_x, tap_y = x0 + 0.8, (y0 + y1) / 2
     lay.rect("tap", tap_x, tap_y - 1.0, tap_x + 0.41, tap_y + 1.0)
     lay.rect("nsdm", tap_x - 0.13, tap_y - 1.13, tap_x + 0.54, tap_y + 1.13)
     li_contacts(lay, tap_x + 0.205, tap_y - 0.88, tap_y + 0.88)
     m1_contacts(lay, tap_x + 0.205, tap_y - 0.88, tap_y + 0.88)
     lay.label("met1", "VDD", tap_x + 0.205, tap_y)
+    return tap_x + 0.205, tap_y - 0.955
 
 
 def draw_array(lay, design):
@@ -493,7 +595,10 @@ def draw(design):
     # slices under the met4 lines
     channels = Channels(design, line_y[0] - LINE / 2 - 1.0 - DNW_NWELL - DNW_MARGIN - 0.2)
     right_end, points, holes, wells = draw_slices(lay, design, channels, c_track_y, 3.0)
-    draw_deep_nwell(lay, holes, wells)
+    vdd_x, vdd_top = draw_deep_nwell(lay, holes, wells)
+    if "VDD" in channels.shared_nets[1]:
+        stub_to_rail(lay, vdd_x, vdd_top, channels.slot(design.slices[0], 1, "VDD"))
+        points[1, "VDD"].append(vdd_x)
 
     # bottom plate straps to the VSS tracks and the shields, at both ends
     straps = (1.0, right_end + 0.6)
@@ -525,9 +630,10 @@ def draw(design):
 def main():
     parser = argparse.ArgumentParser(description="Draw the QUOTL core into a GDS file.")
     parser.add_argument("-o", "--output", default="build/gds/quotl_core.gds")
-    parser.add_argument("--design", choices=sorted(DESIGNS), default=DEFAULT,
-                        help="netlist version to draw (default %(default)s)")
+    parser.add_argument("--design", choices=sorted(DESIGNS),
+                        help="netlist version to draw (default: the one with the ports of circuits/quotl_core.spice)")
     args = parser.parse_args()
+    args.design = args.design or matching_design()
     lay = draw(DESIGNS[args.design])
     library = gdstk.Library("quotl", unit=1e-6, precision=5e-9)
     library.add(lay.cell)

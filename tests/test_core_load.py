@@ -17,6 +17,7 @@ spec.loader.exec_module(core_load)
 
 def op(**values):
     table = dict.fromkeys(core_load.PARAMS, 0.0)
+    table.update(vds=0.4)
     table.update(values)
     return table
 
@@ -87,3 +88,14 @@ def test_missing_operating_point_fails():
 def test_truncated_raw_fails():
     with pytest.raises(core_load.LoadError, match="3 variables but 2 values"):
         core_load.read_raw(CASES / "core_load_truncated.raw")
+
+
+def test_reversed_device_takes_the_other_side_of_the_matrix():
+    print("a sink whose netlist drain is its source")
+    fets = {"x0": ("sky130_fd_pr__nfet_01v8", {"d": "vss", "g": "nio", "s": "c1p", "b": "vss"})}
+    values = dict(cdd=30e-15, css=200e-15, capbs=5e-15, capbd=1e-15)
+    forward = core_load.node_loads("c1p", fets, [], {"x0": op(**values)})
+    backward = core_load.node_loads("c1p", fets, [], {"x0": op(vds=-0.4, **values)})
+    assert forward["source"] == pytest.approx(205e-15)
+    assert backward["drain"] == pytest.approx(35e-15)
+    assert backward["source"] == 0.0
