@@ -24,26 +24,21 @@
 *   - the fold mirror: xnf and xf_1p to xf_2n
 *   - the XS holder xh with its bias stack xha, xhb, xhr
 *
-* Devices whose source is off VSS sit in their own p-well in deep n-well.
-* Each well's junction to the deep n-well is a capacitor to VDD at the
-* kit's pw2dn figure at 1.4 V reverse, 11 fF for the 24 um2 well of a w=4
-* l=2 device and in proportion to well area for the others. The pw2dn diode
-* itself stalls the operating point, so only its capacitance is kept.
+* Devices whose source is off VSS sit in their own p-well in deep n-well,
+* whose n-well is tied to VDD. The cell is drawn by layout/quotl_core.py, and
+* its wire loads and well junctions come from the extracted netlist.
 .subckt quotl_core VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F
 + L1P L1N X2P X2N GMC GAP GAN GEP GEN XS XG NIO
 
 * half 1P
 xm1_1p A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_1p D1P D1P A1P A1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_1p A1P VDD 11f
 xm3_1p XS D1P C1P C1P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_1p C1P VDD 11f
 xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode on XB2 holds K at one VGS of the unit, as A sits on its diode
 * It keeps 0.165 V of VDS at ss, 1.5 V, 0 C, seven UT, under the plan's
 * spare but well clear of weak inversion's four UT.
 xk_1p L1P XB2 K1P K1P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_k1p K1P VDD 8f
 * dummy gates, so the C node carries the gate load of CG
 * Drain, source and body at VSS. A dummy unit loads its node with 38 fF
 * against 30 fF for a conducting one, so the count is set by the gate-load
@@ -67,12 +62,9 @@ xc_1pd C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * half 1N
 xm1_1n A1N A1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_1n D1N D1N A1N A1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_1n A1N VDD 11f
 xm3_1n XS D1N C1N C1N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_1n C1N VDD 11f
 xm4_1n K1N C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_1n L1N XB2 K1N K1N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_k1n K1N VDD 8f
 xy1_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -92,9 +84,7 @@ xm1b_2p A2P A2P S1_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm1c_2p S1_2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1d_2p S1_2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2p D2P D2P A2P A2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_2p A2P VDD 11f
 xm3_2p XS D2P C2P C2P sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_2p C2P VDD 11f
 xm4a_2p A1P C2P S4_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4b_2p A1P C2P S4_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_2p S4_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,7 +94,6 @@ xm5b_2p K2P C2P S5_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm5c_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5d_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2p X2P XB2 K2P K2P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_k2p K2P VDD 8f
 xs_2p C2P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_2p C2P NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2pa C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -118,9 +107,7 @@ xm1b_2n A2N A2N S1_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm1c_2n S1_2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1d_2n S1_2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_2n D2N D2N A2N A2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_2n A2N VDD 11f
 xm3_2n XS D2N C2N C2N sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_2n C2N VDD 11f
 xm4a_2n A1N C2N S4_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4b_2n A1N C2N S4_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_2n S4_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,7 +117,6 @@ xm5b_2n K2N C2N S5_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm5c_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5d_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2n X2N XB2 K2N K2N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_k2n K2N VDD 8f
 xs_2n C2N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_2n C2N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2na C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -143,12 +129,9 @@ xc_2nd C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * moves three times higher and the expander's diode can be a single unit.
 xm1_g IG IG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2_g DG DG IG IG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_g IG VDD 11f
 xm3_g F DG CG CG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_g CG VDD 11f
 xm4_g KG CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_g GMC XB2 KG KG sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_kg KG VDD 8f
 xm5_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -186,40 +169,8 @@ xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * XG reaches 1.36 V at ss, 1.5 V, 0 C, which leaves the DAC's pfet feed
 * 0.14 V of VSD.
 xh VDD XG XS XS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-cj_h XS VDD 106f
 xhr XG XG XB2 XB2 sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-cj_hr XB2 VDD 5f
 xhb XB2 XB2 XB1 XB1 sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
-cj_hb XB1 VDD 9f
 xha XB1 XB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* estimated wire loads
-* The fold mirror is drawn as one group, so NF is a short wire; the C nodes
-* carry the long runs to their sinks.
-cw_a1p A1P VSS 5f
-cw_a1n A1N VSS 5f
-cw_a2p A2P VSS 5f
-cw_a2n A2N VSS 5f
-cw_ig IG VSS 5f
-cw_d1p D1P VSS 3f
-cw_d1n D1N VSS 3f
-cw_d2p D2P VSS 3f
-cw_d2n D2N VSS 3f
-cw_dg DG VSS 3f
-cw_c1p C1P VSS 20f
-cw_c1n C1N VSS 20f
-cw_c2p C2P VSS 20f
-cw_c2n C2N VSS 20f
-cw_cg CG VSS 20f
-cw_f F VSS 5f
-cw_nf NF VSS 10f
-cw_xs XS VSS 60f
-cw_xg XG VSS 5f
-cw_xb1 XB1 VSS 2f
-cw_xb2 XB2 VSS 5f
-cw_k1p K1P VSS 2f
-cw_k1n K1N VSS 2f
-cw_k2p K2P VSS 2f
-cw_k2n K2N VSS 2f
-cw_kg KG VSS 2f
 .ends quotl_core
