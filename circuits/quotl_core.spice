@@ -24,9 +24,9 @@ cj3_1p C1P VDD 11f
 xm4_1p K1P C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode holds the output device's drain near one VGS, as on its diode
 xk_1p L1P VCN K1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummy gates, eight to match the nine gates on CG
+* dummy gates, ten to match the eleven gates on CG
 * Drain, source and body at VSS. The gate-load budget table gives 38 fF each
-* against 30 fF for a conducting copy, 0.6 % of C in all, inside the 1 %.
+* against 30 fF for a conducting copy, 0.76 % of C in all, inside the 1 %.
 xy1_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy2_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,6 +35,8 @@ xy5_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy6_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy7_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy8_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy9_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy10_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_1p C1P NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_1pa C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1pb C1P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -57,6 +59,8 @@ xy5_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy6_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy7_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy8_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy9_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy10_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_1n C1N NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_1na C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_1nb C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -79,6 +83,8 @@ xy4_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy5_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy6_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy7_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy8_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy9_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_2p C2P NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_2pa C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2pb C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -101,13 +107,15 @@ xy4_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy5_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy6_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy7_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy8_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy9_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_2n C2N NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_2na C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nb C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nc C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nd C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
-* generator half, input IG, nine Ig_f outputs on CG
+* generator half, input IG, eleven Ig_f outputs on CG
 * Three copies sink 3·Ig_f at each expander E node, so that node's pole
 * moves three times higher and the expander's diode can be a single unit.
 xm1_g IG IG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -125,6 +133,8 @@ xm9_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xm10_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm13_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C_G sink, plain Io on the DAC's nfet line
 xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_ga CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
