@@ -1,7 +1,7 @@
 QUOTL phase of the g paths at 5.12 kHz
 .include ../circuits/quotl.spice
 
-* supply and trim code 16
+* supply, trim code 16 and gain code 43
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -14,6 +14,20 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
+vgt6 GT6 0 0
+vgt5 GT5 0 {vdd}
+vgt4 GT4 0 0
+vgt3 GT3 0 {vdd}
+vgt2 GT2 0 0
+vgt1 GT1 0 {vdd}
+vgt0 GT0 0 {vdd}
+rgt6 GT6 GTRIM6 1k
+rgt5 GT5 GTRIM5 1k
+rgt4 GT4 GTRIM4 1k
+rgt3 GT3 GTRIM3 1k
+rgt2 GT2 GTRIM2 1k
+rgt1 GT1 GTRIM1 1k
+rgt0 GT0 GTRIM0 1k
 
 * input bias 10 nA per side
 iinp 0 INP 10n
@@ -40,7 +54,7 @@ von OUTNS 0 0.6
 ron OUTN OUTNS 100k
 con OUTN 0 1p
 
-xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
 
 .options abstol=1e-15 reltol=1e-4
 .control
@@ -54,13 +68,13 @@ if op_c1p_v < 0.25 or op_c1p_v > 0.7
 end
 
 * phases against V(CG) at 5.12 kHz
-* The compressor's loop sees g_f as VGS of its stacked diode (DCP to INP),
-* the expander's loop as VGS of its M3 (DEP to GEP). The compensation
+* The compressor's loop sees g_f as VGS3 - VGS2, its diode node DCP less
+* INP, the expander's loop as VGS of its follower M2 (AEP to GEP). The compensation
 * current IC leaves the fold as minus the small-signal part of v(NF) and
 * must lead V(CG) by 90 degrees.
 ac lin 1 5.12k 5.12k
 let comp_vgs = v(xdut.xcomp.dcp) - v(inp)
-let exp_vgs = v(xdut.xexp.dep) - v(xdut.gep)
+let exp_vgs = v(xdut.xexp.aep) - v(xdut.gep)
 let comp_gf_phase_deg = 180/pi*(ph(comp_vgs) - ph(v(xdut.cg)))
 let exp_gf_phase_deg = 180/pi*(ph(exp_vgs) - ph(v(xdut.cg)))
 let ic_phase_error_deg = 180/pi*(ph(-v(xdut.xcore.nf)) - ph(v(xdut.cg))) - 90

@@ -1,7 +1,7 @@
 QUOTL intermodulation with the input bias following g
 .include ../circuits/quotl.spice
 
-* supply and trim code 16
+* supply, trim code 16 and gain code 43
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -14,6 +14,20 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
+vgt6 GT6 0 0
+vgt5 GT5 0 {vdd}
+vgt4 GT4 0 0
+vgt3 GT3 0 {vdd}
+vgt2 GT2 0 0
+vgt1 GT1 0 {vdd}
+vgt0 GT0 0 {vdd}
+rgt6 GT6 GTRIM6 1k
+rgt5 GT5 GTRIM5 1k
+rgt4 GT4 GTRIM4 1k
+rgt3 GT3 GTRIM3 1k
+rgt2 GT2 GTRIM2 1k
+rgt1 GT1 GTRIM1 1k
+rgt0 GT0 GTRIM0 1k
 
 * g low-passed at 5.65 kHz, the generator's own pole at the trimmed code
 bgl GL 0 v = 0.8*(1+0.2*sin(2*3.14159265358979*5120*time))
@@ -44,7 +58,7 @@ von OUTNS 0 0.6
 ron OUTN OUTNS 100k
 con OUTN 0 1p
 
-xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
 
 .options abstol=1e-15 reltol=1e-4 method=gear
 .control

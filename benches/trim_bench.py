@@ -41,7 +41,8 @@ DECK = """\
 .param bit4=0 bit3=1 bit2=0 bit1=0 bit0=0
 .param iref={iref:.6e}
 
-xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
 
 * supplies
 vvdd VDD VSS {{vdd}}
@@ -85,6 +86,22 @@ vtrim1 drive1 VSS {{bit1*vdd}}
 rtrim1 drive1 TRIM1 1k
 vtrim0 drive0 VSS {{bit0*vdd}}
 rtrim0 drive0 TRIM0 1k
+
+* gain code 43, the default
+vgtrim6 gdrive6 VSS 0
+rgtrim6 gdrive6 GTRIM6 1k
+vgtrim5 gdrive5 VSS {{vdd}}
+rgtrim5 gdrive5 GTRIM5 1k
+vgtrim4 gdrive4 VSS 0
+rgtrim4 gdrive4 GTRIM4 1k
+vgtrim3 gdrive3 VSS {{vdd}}
+rgtrim3 gdrive3 GTRIM3 1k
+vgtrim2 gdrive2 VSS 0
+rgtrim2 gdrive2 GTRIM2 1k
+vgtrim1 gdrive1 VSS {{vdd}}
+rgtrim1 gdrive1 GTRIM1 1k
+vgtrim0 gdrive0 VSS {{vdd}}
+rgtrim0 gdrive0 GTRIM0 1k
 
 .options abstol=1e-15 reltol=1e-4
 .end

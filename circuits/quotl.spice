@@ -5,12 +5,15 @@
 .include quotl_core.spice
 .include quotl_loop_mirror.spice
 .include quotl_expander.spice
+.include quotl_gain_dac.spice
 
 .subckt quotl VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0
 xbias VDD VSS IREF PREF PCAS VCN quotl_bias
 xdac VDD VSS PREF VCN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XS NIO quotl_dac
-xcomp VDD VSS INP INN IREF GMC A1P A1N XS VCN PCAS quotl_compressor
-xcore VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC INP INN GEP GEN XS VCN NIO quotl_core
+xcomp VDD VSS INP INN IREF GMC GAP GAN A1P A1N XS VCN PCAS quotl_compressor
+xcore VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN NIO quotl_core
 xloop VDD VSS PCAS L1P L1N A2P A2N quotl_loop_mirror
-xexp VDD VSS X2P X2N GEP GEN IREF PREF OUTP OUTN XS PCAS quotl_expander
+xexp VDD VSS X2P X2N GEP GEN DEP DEN OUTP OUTN XS VCN PCAS quotl_expander
+xgdac VDD VSS IREF PREF VCN PCAS GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DEP DEN GEP GEN quotl_gain_dac
 .ends quotl

@@ -1,67 +1,106 @@
 * QUOTL input compressor
 *
-* Per side a stacked translinear multiplier I* = 3·Iin·Ig_f/Iref. The input
-* pin is the diode of the loop, so the pin sits one VGS above VSS. The loop
-* devices are the core's unit, nfet w=4 l=2 (VGS 0.416 V at 15 nA, tt,
-* tables), and the pfet mirrors are w=4 l=1 (VSG 0.80 V at 15 nA and
-* 0.91 V at 30 nA at ss, 0 C, n 2.0 to 2.3, tables). Ig_f
-* enters as a sink at the pin (from the core) and as a pfet source at the
-* D node, and Iref is sunk at the E node. The output device is three units,
-* which sets k = 3 without a width ratio.
-.subckt quotl_compressor VDD VSS INP INN NREF GMC A1P A1N XS VCN PCAS
+* Per side an alternating translinear loop, I* = 3·Iin·Ig_f/Iref. The input
+* diode M1 carries the pin current alone. The follower M2 and the diode M3
+* share the node X, where four Iref sinks and the core's two Ig_f copies
+* return their currents, so M2 carries 4·Iref on four units and M3 2·Ig_f
+* on two. M1 and the three output units M4 have their sources and their
+* p-well on the level VLC, which cancels around the loop. Every loop device
+* runs at 10 nA a unit at g = 1 (VGS 0.45 V at ss, 0 C, tables, l=2), M1
+* pairs with M2 on INP and M3 with M4 on DC, so n cancels in each pair.
+* Each loop device has an nfet cascode on VCN, which holds all four at the
+* same VDS, about 0.22 V, because the nfet's VA of 5 V in weak inversion
+* (tables, l=2) turned every VDS difference into gain drift over supply
+* and temperature.
+.subckt quotl_compressor VDD VSS INP INN NREF GMC XCP XCN A1P A1N XS VCN PCAS
 
-* Ig_f pfet mirror, shared by both sides
-* w/l 4 keeps VSG near 0.77 V at 8 nA and the gate load near 11 fF, so its
-* pole stays above 300 kHz at the trough of g. The cascodes on PCAS hold
-* every copy at the diode's VSD, as VDD and the D nodes move.
+* loop level VLC
+* The diode's gate, drain and p-well are on VLC and its source on VSS, so the
+* forward-biased well lowers its threshold and VLC sits near 0.25 V at ss,
+* 0 C, where a plain diode of this size would sit near 0.37 V.
+xvl VLC VLC VSS VLC sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
+cj_vl VLC VDD 1p
+
+* Ig_f pfet mirror, one diode and two copies a side
 xpg SG GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgc GMC PCAS SG VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgc_p DCP PCAS SGP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg_n SGN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgc_n DCN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpga_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgb_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgc_p DCP PCAS SGP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpga_n SGN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgb_n SGN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgc_n DCN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* side P multiplier
-xm1_p INP INP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2_p DCP DCP INP INP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_p INP VDD 11f
-xm3_p XS DCP ECP ECP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_p ECP VDD 11f
-xr_p ECP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_p KCP ECP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode on VCN holds the output units' drain near one VGS, as on M1
-xk_p OCP VCN KCP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascoded output mirror into A1P, w/l 4 for VSG 0.8 V at 30 nA, cascodes
-* at w/l 8 to leave the mirror devices their VSD at 30 nA
-xpo_p SOP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpoc_p OCP PCAS SOP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpm_p SMP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpmc_p A1P PCAS SMP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* side P loop
+* M1 and M2 are w=8 l=4 for flicker noise, since INP takes gate load at
+* no cost in IMD. M3 and M4 stay w=4 l=2, since DC and GMC set the
+* compressor's g_f phase.
+xm1_p N1P INP VLC VLC sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc1_p INP VCN N1P N1P sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cj_n1p N1P VDD 11f
+xm2a_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2c_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2d_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2_p XS VCN N2P N2P sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cj_n2p N2P VDD 11f
+xm3a_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3_p DCP VCN N3P N3P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_n3p N3P VDD 11f
+cj_xcp XCP VDD 100f
+xra_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output cascode and pfet mirror into A1P, w=24 for VSG 0.84 V at 30 nA
+* (ss, 0 C), which leaves the cascode and M4 about 0.2 V each
+xk_p OCP VCN KCP KCP sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_kcp KCP VDD 11f
+xpo_p SOP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpoc_p OCP PCAS SOP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpm_p SMP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpmc_p A1P PCAS SMP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* side N multiplier
-xm1_n INN INN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2_n DCN DCN INN INN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj2_n INN VDD 11f
-xm3_n XS DCN ECN ECN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj3_n ECN VDD 11f
-xr_n ECN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_n KCN ECN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_n OCN VCN KCN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo_n SON OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpoc_n OCN PCAS SON VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpm_n SMN OCN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpmc_n A1N PCAS SMN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* side N loop
+xm1_n N1N INN VLC VLC sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc1_n INN VCN N1N N1N sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cj_n1n N1N VDD 11f
+xm2a_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2c_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2d_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2_n XS VCN N2N N2N sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cj_n2n N2N VDD 11f
+xm3a_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3_n DCN VCN N3N N3N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_n3n N3N VDD 11f
+cj_xcn XCN VDD 100f
+xra_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk_n OCN VCN KCN KCN sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cj_kcn KCN VDD 11f
+xpo_n SON OCN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpoc_n OCN PCAS SON VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpm_n SMN OCN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpmc_n A1N PCAS SMN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * estimated wire loads
 cw_gmc GMC VSS 10f
+cw_vlc VLC VSS 10f
+cw_xcp XCP VSS 3f
+cw_xcn XCN VSS 3f
 cw_dcp DCP VSS 3f
 cw_dcn DCN VSS 3f
-cw_ecp ECP VSS 3f
-cw_ecn ECN VSS 3f
 cw_ocp OCP VSS 5f
 cw_ocn OCN VSS 5f
 cw_sg SG VSS 1f
