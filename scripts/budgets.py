@@ -48,7 +48,7 @@ JUNCTION = {("d", "b"): "capbd", ("s", "b"): "capbs"}
 OP_PARAMS = ["id", "gm", "vgs", "vds", "vdsat"] + MATRIX + list(OVERLAP.values()) + list(JUNCTION.values())
 
 BLOCK_NAMES = {"xbias": "bias", "xdac": "DAC", "xcomp": "compressor", "xcore": "core",
-               "xloop": "loop mirror", "xexp": "expander"}
+               "xloop": "loop mirror", "xexp": "expander", "xgdac": "gain DAC"}
 
 C_NODES = ["xcore.c1p", "xcore.c1n", "xcore.c2p", "xcore.c2n", "cg"]
 REFERENCE_NODE = "cg"
@@ -61,23 +61,22 @@ POLE_NODES = [
     ("l1p", "xloop.xpm_p"), ("l1n", "xloop.xpm_n"),
     ("x2p", "xexp.xpi_p"), ("x2n", "xexp.xpi_n"),
     ("xexp.aep", "xexp.xm1_p"), ("xexp.aen", "xexp.xm1_n"),
-    ("gep", "xexp.xm3_p"), ("gen", "xexp.xm3_n"),
+    ("gep", "xexp.xm2a_p"), ("gen", "xexp.xm2a_n"),
+    ("xcomp.dcp", "xcomp.xm3a_p"), ("xcomp.dcn", "xcomp.xm3a_n"),
     ("gmc", "xcomp.xpg"),
     ("f", "xcore.xcg"), ("xcore.nf", "xcore.xnf"),
 ]
 
 # gain sensitivity by device
 SENSITIVITY = [
-    (r"xcomp\.xm[123]_[pn]", 1.0),
+    (r"xcomp\.xm[123][a-d]?_[pn]", 1.0),
     (r"xcomp\.xm4[abc]_[pn]", 1.0),
-    (r"xcomp\.xr_[pn]", 1.0),
+    (r"xcomp\.xr[a-d]_[pn]", 1.0),
     (r"xcomp\.xp[om]_[pn]", 1.0),
-    (r"xcomp\.xpg(_[pn])?", 1.0),
-    (r"xexp\.xm[123]_[pn]", 1.0),
-    (r"xexp\.xm4[ab]_[pn]", 1.0),
-    (r"xexp\.x(ps|rs)_[pn]", 1.0),
+    (r"xcomp\.xpg([ab]_[pn])?", 1.0),
+    (r"xexp\.xm[1-4][ab]?_[pn]", 1.0),
     (r"xexp\.xpic?_[pn]", 1.0),
-    (r"xcore\.xm([4-9]|1[0-2])_g", 1.0),
+    (r"xcore\.xm([4-9]|1[0-4])_g", 1.0),
     (r"xcore\.xm5_2[pn]", 1.0),
     (r"xcore\.xm[1-4]_[12][pn]", 0.5),
     (r"xloop\.xpmo?_[pn]", 0.5),
@@ -85,7 +84,7 @@ SENSITIVITY = [
     (r"xcore\.xs_[12][pn]", 0.5),
 ]
 SHARED = {"xcomp.xpg", "xcore.xm4_g"}
-SIDE_BY_DRAIN = {"inp": "P", "gep": "P", "inn": "N", "gen": "N"}
+SIDE_BY_DRAIN = {"gap": "P", "gep": "P", "gan": "N", "gen": "N"}
 
 
 class BudgetError(Exception):
@@ -269,7 +268,7 @@ def flatten(subckts: dict[str, Subckt], top: str, instance: str, nets: list[str]
 # bench deck
 
 BENCH = """\
-* supply and trim code 16
+* supply, trim code 16 and gain code 43
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -282,6 +281,20 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
+vgt6 GT6 0 0
+vgt5 GT5 0 {vdd}
+vgt4 GT4 0 0
+vgt3 GT3 0 {vdd}
+vgt2 GT2 0 0
+vgt1 GT1 0 {vdd}
+vgt0 GT0 0 {vdd}
+rgt6 GT6 GTRIM6 1k
+rgt5 GT5 GTRIM5 1k
+rgt4 GT4 GTRIM4 1k
+rgt3 GT3 GTRIM3 1k
+rgt2 GT2 GTRIM2 1k
+rgt1 GT1 GTRIM1 1k
+rgt0 GT0 GTRIM0 1k
 
 * input bias 10 nA per side
 iinp 0 INP 10n
@@ -307,10 +320,12 @@ von OUTNS 0 0.6
 ron OUTN OUTNS 100k
 con OUTN 0 1p
 
-xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 quotl
+xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
 """
-TRIM_NETS = {"trim4", "trim3", "trim2", "trim1", "trim0"}
-TOP_NETS = "VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0".split()
+TRIM_NETS = {f"trim{bit}" for bit in range(5)} | {f"gtrim{bit}" for bit in range(7)}
+TOP_NETS = ("VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
+            "GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0").split()
 
 
 @dataclass
@@ -905,7 +920,7 @@ def main(argv=None) -> int:
         "These tables hold the budgets of the first-cut macro device by device, taken from "
         "ngspice operating points of the whole macro. The bench drives it as the idd bench does: "
         "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
-        "through 100 kΩ, and trim code 16. You regenerate this file with "
+        "through 100 kΩ, trim code 16 and gain code 43. You regenerate this file with "
         f"`{COMMAND}`, which takes about ten seconds.",
         "",
         *supply, *gate, *poles, *headroom, *sigma,
