@@ -151,3 +151,124 @@ static difference stayed at 0.49 dB (gstep, tt), so the gap was not its
 cause. The likelier cause is that the loops' devices run at 1 to 30 nA,
 from weak into moderate inversion, where n is not the same for every device
 of a loop. Both points are open.
+
+Compressor and expander loops off the signal nodes
+--------------------------------------------------
+
+The first cut fed each compressor input node with an Ig_f source and an
+Ig_f sink, and returned the expander's Iref at its input node AE. Both loops
+are now alternating ones. The input diode M1 carries the pin current alone,
+the follower M2 and the diode M3 share the node X (E in the expander), and
+the sources and p-well of M1 and of the output device M4 sit on a level VL
+that cancels around the loop. A plain nfet diode carrying the loop current
+(80 nA at g = 1) sits at 0.38 to 0.46 V at ss, 0 C for W/L of 200 to 20
+(gm/ID tables, l=1), too high to leave M4 and its cascode 0.2 V each under
+the output mirror at 1.5 V. A diode whose p-well is tied to its gate (an
+.op of the kit's model) sits at 0.27 V at ss, 0 C, 0.23 V at tt and 0.16 V
+at ff, 70 C for w=400 l=1, and w=800 l=1 is used, with INP near 0.7 V at
+ss, 0 C. The first version of these loops gave 49.4 pA of noise at tt, of
+which the compressor, expander and gain DAC made 1601 pA², and -42.4 dBc
+(noise and imd benches, tt), against 55.1 pA and -44.3 dBc before.
+
+Gain drift of the new loops
+---------------------------
+
+Measured without mismatch on the ac bench's circuit, outside CI, the first
+alternating loops moved the gain by -0.48 dB from 27 C and 1.8 V to 0 C and
+1.5 V at ss, and by +0.56 dB from 27 C and 1.8 V to 70 C and 1.98 V at ff,
+against -0.26 and +0.26 dB before. The compressor and expander each gave
+about 0.2 dB of it (incremental block gains from two operating points).
+The cause was the drain voltages: M2's drain sat on XS and M4's on a
+cascode from VCN, while M1 and M3 are diodes, and the difference between
+the two sums of VDS changed by about 60 mV over each pair of points. With
+an nfet VA of only 5 V (gm/ID tables, l=2) that is 1.3 %. Every loop device
+except the expander's M4, whose drain is the OUTP pin, now has a cascode on
+VCN, so M1 to M3 share one VDS of about 0.22 V. A second error came from a
+width ratio: the expander's M1 at w=6 against M4 at w=4 gave a loop error of
+-7.6 %, and its change over temperature was most of the expander's drift.
+Every loop now uses whole units and pairs devices of equal current density
+(M1 with M2, M3 with M4). The drift is now -0.19 dB at ss and +0.15 dB at
+ff (same runs), of which the core gives -0.09 and +0.09 dB.
+
+Noise of the compressor and expander
+------------------------------------
+
+Each step below was one run of the noise, imd and gpath benches at tt on a
+copy of the project, outside CI. The figure for the compressor, expander
+and gain DAC is their share of the noise bench's contributor list.
+
+========================================================  =======  ========  =========  ===============
+Change                                                     Noise    Own pA²   IMD (dBc)  Compressor g_f
+========================================================  =======  ========  =========  ===============
+first alternating loops                                    49.4 pA  1601      -42.4      -2.3°
+expander loop devices at four times the area (w=8 l=4)     46.7 pA  1341      -42.0      -2.3°
+compressor loop devices at four times the area             47.6 pA  1422      -36.1      -6.1°
+expander loop devices at sixteen times the area            45.9 pA  1264      -41.0      -2.3°
+expander at four times, its input mirror too               46.2 pA  1285      -41.5      -2.3°
+and the compressor's M3 at 2·Ig_f, two more core copies    45.8 pA  1194      -41.5      -2.6°
+and the compressor's M2 at 4·Iref                          43.7 pA  1067      -42.6      -2.1°
+and compressor M1, M2 at four times, expander M3 at 2·Iref 42.3 pA  926       -42.4      -2.1°
+========================================================  =======  ========  =========  ===============
+
+The compressor's diode node DC and the Ig_f mirror node GMC set its g_f
+phase and most of its IMD, so M3, M4 and the mirror stay small. The input
+node takes gate load almost for free (IMD sensitivity table), so M1 and M2
+grew. The expander's sixteenfold step pushed its g_f phase to -2.4° and was
+not kept. What is left is mostly shot noise of devices whose current is
+fixed by the signal (the compressor's M1 at Iin, the expander's M1 at I2 and
+M4 at Iout), and the flicker noise of the compressor's small M3, M4 and Ig_f
+copies.
+
+Gain DAC units smaller than one unit
+------------------------------------
+
+The gain DAC's two smallest bits and the quarter unit of its base were
+first built as four and two units in series. At tt the four-unit stack gave
+1.33 times its share and the two-unit stack 1.19 times, so the step from
+code 43 to 44 was 0.003 dB. Width scaling (w=0.5 and w=1 at l=8) gave 4.7
+times the share, because narrow devices fall in another bin. On the pfet
+source, whose error reaches the gain in full, one unit now divides its
+current over four or two equal pfets on PCAS and one share is used. Every
+step then lies between 0.17 and 0.19 nA against the ideal 0.179 nA (.op of
+the source current at codes 0 to 4, 42 to 45, 63, 64 and 127, tt). The sink
+keeps the stacks, because its error reaches the gain a third as strongly.
+
+Figures of the revised compressor and expander
+----------------------------------------------
+
+One `signoff sim` of each bench at each corner (--samples 0, schematic,
+gain code 43, trim code 16 where the bench holds it) gave:
+
+==========================================  ===========  ===========  ===========
+Figure                                      tt           ss_cold      ff_hot
+==========================================  ===========  ===========  ===========
+gain_1k (ac)                                +0.005 dB    -0.258 dB    +0.224 dB
+noise (noise)                               42.2 pA      44.4 pA      40.7 pA
+compressor, expander and gain DAC (noise)   918 pA²      998 pA²      876 pA²
+their flicker share (noise)                 32 %         34 %         29 %
+difference product (imd)                    -41.6 dBc    -42.1 dBc    -40.4 dBc
+sum product (imd)                           -51.2 dBc    -51.3 dBc    -53.9 dBc
+worse product, 10 nA/g_f bias (imd_bias)    -38.2 dBc    -38.8 dBc    -36.9 dBc
+compressor g_f phase (gpath)                -2.2°        -2.4°        -2.2°
+expander g_f phase (gpath)                  -0.7°        -0.6°        -0.9°
+supply current (idd)                        788.5 nA
+cutoff held over 0 and 70 C (trim)          7.88 to 8.14 kHz, code 18, pass
+==========================================  ===========  ===========  ===========
+
+The noise row is still missed, and the compressor's g_f phase misses its
+2° budget by about 0.3°. The supply grew by 67 nA against the first cut,
+for the compressor's 4·Iref and 2·Ig_f branches and the expander's 2·Iref.
+The imd bench now takes about three minutes at tt and six at ss_cold,
+against half a minute before. The cause has not been found yet.
+
+The gain code at both ends of its range (imd bench at tt, one run each on a
+copy of the project with the bench's GTRIM drive changed) gave -42.0 dBc at
+code 0 and -41.4 dBc at code 127, with the fundamental 4.3 dB below and
+4.9 dB above its level at code 43.
+
+The headroom table at ss, 1.5 V, 0 C (scripts/budgets.py) leaves the
+compressor's output cascode 0.197 V and the expander's M3 cascode 0.191 V,
+both a few millivolts short of the 80 mV of spare, and the compressor's M4
+at 0.455 V of VGS. The sixteen gain DAC devices that it lists as linear are
+the lower units of its series stacks, each stack acting as one long device
+whose top unit is saturated.

@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, and trim code 16. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 43. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
 
 ## Supply current
 
@@ -25,37 +25,140 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | DAC | xdac.xpd_g | pfet | 14.8 |
 | DAC | xdac.xpf_a | pfet | 14.8 |
 | DAC | xdac.xpf_b | pfet | 14.8 |
-| DAC | xdac.xpx | pfet | 223.0 |
+| DAC | xdac.xpx | pfet | 223.1 |
 | DAC | xdac.xpn | pfet | 14.8 |
 | compressor | xcomp.xpg | pfet | 10.0 |
-| compressor | xcomp.xpg_p | pfet | 10.0 |
-| compressor | xcomp.xpg_n | pfet | 10.0 |
-| compressor | xcomp.xpo_p | pfet | 30.3 |
-| compressor | xcomp.xpm_p | pfet | 30.3 |
-| compressor | xcomp.xpo_n | pfet | 30.3 |
-| compressor | xcomp.xpm_n | pfet | 30.3 |
-| loop mirror | xloop.xpm_p | pfet | 15.1 |
-| loop mirror | xloop.xpmo_p | pfet | 15.1 |
-| loop mirror | xloop.xpm_n | pfet | 15.1 |
-| loop mirror | xloop.xpmo_n | pfet | 15.1 |
-| expander | xexp.xpi_p | pfet | 15.2 |
-| expander | xexp.xpic_p | pfet | 15.2 |
-| expander | xexp.xps_p | pfet | 10.2 |
-| expander | xexp.xpi_n | pfet | 15.2 |
-| expander | xexp.xpic_n | pfet | 15.2 |
-| expander | xexp.xps_n | pfet | 10.2 |
+| compressor | xcomp.xpga_p | pfet | 10.0 |
+| compressor | xcomp.xpgb_p | pfet | 10.0 |
+| compressor | xcomp.xpga_n | pfet | 10.0 |
+| compressor | xcomp.xpgb_n | pfet | 10.0 |
+| compressor | xcomp.xpo_p | pfet | 31.3 |
+| compressor | xcomp.xpm_p | pfet | 31.3 |
+| compressor | xcomp.xpo_n | pfet | 31.3 |
+| compressor | xcomp.xpm_n | pfet | 31.3 |
+| loop mirror | xloop.xpm_p | pfet | 15.6 |
+| loop mirror | xloop.xpmo_p | pfet | 15.6 |
+| loop mirror | xloop.xpm_n | pfet | 15.6 |
+| loop mirror | xloop.xpmo_n | pfet | 15.6 |
+| expander | xexp.xpi_p | pfet | 15.5 |
+| expander | xexp.xpic_p | pfet | 15.5 |
+| expander | xexp.xpi_n | pfet | 15.5 |
+| expander | xexp.xpic_n | pfet | 15.5 |
+| gain DAC | xgdac.xpr | pfet | 10.0 |
+| gain DAC | xgdac.xpgr | pfet | 9.9 |
+| gain DAC | xgdac.xpz_0_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_1_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_2_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_3_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_4_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_5_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_6_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_7_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_8_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_9_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_10_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_11_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_12_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_13_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_14_p | pfet | 0.7 |
+| gain DAC | xgdac.xpz_15_p | pfet | 0.7 |
+| gain DAC | xgdac.xpq_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb0_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb1_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb2_0_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb3_0_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb3_1_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb4_0_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_1_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_2_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_3_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb5_0_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_1_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_2_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_3_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_4_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_5_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_6_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_7_p | pfet | 0.7 |
+| gain DAC | xgdac.xpb6_0_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_1_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_2_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_3_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_4_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_5_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_6_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_7_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_8_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_9_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_10_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_11_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_12_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_13_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_14_p | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_15_p | pfet | 0.0 |
+| gain DAC | xgdac.xpz_0_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_1_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_2_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_3_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_4_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_5_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_6_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_7_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_8_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_9_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_10_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_11_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_12_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_13_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_14_n | pfet | 0.7 |
+| gain DAC | xgdac.xpz_15_n | pfet | 0.7 |
+| gain DAC | xgdac.xpq_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb0_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb1_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb2_0_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb3_0_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb3_1_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb4_0_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_1_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_2_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb4_3_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb5_0_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_1_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_2_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_3_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_4_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_5_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_6_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb5_7_n | pfet | 0.7 |
+| gain DAC | xgdac.xpb6_0_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_1_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_2_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_3_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_4_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_5_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_6_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_7_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_8_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_9_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_10_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_11_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_12_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_13_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_14_n | pfet | 0.0 |
+| gain DAC | xgdac.xpb6_15_n | pfet | 0.0 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Block | Current (nA) |
 |---|---|
 | bias | 61.7 |
-| DAC | 366.1 |
-| compressor | 151.4 |
-| loop mirror | 60.4 |
-| expander | 81.1 |
-| sum of the branches | 720.6 |
-| I(VDD), same .op | 720.6 |
+| DAC | 366.2 |
+| compressor | 175.3 |
+| loop mirror | 62.3 |
+| expander | 61.8 |
+| gain DAC | 61.0 |
+| sum of the branches | 788.3 |
+| I(VDD), same .op | 788.5 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
@@ -69,13 +172,13 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 334.8 | 24.5 | 3.3 | 31.0 | 393.7 | 61.0 | 0.61 |
-| xcore.c1n | 334.8 | 24.5 | 3.3 | 31.0 | 393.7 | 61.0 | 0.61 |
-| xcore.c2p | 328.5 | 24.5 | 3.3 | 31.0 | 387.4 | 54.7 | 0.55 |
-| xcore.c2n | 328.5 | 24.5 | 3.3 | 31.0 | 387.4 | 54.7 | 0.55 |
-| cg | 273.6 | 24.6 | 3.4 | 31.0 | 332.6 | 0.0 | 0.00 |
+| xcore.c1p | 411.8 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
+| xcore.c1n | 411.8 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
+| xcore.c2p | 405.1 | 24.6 | 3.3 | 31.0 | 464.0 | 69.1 | 0.69 |
+| xcore.c2n | 405.1 | 24.6 | 3.3 | 31.0 | 464.0 | 69.1 | 0.69 |
+| cg | 335.9 | 24.6 | 3.4 | 31.0 | 394.9 | 0.0 | 0.00 |
 
-The largest difference from CG is 61.0 fF, 0.61 % of C, against the limit of 1 %.
+The largest difference from CG is 75.9 fF, 0.76 % of C, against the limit of 1 %.
 
 ## Moving poles
 
@@ -87,25 +190,27 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 75.1 | 15.08 | 1.552 | 796 | -65.7 |
-| a1n | xcore.xm1_1n | 75.1 | 15.08 | 1.552 | 796 | -65.7 |
-| a2p | xcore.xm1_2p | 72.0 | 15.15 | 1.553 | 834 | -66.1 |
-| a2n | xcore.xm1_2n | 72.0 | 15.15 | 1.553 | 834 | -66.1 |
-| xcomp.ocp | xcomp.xpo_p | 36.2 | 30.33 | 2.157 | 2387 | -75.2 |
-| xcomp.ocn | xcomp.xpo_n | 36.2 | 30.33 | 2.157 | 2387 | -75.2 |
-| l1p | xloop.xpm_p | 34.3 | 15.09 | 2.049 | 1323 | -70.1 |
-| l1n | xloop.xpm_n | 34.3 | 15.09 | 2.049 | 1323 | -70.1 |
-| x2p | xexp.xpi_p | 32.4 | 15.15 | 2.049 | 1405 | -70.6 |
-| x2n | xexp.xpi_n | 32.4 | 15.15 | 2.049 | 1405 | -70.6 |
-| xexp.aep | xexp.xm1_p | 69.9 | 15.08 | 1.552 | 855 | -66.3 |
-| xexp.aen | xexp.xm1_n | 69.9 | 15.08 | 1.552 | 855 | -66.3 |
-| gep | xexp.xm3_p | 108.5 | 30.01 | 1.584 | 1074 | -68.3 |
-| gen | xexp.xm3_n | 108.5 | 30.01 | 1.584 | 1074 | -68.3 |
-| gmc | xcomp.xpg | 47.2 | 10.02 | 1.967 | 664 | -64.1 |
+| a1p | xcore.xm1_1p | 78.5 | 15.75 | 1.554 | 794 | -65.7 |
+| a1n | xcore.xm1_1n | 78.5 | 15.75 | 1.554 | 794 | -65.7 |
+| a2p | xcore.xm1_2p | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
+| a2n | xcore.xm1_2n | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
+| xcomp.ocp | xcomp.xpo_p | 140.8 | 31.31 | 1.828 | 749 | -65.1 |
+| xcomp.ocn | xcomp.xpo_n | 140.8 | 31.31 | 1.828 | 749 | -65.1 |
+| l1p | xloop.xpm_p | 34.3 | 15.58 | 2.055 | 1358 | -70.3 |
+| l1n | xloop.xpm_n | 34.3 | 15.58 | 2.055 | 1358 | -70.3 |
+| x2p | xexp.xpi_p | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
+| x2n | xexp.xpi_n | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
+| xexp.aep | xexp.xm1_p | 370.4 | 15.45 | 1.544 | 166 | -52.1 |
+| xexp.aen | xexp.xm1_n | 370.4 | 15.45 | 1.544 | 166 | -52.1 |
+| gep | xexp.xm2a_p | 525.3 | 14.27 | 1.540 | 109 | -48.4 |
+| gen | xexp.xm2a_n | 525.3 | 14.27 | 1.540 | 109 | -48.4 |
+| xcomp.dcp | xcomp.xm3a_p | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
+| xcomp.dcn | xcomp.xm3a_n | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
+| gmc | xcomp.xpg | 68.9 | 10.02 | 1.967 | 455 | -60.8 |
 | f | xcore.xcg | 38.5 | 14.88 | 2.046 | 1162 | -69.0 |
-| xcore.nf | xcore.xnf | 646.3 | 14.88 | 1.614 | 88 | -46.5 |
+| xcore.nf | xcore.xnf | 646.2 | 14.88 | 1.614 | 88 | -46.5 |
 
-The products sum to -46.0 dBc as power and -39.1 dBc as amplitude (worst case).
+The products sum to -41.3 dBc as power and -31.2 dBc as amplitude (worst case).
 
 ## Headroom
 
@@ -117,19 +222,137 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
+| gain DAC | xgdac.xsnb6_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb6_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb4_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb4_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb2_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb2_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb5_p | nfet | 5.05 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb5_n | nfet | 5.05 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb1_n | nfet | 0.35 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb1_p | nfet | 0.35 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb3_p | nfet | 1.26 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb3_n | nfet | 1.26 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb0_p | nfet | 0.18 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb0_n | nfet | 0.18 | 1.257 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_1_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_2_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_3_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_4_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_5_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_6_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_7_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_8_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_9_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_10_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_11_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_12_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_13_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_14_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_15_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_1_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_2_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_3_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_4_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_5_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_6_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_7_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_8_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_9_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_10_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_11_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_12_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_13_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_14_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_15_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_1_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_2_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_3_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_1_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_2_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_3_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb2_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb2_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_1_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_2_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_3_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_4_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_5_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_6_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_7_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_8_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_9_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_10_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_11_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_12_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_13_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_14_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_15_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_1_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_4_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_7_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_9_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_14_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_2_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_3_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_5_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_6_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_8_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_10_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_11_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_12_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_13_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_15_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_1_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_2_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_3_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_1_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_2_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_3_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.33 | 1.171 | 0.000 | -0.120 | trim switch, linear |
-| compressor | xcomp.xpo_p | pfet | 29.43 | 0.913 | 0.184 | 0.064 | saturated |
-| compressor | xcomp.xpo_n | pfet | 29.43 | 0.913 | 0.184 | 0.064 | saturated |
-| compressor | xcomp.xpm_p | pfet | 29.43 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_n | pfet | 29.43 | 0.913 | 0.185 | 0.065 | saturated |
-| expander | xexp.xpi_n | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpi_p | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_n | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_p | pfet | 14.47 | 0.876 | 0.197 | 0.077 | saturated |
+| gain DAC | xgdac.xpb2_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | linear |
+| gain DAC | xgdac.xpb2_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | linear |
+| gain DAC | xgdac.xspb0_n | nfet | 0.16 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb0_p | nfet | 0.16 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb1_p | nfet | 0.32 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb1_n | nfet | 0.32 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb3_n | nfet | 1.28 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb3_p | nfet | 1.28 | 0.829 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb5_p | nfet | 5.13 | 0.829 | 0.001 | -0.119 | trim switch, linear |
+| gain DAC | xgdac.xspb5_n | nfet | 5.13 | 0.829 | 0.001 | -0.119 | trim switch, linear |
+| gain DAC | xgdac.xnb0_0a_p | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
+| gain DAC | xgdac.xnb0_0a_n | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
+| gain DAC | xgdac.xnq_0a_n | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
+| gain DAC | xgdac.xnq_0a_p | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
+| gain DAC | xgdac.xnb0_0b_p | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
+| gain DAC | xgdac.xnb0_0b_n | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
+| gain DAC | xgdac.xnq_0b_n | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
+| gain DAC | xgdac.xnq_0b_p | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
+| gain DAC | xgdac.xnb0_0c_n | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
+| gain DAC | xgdac.xnb0_0c_p | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
+| gain DAC | xgdac.xnq_0c_p | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
+| gain DAC | xgdac.xnq_0c_n | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
+| gain DAC | xgdac.xnb1_0a_n | nfet | 0.35 | 0.405 | 0.017 | -0.103 | linear |
+| gain DAC | xgdac.xnb1_0a_p | nfet | 0.35 | 0.405 | 0.017 | -0.103 | linear |
+| expander | xexp.xc3_p | nfet | 17.32 | 0.464 | 0.191 | 0.071 | saturated |
+| expander | xexp.xc3_n | nfet | 17.32 | 0.464 | 0.191 | 0.071 | saturated |
+| core | xcore.xk_2n | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
+| core | xcore.xk_2p | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
+| compressor | xcomp.xk_n | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xk_p | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
@@ -138,12 +361,13 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xkd | 0.616 | 0.258 | 0.138 |
-| compressor | xcomp.xpo_p | 0.913 | 0.184 | 0.064 |
-| core | xcore.xk_1p | 0.548 | 0.227 | 0.107 |
-| loop mirror | xloop.xpm_p | 0.876 | 0.212 | 0.092 |
-| expander | xexp.xpi_n | 0.876 | 0.197 | 0.077 |
+| compressor | xcomp.xk_n | 0.485 | 0.197 | 0.077 |
+| core | xcore.xk_2n | 0.549 | 0.194 | 0.074 |
+| loop mirror | xloop.xpm_n | 0.878 | 0.210 | 0.090 |
+| expander | xexp.xc3_p | 0.464 | 0.191 | 0.071 |
+| gain DAC | xgdac.xpb2_0_n | 0.857 | 0.000 | -0.120 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+At this corner 16 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. 16 conducting device(s) sit below the 0.12 V knee: xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_n conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xpb4_0_p, xgdac.xpb4_1_p, xgdac.xpb4_2_p, xgdac.xpb4_3_p, xgdac.xpb6_0_p, xgdac.xpb6_1_p, xgdac.xpb6_2_p, xgdac.xpb6_3_p, xgdac.xpb6_4_p, xgdac.xpb6_5_p, xgdac.xpb6_6_p, xgdac.xpb6_7_p, xgdac.xpb6_8_p, xgdac.xpb6_9_p, xgdac.xpb6_10_p, xgdac.xpb6_11_p, xgdac.xpb6_12_p, xgdac.xpb6_13_p, xgdac.xpb6_14_p, xgdac.xpb6_15_p, xgdac.xnb2_0_p, xgdac.xsnb2_p, xgdac.xnb4_0_p, xgdac.xnb4_1_p, xgdac.xnb4_2_p, xgdac.xnb4_3_p, xgdac.xsnb4_p, xgdac.xnb6_0_p, xgdac.xnb6_1_p, xgdac.xnb6_2_p, xgdac.xnb6_3_p, xgdac.xnb6_4_p, xgdac.xnb6_5_p, xgdac.xnb6_6_p, xgdac.xnb6_7_p, xgdac.xnb6_8_p, xgdac.xnb6_9_p, xgdac.xnb6_10_p, xgdac.xnb6_11_p, xgdac.xnb6_12_p, xgdac.xnb6_13_p, xgdac.xnb6_14_p, xgdac.xnb6_15_p, xgdac.xsnb6_p, xgdac.xpb4_0_n, xgdac.xpb4_1_n, xgdac.xpb4_2_n, xgdac.xpb4_3_n, xgdac.xpb6_0_n, xgdac.xpb6_1_n, xgdac.xpb6_2_n, xgdac.xpb6_3_n, xgdac.xpb6_4_n, xgdac.xpb6_5_n, xgdac.xpb6_6_n, xgdac.xpb6_7_n, xgdac.xpb6_8_n, xgdac.xpb6_9_n, xgdac.xpb6_10_n, xgdac.xpb6_11_n, xgdac.xpb6_12_n, xgdac.xpb6_13_n, xgdac.xpb6_14_n, xgdac.xpb6_15_n, xgdac.xnb2_0_n, xgdac.xsnb2_n, xgdac.xnb4_0_n, xgdac.xnb4_1_n, xgdac.xnb4_2_n, xgdac.xnb4_3_n, xgdac.xsnb4_n, xgdac.xnb6_0_n, xgdac.xnb6_1_n, xgdac.xnb6_2_n, xgdac.xnb6_3_n, xgdac.xnb6_4_n, xgdac.xnb6_5_n, xgdac.xnb6_6_n, xgdac.xnb6_7_n, xgdac.xnb6_8_n, xgdac.xnb6_9_n, xgdac.xnb6_10_n, xgdac.xnb6_11_n, xgdac.xnb6_12_n, xgdac.xnb6_13_n, xgdac.xnb6_14_n, xgdac.xnb6_15_n, xgdac.xsnb6_n) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -151,11 +375,204 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
+| gain DAC | xgdac.xsnb6_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb6_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb4_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb4_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb2_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb2_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
+| gain DAC | xgdac.xsnb5_n | nfet | 5.59 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb5_p | nfet | 5.59 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb1_n | nfet | 0.39 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb1_p | nfet | 0.39 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb3_n | nfet | 1.40 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb3_p | nfet | 1.40 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb0_n | nfet | 0.21 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xsnb0_p | nfet | 0.21 | 1.604 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_1_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_2_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_3_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_4_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_5_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_6_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_7_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_8_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_9_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_10_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_11_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_12_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_13_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_14_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_15_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_1_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_2_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_3_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_4_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_5_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_6_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_7_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_8_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_9_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_10_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_11_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_12_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_13_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_14_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb6_15_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_1_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_2_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_3_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_1_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_2_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb4_3_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb2_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xnb2_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_1_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_2_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_3_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_4_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_5_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_6_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_7_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_8_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_9_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_10_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_11_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_12_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_13_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_14_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_15_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_1_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_2_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_3_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_4_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_5_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_6_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_7_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_8_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_9_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_10_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_11_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_12_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_13_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_14_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb6_15_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.74 | 1.501 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb0_n | nfet | 0.18 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb0_p | nfet | 0.18 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xpb4_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_1_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_2_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_3_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_1_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_2_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xpb4_3_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xspb1_n | nfet | 0.35 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb1_p | nfet | 0.35 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb3_n | nfet | 1.42 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb3_p | nfet | 1.42 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xpb2_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | linear |
+| gain DAC | xgdac.xpb2_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | linear |
+| gain DAC | xgdac.xspb5_p | nfet | 5.69 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xspb5_n | nfet | 5.69 | 1.221 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xnb0_0a_n | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
+| gain DAC | xgdac.xnb0_0a_p | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
+| gain DAC | xgdac.xnq_0a_p | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
+| gain DAC | xgdac.xnq_0a_n | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
+| gain DAC | xgdac.xnb0_0b_n | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
+| gain DAC | xgdac.xnb0_0b_p | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
+| gain DAC | xgdac.xnq_0b_p | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
+| gain DAC | xgdac.xnq_0b_n | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
+| gain DAC | xgdac.xnb0_0c_p | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
+| gain DAC | xgdac.xnb0_0c_n | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
+| gain DAC | xgdac.xnq_0c_p | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
+| gain DAC | xgdac.xnq_0c_n | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
+| gain DAC | xgdac.xnb1_0a_p | nfet | 0.39 | 0.357 | 0.018 | -0.102 | linear |
+| gain DAC | xgdac.xnb1_0a_n | nfet | 0.39 | 0.357 | 0.018 | -0.102 | linear |
+| expander | xexp.xc3_p | nfet | 19.20 | 0.422 | 0.135 | 0.015 | saturated |
+| expander | xexp.xc3_n | nfet | 19.20 | 0.422 | 0.135 | 0.015 | saturated |
+| compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
+| compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
+| gain DAC | xgdac.xnb0_0d_p | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
+| gain DAC | xgdac.xnb0_0d_n | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
+| gain DAC | xgdac.xnq_0d_p | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
+| gain DAC | xgdac.xnq_0d_n | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
+| compressor | xcomp.xc3_p | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
+| compressor | xcomp.xc3_n | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
+| expander | xexp.xc1_p | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
+| expander | xexp.xc1_n | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
+| gain DAC | xgdac.xnb1_0b_p | nfet | 0.39 | 0.339 | 0.178 | 0.058 | saturated |
+| gain DAC | xgdac.xnb1_0b_n | nfet | 0.39 | 0.339 | 0.178 | 0.058 | saturated |
+| expander | xexp.xvl | nfet | 51.96 | 0.193 | 0.193 | 0.073 | saturated |
+| gain DAC | xgdac.xnb5_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_2_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_3_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_4_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_5_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_6_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_7_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_2_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_3_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_4_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_5_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_6_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb5_7_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb3_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb3_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb3_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnb3_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| core | xcore.xm7_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm9_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm10_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm8_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm11_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm12_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_2_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_3_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_4_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_5_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_6_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_7_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_8_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_9_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_10_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_11_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_12_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_13_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_14_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_15_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_2_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_3_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_4_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_5_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_6_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_7_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_8_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_9_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_10_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_11_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_12_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_13_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_14_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnz_15_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -163,12 +580,13 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xb4 | 0.358 | 0.299 | 0.179 |
-| compressor | xcomp.xpo_p | 0.843 | 0.219 | 0.099 |
-| core | xcore.xcg | 0.804 | 0.356 | 0.236 |
-| loop mirror | xloop.xpm_p | 0.805 | 0.247 | 0.127 |
-| expander | xexp.xpi_p | 0.805 | 0.232 | 0.112 |
+| compressor | xcomp.xc1_p | 0.424 | 0.149 | 0.029 |
+| core | xcore.xm7_g | 0.402 | 0.196 | 0.076 |
+| loop mirror | xloop.xpm_n | 0.807 | 0.246 | 0.126 |
+| expander | xexp.xc3_p | 0.422 | 0.135 | 0.015 |
+| gain DAC | xgdac.xpb2_0_p | 0.790 | 0.000 | -0.120 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 30 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner 16 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. 16 conducting device(s) sit below the 0.12 V knee: xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_n conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xpb4_0_p, xgdac.xpb4_1_p, xgdac.xpb4_2_p, xgdac.xpb4_3_p, xgdac.xpb6_0_p, xgdac.xpb6_1_p, xgdac.xpb6_2_p, xgdac.xpb6_3_p, xgdac.xpb6_4_p, xgdac.xpb6_5_p, xgdac.xpb6_6_p, xgdac.xpb6_7_p, xgdac.xpb6_8_p, xgdac.xpb6_9_p, xgdac.xpb6_10_p, xgdac.xpb6_11_p, xgdac.xpb6_12_p, xgdac.xpb6_13_p, xgdac.xpb6_14_p, xgdac.xpb6_15_p, xgdac.xnb2_0_p, xgdac.xsnb2_p, xgdac.xnb4_0_p, xgdac.xnb4_1_p, xgdac.xnb4_2_p, xgdac.xnb4_3_p, xgdac.xsnb4_p, xgdac.xnb6_0_p, xgdac.xnb6_1_p, xgdac.xnb6_2_p, xgdac.xnb6_3_p, xgdac.xnb6_4_p, xgdac.xnb6_5_p, xgdac.xnb6_6_p, xgdac.xnb6_7_p, xgdac.xnb6_8_p, xgdac.xnb6_9_p, xgdac.xnb6_10_p, xgdac.xnb6_11_p, xgdac.xnb6_12_p, xgdac.xnb6_13_p, xgdac.xnb6_14_p, xgdac.xnb6_15_p, xgdac.xsnb6_p, xgdac.xpb4_0_n, xgdac.xpb4_1_n, xgdac.xpb4_2_n, xgdac.xpb4_3_n, xgdac.xpb6_0_n, xgdac.xpb6_1_n, xgdac.xpb6_2_n, xgdac.xpb6_3_n, xgdac.xpb6_4_n, xgdac.xpb6_5_n, xgdac.xpb6_6_n, xgdac.xpb6_7_n, xgdac.xpb6_8_n, xgdac.xpb6_9_n, xgdac.xpb6_10_n, xgdac.xpb6_11_n, xgdac.xpb6_12_n, xgdac.xpb6_13_n, xgdac.xpb6_14_n, xgdac.xpb6_15_n, xgdac.xnb2_0_n, xgdac.xsnb2_n, xgdac.xnb4_0_n, xgdac.xnb4_1_n, xgdac.xnb4_2_n, xgdac.xnb4_3_n, xgdac.xsnb4_n, xgdac.xnb6_0_n, xgdac.xnb6_1_n, xgdac.xnb6_2_n, xgdac.xnb6_3_n, xgdac.xnb6_4_n, xgdac.xnb6_5_n, xgdac.xnb6_6_n, xgdac.xnb6_7_n, xgdac.xnb6_8_n, xgdac.xnb6_9_n, xgdac.xnb6_10_n, xgdac.xnb6_11_n, xgdac.xnb6_12_n, xgdac.xnb6_13_n, xgdac.xnb6_14_n, xgdac.xnb6_15_n, xgdac.xsnb6_n) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ## Gain mismatch
 
@@ -186,91 +604,107 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xdac.xpd_1n | N | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
 | xdac.xpd_2p | P | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
 | xdac.xpd_2n | N | pfet | 16/4 | 13.23 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xna_1p | P | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_1n | N | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_2p | P | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xdac.xna_2n | N | nfet | 4/8 | 13.19 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_1p | P | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_1n | N | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_2p | P | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
+| xdac.xna_2n | N | nfet | 4/8 | 13.20 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcomp.xpg | shared | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_p | P | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_n | N | pfet | 4/1 | 9.01 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xm1_p | P | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_p | P | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xm3_p | P | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xr_p | P | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_p | P | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_p | P | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xm1_n | N | nfet | 4/2 | 9.87 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_n | N | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xm3_n | N | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xr_n | N | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_n | N | nfet | 4/2 | 9.81 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_n | N | pfet | 4/1 | 29.43 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcore.xm1_1p | P | nfet | 4/2 | 14.78 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcomp.xpga_p | P | pfet | 4/1 | 8.99 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_p | P | pfet | 4/1 | 8.99 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpga_n | N | pfet | 4/1 | 8.99 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_n | N | pfet | 4/1 | 8.99 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xm1_p | P | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm2a_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_p | P | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xm3b_p | P | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xra_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrb_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrc_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrd_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xm4a_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_p | P | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_p | P | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xm1_n | N | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm2a_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_n | N | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xm3b_n | N | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xra_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrb_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrc_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrd_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xm4a_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xm4b_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xm4c_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
+| xcomp.xpo_n | N | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_n | N | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcore.xm1_1p | P | nfet | 4/2 | 15.65 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
 | xcore.xm2_1p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 14.60 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 15.26 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_1n | N | nfet | 4/2 | 14.78 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_1n | N | nfet | 4/2 | 15.65 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
 | xcore.xm2_1n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 14.60 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 15.26 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2p | P | nfet | 4/2 | 14.64 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_2p | P | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2p | P | nfet | 4/2 | 14.69 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2p | P | nfet | 4/2 | 14.47 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xcore.xm4_2p | P | nfet | 4/2 | 15.16 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2p | P | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2n | N | nfet | 4/2 | 14.64 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_2n | N | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2n | N | nfet | 4/2 | 14.69 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2n | N | nfet | 4/2 | 14.47 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
+| xcore.xm4_2n | N | nfet | 4/2 | 15.16 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2n | N | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm4_g | shared | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 9.09 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm6_g | N | nfet | 4/2 | 9.09 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm7_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 9.04 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xloop.xpm_p | P | pfet | 4/1 | 14.60 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_p | P | pfet | 4/1 | 14.61 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpm_n | N | pfet | 4/1 | 14.60 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_n | N | pfet | 4/1 | 14.61 | 19.2 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xexp.xpi_p | P | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xpic_p | P | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xm1_p | P | nfet | 4/2 | 14.31 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_p | P | nfet | 4/2 | 9.22 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xexp.xps_p | P | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
-| xexp.xrs_p | P | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_p | P | nfet | 4/2 | 27.11 | 26.7 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_p | P | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_p | P | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xpi_n | N | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xpic_n | N | pfet | 4/1 | 14.47 | 19.2 | 5.94 | 1 | 1.00 | 5.94 |
-| xexp.xm1_n | N | nfet | 4/2 | 14.31 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_n | N | nfet | 4/2 | 9.22 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xexp.xps_n | N | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
-| xexp.xrs_n | N | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_n | N | nfet | 4/2 | 27.11 | 26.7 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_n | N | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_n | N | nfet | 4/2 | 5.00 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xcore.xm5_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
+| xcore.xm6_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm13_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
+| xcore.xm14_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
+| xloop.xpm_p | P | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_p | P | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpm_n | N | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_n | N | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xexp.xpi_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xpic_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xm1_p | P | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_p | P | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_p | P | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.24 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xpi_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xpic_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xm1_n | N | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_n | N | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_n | N | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.24 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
 | Part | σ (%) |
 |---|---|
-| side P | 19.02 |
-| side N | 19.02 |
+| side P | 12.42 |
+| side N | 12.42 |
 | shared | 7.20 |
-| differential gain | 15.25 |
+| differential gain | 11.36 |
 | target | 2.50 |
