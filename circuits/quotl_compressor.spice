@@ -6,8 +6,8 @@
 * return their currents, so M2 carries 4·Iref on four units and M3 2·Ig_f
 * on two. M1 and the three output units M4 have their sources and their
 * p-well on the level VLC, which cancels around the loop. Every loop device
-* runs at 10 nA a unit at g = 1 (VGS 0.45 V at ss, 0 C, tables, l=2), M1
-* pairs with M2 on INP and M3 with M4 on DC, so n cancels in each pair.
+* runs at 5 nA per square at g = 1 (VGS 0.45 V at ss, 0 C, tables, l=2), and
+* M1 pairs with M2 on INP and M3 with M4 on DC, so n cancels in each pair.
 * Each loop device has an nfet cascode on VCN, which holds all four at the
 * same VDS, about 0.22 V, because the nfet's VA of 5 V in weak inversion
 * (tables, l=2) turned every VDS difference into gain drift over supply
@@ -17,7 +17,8 @@
 * loop level VLC
 * The diode's gate, drain and p-well are on VLC and its source on VSS, so the
 * forward-biased well lowers its threshold and VLC sits near 0.25 V at ss,
-* 0 C, where a plain diode of this size would sit near 0.37 V.
+* 0 C (.op), where a plain diode of this size would sit at 0.33 V (tables,
+* 80 nA, l=1).
 xvl VLC VLC VSS VLC sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 cj_vl VLC VDD 1p
 

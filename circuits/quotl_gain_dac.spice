@@ -6,8 +6,8 @@
 * One step is 2·Iref/112 (0.18 nA at 27 C), 0.13 dB of gain at code 0 and
 * 0.04 dB at code 127. The default code 43 sits nearest 0 dB at tt.
 * The unit U is 2·Iref/28, four steps, an nfet or pfet w=2 l=8 mirrored from
-* its own reference diode of fourteen units (VGS 0.33 V and VSG 0.78 V at
-* 0.36 nA a unit, tables, tt). Units at l=8 keep the gain DAC's noise low.
+* its own reference diode of fourteen units (VGS 0.35 V and VSG 0.82 V at
+* 0.71 nA a unit, tables, tt). Units at l=8 keep the gain DAC's noise low.
 .subckt quotl_gain_dac VDD VSS NREF PREF VCN PCAS GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0
 + DEP DEN GEP GEN
 
