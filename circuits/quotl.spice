@@ -15,5 +15,5 @@ xcomp VDD VSS INP INN IREF GMC GAP GAN A1P A1N XS VCN PCAS quotl_compressor
 xcore VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC GAP GAN GEP GEN XS VCN NIO quotl_core
 xloop VDD VSS PCAS L1P L1N A2P A2N quotl_loop_mirror
 xexp VDD VSS X2P X2N GEP GEN DEP DEN OUTP OUTN XS VCN PCAS quotl_expander
-xgdac VDD VSS IREF PREF VCN PCAS GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DEP DEN GEP GEN quotl_gain_dac
+xgdac VDD VSS PREF VCN GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DEP DEN GEP GEN quotl_gain_dac
 .ends quotl
