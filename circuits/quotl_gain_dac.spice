@@ -98,7 +98,13 @@ xsrc_n DEN PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 xpnx NX PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sinks at GEP and GEN
-xnx NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diode's drain NR is held by a long cascode on VCN near the E nodes'
+* 0.13 to 0.24 V, because with an nfet VA of 10 V (tables, l=8) a diode at
+* its own VGS made the sinks 2.3 % short of the sources, and the imd_bias
+* bench lost 0.8 dB at tt.
+xnx NR NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnxca NX VCN NC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnxcb NC VCN NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnk_p GEP NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_n GEN NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -108,6 +114,7 @@ cw_nq NQ VSS 20f
 cw_sum SUM VSS 10f
 cw_px PX VSS 20f
 cw_nx NX VSS 5f
+cw_nr NR VSS 2f
 cw_b0 B0 VSS 1f
 cw_b1 B1 VSS 1f
 cw_b2 B2 VSS 1f
