@@ -226,12 +226,43 @@ The gain DAC's two smallest bits and the quarter unit of its base were
 first built as four and two units in series. At tt the four-unit stack gave
 1.33 times its share and the two-unit stack 1.19 times, so the step from
 code 43 to 44 was 0.003 dB. Width scaling (w=0.5 and w=1 at l=8) gave 4.7
-times the share, because narrow devices fall in another bin. On the pfet
-source, whose error reaches the gain in full, one unit now divides its
-current over four or two equal pfets on PCAS and one share is used. Every
-step then lies between 0.17 and 0.19 nA against the ideal 0.179 nA (.op of
-the source current at codes 0 to 4, 42 to 45, 63, 64 and 127, tt). The sink
-keeps the stacks, because its error reaches the gain a third as strongly.
+times the share, because narrow devices fall in another bin. Splitting one
+unit over four or two equal devices on a cascode gate was exact on the pfet
+side, but on the nfet side the unused shares had to go to VDD, and with an
+nfet VA of 5 V at l=2 the used share came out 13 % low. The quarter units
+now sit on a second reference diode of 56 units, so every DAC device is the
+same unit at one of two currents. Every step then lies between 0.173 and
+0.180 nA against the ideal 0.179 nA, and the DAC current is within 0.5 % of
+its law at every code tried (.op at codes 0 to 5, 42 to 44, 63, 64 and
+127, tt). The off switches leak 0.6 pA (l=4) and 1.4 pA (l=1) each at
+ff_hot (.op at code 0), against a tenth of a step of 20 pA at 70 C.
+
+Four DACs, one source and one sink per side, made the imd bench take about
+three minutes at tt and six at ss_cold, against half a minute before
+(signoff sim, while other runs shared the machine). Without the DACs' bits
+it took 100 s, so most of the time went into their 260 devices. One DAC now
+sums 2·x·Iref into a pfet diode whose copies feed both sides' sources and,
+through an nfet diode, their sinks, so each source and its sink still pass
+the same current. The cell has 70 devices, and the imd bench takes about
+100 s at tt, against 48 s for the first cut in the same conditions.
+
+Gain DAC sinks short of their sources
+-------------------------------------
+
+With the shared DAC the imd_bias bench lost 0.8 dB at tt against the four
+DACs (-37.35 against -38.19 dBc, the same gain code, one run each). Its
+sinks were nfet copies of a diode at its own VGS, about 0.43 V, while their
+drains sit on the E nodes at 0.13 to 0.24 V, so with an nfet VA of 10 V
+(tables, l=8) they ran 2.3 % short of the sources and the follower M2 lost
+0.46 nA of its 30 nA (.op, tt). Extra capacitance on the DAC's diode nodes
+changed nothing (-37.35 dBc). A cascode on the diode's drain with its gate
+on the expander's own D node found a second operating point, with the
+diode's gate at VDD, and was dropped. A cascode on VCN holds the diode's
+drain NR near the E node instead: one w=0.42 l=4 device left NR at 0.33 V
+(-37.65 dBc), l=16 left it at 0.27 V (-37.78 dBc at tt, -36.63 dBc at
+ff_hot), and two l=16 devices in series leave it within 22 mV of the E node
+at every corner, with the sink within 0.3 % of its diode (-36.99 dBc at
+ff_hot).
 
 Figures of the revised compressor and expander
 ----------------------------------------------
@@ -258,8 +289,6 @@ cutoff held over 0 and 70 C (trim)          7.88 to 8.14 kHz, code 18, pass
 The noise row is still missed, and the compressor's g_f phase misses its
 2° budget by about 0.3°. The supply grew by 67 nA against the first cut,
 for the compressor's 4·Iref and 2·Ig_f branches and the expander's 2·Iref.
-The imd bench now takes about three minutes at tt and six at ss_cold,
-against half a minute before. The cause has not been found yet.
 
 The gain code at both ends of its range (imd bench at tt, one run each on a
 copy of the project with the bench's GTRIM drive changed) gave -42.0 dBc at
