@@ -187,8 +187,10 @@ VCN, so M1 to M3 share one VDS of about 0.22 V. A second error came from a
 width ratio: the expander's M1 at w=6 against M4 at w=4 gave a loop error of
 -7.6 %, and its change over temperature was most of the expander's drift.
 Every loop now uses whole units and pairs devices of equal current density
-(M1 with M2, M3 with M4). The drift is now -0.19 dB at ss and +0.15 dB at
-ff (same runs), of which the core gives -0.09 and +0.09 dB.
+(M1 with M2, M3 with M4). With the final sizes and gain code 43 the drift
+is -0.23 dB at ss and +0.15 dB at ff (same kind of runs), of which the
+compressor gives -0.08 and +0.09 dB, the expander -0.06 and -0.04 dB and
+the core -0.09 and +0.09 dB.
 
 Noise of the compressor and expander
 ------------------------------------
@@ -273,31 +275,34 @@ gain code 43, trim code 16 where the bench holds it) gave:
 ==========================================  ===========  ===========  ===========
 Figure                                      tt           ss_cold      ff_hot
 ==========================================  ===========  ===========  ===========
-gain_1k (ac)                                +0.005 dB    -0.258 dB    +0.224 dB
-noise (noise)                               42.2 pA      44.4 pA      40.7 pA
-compressor, expander and gain DAC (noise)   918 pA²      998 pA²      876 pA²
-their flicker share (noise)                 32 %         34 %         29 %
-difference product (imd)                    -41.6 dBc    -42.1 dBc    -40.4 dBc
-sum product (imd)                           -51.2 dBc    -51.3 dBc    -53.9 dBc
-worse product, 10 nA/g_f bias (imd_bias)    -38.2 dBc    -38.8 dBc    -36.9 dBc
+gain_1k (ac)                                -0.03 dB     -0.34 dB     +0.20 dB
+noise (noise)                               42.3 pA      44.6 pA      40.8 pA
+compressor, expander and gain DAC (noise)   934 pA²      1019 pA²     889 pA²
+their flicker share (noise)                 34 %         36 %         31 %
+difference product (imd)                    -43.1 dBc    -43.7 dBc    -42.1 dBc
+sum product (imd)                           -55.6 dBc    -55.3 dBc    -65.5 dBc
+worse product, 10 nA/g_f bias (imd_bias)    -38.0 dBc    -38.7 dBc    -37.0 dBc
 compressor g_f phase (gpath)                -2.2°        -2.4°        -2.2°
-expander g_f phase (gpath)                  -0.7°        -0.6°        -0.9°
-supply current (idd)                        788.5 nA
+expander g_f phase (gpath)                  -0.7°        -0.7°        -0.9°
+supply current (idd)                        824.5 nA
 cutoff held over 0 and 70 C (trim)          7.88 to 8.14 kHz, code 18, pass
 ==========================================  ===========  ===========  ===========
 
 The noise row is still missed, and the compressor's g_f phase misses its
-2° budget by about 0.3°. The supply grew by 67 nA against the first cut,
-for the compressor's 4·Iref and 2·Ig_f branches and the expander's 2·Iref.
+2° budget by 0.2 to 0.4°. The supply grew by 104 nA against the first cut
+(QUOTL budgets, Supply current): the compressor's 4·Iref and 2·Ig_f
+branches, the expander's 2·x·Iref and the gain DAC, whose own branches take
+97 nA. The bias, compressor, expander and gain DAC draw 396 nA from VDD,
+and the compressor's and expander's followers another 140 nA from XS.
 
 The gain code at both ends of its range (imd bench at tt, one run each on a
-copy of the project with the bench's GTRIM drive changed) gave -42.0 dBc at
-code 0 and -41.4 dBc at code 127, with the fundamental 4.3 dB below and
-4.9 dB above its level at code 43.
+copy of the project with the bench's GTRIM drive changed) gave -42.6 dBc at
+code 0 and -44.1 dBc at code 127, with the fundamental 4.2 dB below and
+4.7 dB above its level at code 43.
 
 The headroom table at ss, 1.5 V, 0 C (scripts/budgets.py) leaves the
-compressor's output cascode 0.197 V and the expander's M3 cascode 0.191 V,
-both a few millivolts short of the 80 mV of spare, and the compressor's M4
-at 0.455 V of VGS. The sixteen gain DAC devices that it lists as linear are
-the lower units of its series stacks, each stack acting as one long device
-whose top unit is saturated.
+compressor's output cascode 0.197 V, the expander's M3 cascode 0.190 V and
+the gain DAC's cascode 0.182 V, a few millivolts to 40 mV short of the
+80 mV of spare, and the compressor's M4 at 0.455 V of VGS. The one device
+that it lists as linear is the lower half of the gain DAC's two-device
+cascode, which acts as one long device.

@@ -40,112 +40,16 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | loop mirror | xloop.xpmo_p | pfet | 15.6 |
 | loop mirror | xloop.xpm_n | pfet | 15.6 |
 | loop mirror | xloop.xpmo_n | pfet | 15.6 |
-| expander | xexp.xpi_p | pfet | 15.5 |
-| expander | xexp.xpic_p | pfet | 15.5 |
-| expander | xexp.xpi_n | pfet | 15.5 |
-| expander | xexp.xpic_n | pfet | 15.5 |
+| expander | xexp.xpi_p | pfet | 15.4 |
+| expander | xexp.xpic_p | pfet | 15.4 |
+| expander | xexp.xpi_n | pfet | 15.4 |
+| expander | xexp.xpic_n | pfet | 15.4 |
 | gain DAC | xgdac.xpr | pfet | 10.0 |
-| gain DAC | xgdac.xpgr | pfet | 9.9 |
-| gain DAC | xgdac.xpz_0_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_1_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_2_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_3_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_4_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_5_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_6_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_7_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_8_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_9_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_10_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_11_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_12_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_13_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_14_p | pfet | 0.7 |
-| gain DAC | xgdac.xpz_15_p | pfet | 0.7 |
-| gain DAC | xgdac.xpq_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb0_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb1_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb2_0_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb3_0_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb3_1_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb4_0_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_1_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_2_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_3_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb5_0_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_1_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_2_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_3_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_4_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_5_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_6_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_7_p | pfet | 0.7 |
-| gain DAC | xgdac.xpb6_0_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_1_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_2_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_3_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_4_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_5_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_6_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_7_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_8_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_9_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_10_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_11_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_12_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_13_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_14_p | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_15_p | pfet | 0.0 |
-| gain DAC | xgdac.xpz_0_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_1_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_2_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_3_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_4_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_5_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_6_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_7_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_8_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_9_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_10_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_11_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_12_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_13_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_14_n | pfet | 0.7 |
-| gain DAC | xgdac.xpz_15_n | pfet | 0.7 |
-| gain DAC | xgdac.xpq_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb0_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb1_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb2_0_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb3_0_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb3_1_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb4_0_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_1_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_2_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb4_3_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb5_0_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_1_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_2_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_3_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_4_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_5_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_6_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb5_7_n | pfet | 0.7 |
-| gain DAC | xgdac.xpb6_0_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_1_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_2_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_3_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_4_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_5_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_6_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_7_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_8_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_9_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_10_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_11_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_12_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_13_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_14_n | pfet | 0.0 |
-| gain DAC | xgdac.xpb6_15_n | pfet | 0.0 |
+| gain DAC | xgdac.xprq | pfet | 10.0 |
+| gain DAC | xgdac.xpx | pfet | 19.3 |
+| gain DAC | xgdac.xsrc_p | pfet | 19.3 |
+| gain DAC | xgdac.xsrc_n | pfet | 19.3 |
+| gain DAC | xgdac.xpnx | pfet | 19.3 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
@@ -156,9 +60,9 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 | compressor | 175.3 |
 | loop mirror | 62.3 |
 | expander | 61.8 |
-| gain DAC | 61.0 |
-| sum of the branches | 788.3 |
-| I(VDD), same .op | 788.5 |
+| gain DAC | 97.2 |
+| sum of the branches | 824.5 |
+| I(VDD), same .op | 824.5 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
@@ -190,8 +94,8 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 78.5 | 15.75 | 1.554 | 794 | -65.7 |
-| a1n | xcore.xm1_1n | 78.5 | 15.75 | 1.554 | 794 | -65.7 |
+| a1p | xcore.xm1_1p | 78.5 | 15.76 | 1.554 | 794 | -65.7 |
+| a1n | xcore.xm1_1n | 78.5 | 15.76 | 1.554 | 794 | -65.7 |
 | a2p | xcore.xm1_2p | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
 | a2n | xcore.xm1_2n | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
 | xcomp.ocp | xcomp.xpo_p | 140.8 | 31.31 | 1.828 | 749 | -65.1 |
@@ -200,17 +104,17 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 | l1n | xloop.xpm_n | 34.3 | 15.58 | 2.055 | 1358 | -70.3 |
 | x2p | xexp.xpi_p | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
 | x2n | xexp.xpi_n | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
-| xexp.aep | xexp.xm1_p | 370.4 | 15.45 | 1.544 | 166 | -52.1 |
-| xexp.aen | xexp.xm1_n | 370.4 | 15.45 | 1.544 | 166 | -52.1 |
-| gep | xexp.xm2a_p | 525.3 | 14.27 | 1.540 | 109 | -48.4 |
-| gen | xexp.xm2a_n | 525.3 | 14.27 | 1.540 | 109 | -48.4 |
+| xexp.aep | xexp.xm1_p | 370.6 | 15.45 | 1.544 | 166 | -52.1 |
+| xexp.aen | xexp.xm1_n | 370.6 | 15.45 | 1.544 | 166 | -52.1 |
+| gep | xexp.xm2a_p | 479.9 | 14.42 | 1.541 | 120 | -49.2 |
+| gen | xexp.xm2a_n | 479.9 | 14.42 | 1.541 | 120 | -49.2 |
 | xcomp.dcp | xcomp.xm3a_p | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
 | xcomp.dcn | xcomp.xm3a_n | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
 | gmc | xcomp.xpg | 68.9 | 10.02 | 1.967 | 455 | -60.8 |
 | f | xcore.xcg | 38.5 | 14.88 | 2.046 | 1162 | -69.0 |
 | xcore.nf | xcore.xnf | 646.2 | 14.88 | 1.614 | 88 | -46.5 |
 
-The products sum to -41.3 dBc as power and -31.2 dBc as amplitude (worst case).
+The products sum to -41.6 dBc as power and -31.5 dBc as amplitude (worst case).
 
 ## Headroom
 
@@ -222,137 +126,47 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xsnb6_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb6_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb4_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb4_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb2_p | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb2_n | nfet | 0.00 | -0.243 | -0.243 | -0.363 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb5_p | nfet | 5.05 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb5_n | nfet | 5.05 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb1_n | nfet | 0.35 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb1_p | nfet | 0.35 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb3_p | nfet | 1.26 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb3_n | nfet | 1.26 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb0_p | nfet | 0.18 | 1.257 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb0_n | nfet | 0.18 | 1.257 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.14 | 1.108 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs3 | nfet | 1.29 | 1.108 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.32 | 1.108 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.16 | 1.108 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_1_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_2_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_3_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_4_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_5_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_6_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_7_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_8_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_9_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_10_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_11_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_12_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_13_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_14_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_15_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_1_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_2_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_3_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_4_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_5_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_6_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_7_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_8_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_9_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_10_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_11_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_12_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_13_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_14_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_15_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_1_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_2_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_3_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_1_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_2_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_3_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb2_0_p | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb2_0_n | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_1_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_2_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_3_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_4_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_5_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_6_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_7_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_8_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_9_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_10_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_11_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_12_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_13_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_14_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_15_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_1_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_4_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_7_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_9_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_14_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_2_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_3_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_5_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_6_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_8_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_10_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_11_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_12_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_13_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_15_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_1_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_2_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_3_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_1_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_2_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_3_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.33 | 1.171 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xpb2_0_n | pfet | 0.00 | 0.857 | 0.000 | -0.120 | linear |
-| gain DAC | xgdac.xpb2_0_p | pfet | 0.00 | 0.857 | 0.000 | -0.120 | linear |
-| gain DAC | xgdac.xspb0_n | nfet | 0.16 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb0_p | nfet | 0.16 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb1_p | nfet | 0.32 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb1_n | nfet | 0.32 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb3_n | nfet | 1.28 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb3_p | nfet | 1.28 | 0.829 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb5_p | nfet | 5.13 | 0.829 | 0.001 | -0.119 | trim switch, linear |
-| gain DAC | xgdac.xspb5_n | nfet | 5.13 | 0.829 | 0.001 | -0.119 | trim switch, linear |
-| gain DAC | xgdac.xnb0_0a_p | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
-| gain DAC | xgdac.xnb0_0a_n | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
-| gain DAC | xgdac.xnq_0a_n | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
-| gain DAC | xgdac.xnq_0a_p | nfet | 0.18 | 0.405 | 0.007 | -0.113 | linear |
-| gain DAC | xgdac.xnb0_0b_p | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
-| gain DAC | xgdac.xnb0_0b_n | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
-| gain DAC | xgdac.xnq_0b_n | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
-| gain DAC | xgdac.xnq_0b_p | nfet | 0.18 | 0.398 | 0.010 | -0.110 | linear |
-| gain DAC | xgdac.xnb0_0c_n | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
-| gain DAC | xgdac.xnb0_0c_p | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
-| gain DAC | xgdac.xnq_0c_p | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
-| gain DAC | xgdac.xnq_0c_n | nfet | 0.18 | 0.388 | 0.017 | -0.103 | linear |
-| gain DAC | xgdac.xnb1_0a_n | nfet | 0.35 | 0.405 | 0.017 | -0.103 | linear |
-| gain DAC | xgdac.xnb1_0a_p | nfet | 0.35 | 0.405 | 0.017 | -0.103 | linear |
-| expander | xexp.xc3_p | nfet | 17.32 | 0.464 | 0.191 | 0.071 | saturated |
-| expander | xexp.xc3_n | nfet | 17.32 | 0.464 | 0.191 | 0.071 | saturated |
-| core | xcore.xk_2n | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
+| gain DAC | xgdac.xnxcb | nfet | 17.38 | 0.725 | 0.037 | -0.083 | linear |
+| gain DAC | xgdac.xks | nfet | 17.36 | 0.553 | 0.182 | 0.062 | saturated |
+| expander | xexp.xc3_n | nfet | 17.34 | 0.464 | 0.190 | 0.070 | saturated |
+| expander | xexp.xc3_p | nfet | 17.34 | 0.464 | 0.190 | 0.070 | saturated |
 | core | xcore.xk_2p | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
-| compressor | xcomp.xk_n | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
+| core | xcore.xk_2n | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
 | compressor | xcomp.xk_p | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xk_n | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
@@ -361,13 +175,13 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xkd | 0.616 | 0.258 | 0.138 |
-| compressor | xcomp.xk_n | 0.485 | 0.197 | 0.077 |
-| core | xcore.xk_2n | 0.549 | 0.194 | 0.074 |
-| loop mirror | xloop.xpm_n | 0.878 | 0.210 | 0.090 |
-| expander | xexp.xc3_p | 0.464 | 0.191 | 0.071 |
-| gain DAC | xgdac.xpb2_0_n | 0.857 | 0.000 | -0.120 |
+| compressor | xcomp.xk_p | 0.485 | 0.197 | 0.077 |
+| core | xcore.xk_2p | 0.549 | 0.194 | 0.074 |
+| loop mirror | xloop.xpm_p | 0.878 | 0.210 | 0.090 |
+| expander | xexp.xc3_n | 0.464 | 0.190 | 0.070 |
+| gain DAC | xgdac.xnxcb | 0.725 | 0.037 | -0.083 |
 
-At this corner 16 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. 16 conducting device(s) sit below the 0.12 V knee: xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_n conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xpb4_0_p, xgdac.xpb4_1_p, xgdac.xpb4_2_p, xgdac.xpb4_3_p, xgdac.xpb6_0_p, xgdac.xpb6_1_p, xgdac.xpb6_2_p, xgdac.xpb6_3_p, xgdac.xpb6_4_p, xgdac.xpb6_5_p, xgdac.xpb6_6_p, xgdac.xpb6_7_p, xgdac.xpb6_8_p, xgdac.xpb6_9_p, xgdac.xpb6_10_p, xgdac.xpb6_11_p, xgdac.xpb6_12_p, xgdac.xpb6_13_p, xgdac.xpb6_14_p, xgdac.xpb6_15_p, xgdac.xnb2_0_p, xgdac.xsnb2_p, xgdac.xnb4_0_p, xgdac.xnb4_1_p, xgdac.xnb4_2_p, xgdac.xnb4_3_p, xgdac.xsnb4_p, xgdac.xnb6_0_p, xgdac.xnb6_1_p, xgdac.xnb6_2_p, xgdac.xnb6_3_p, xgdac.xnb6_4_p, xgdac.xnb6_5_p, xgdac.xnb6_6_p, xgdac.xnb6_7_p, xgdac.xnb6_8_p, xgdac.xnb6_9_p, xgdac.xnb6_10_p, xgdac.xnb6_11_p, xgdac.xnb6_12_p, xgdac.xnb6_13_p, xgdac.xnb6_14_p, xgdac.xnb6_15_p, xgdac.xsnb6_p, xgdac.xpb4_0_n, xgdac.xpb4_1_n, xgdac.xpb4_2_n, xgdac.xpb4_3_n, xgdac.xpb6_0_n, xgdac.xpb6_1_n, xgdac.xpb6_2_n, xgdac.xpb6_3_n, xgdac.xpb6_4_n, xgdac.xpb6_5_n, xgdac.xpb6_6_n, xgdac.xpb6_7_n, xgdac.xpb6_8_n, xgdac.xpb6_9_n, xgdac.xpb6_10_n, xgdac.xpb6_11_n, xgdac.xpb6_12_n, xgdac.xpb6_13_n, xgdac.xpb6_14_n, xgdac.xpb6_15_n, xgdac.xnb2_0_n, xgdac.xsnb2_n, xgdac.xnb4_0_n, xgdac.xnb4_1_n, xgdac.xnb4_2_n, xgdac.xnb4_3_n, xgdac.xsnb4_n, xgdac.xnb6_0_n, xgdac.xnb6_1_n, xgdac.xnb6_2_n, xgdac.xnb6_3_n, xgdac.xnb6_4_n, xgdac.xnb6_5_n, xgdac.xnb6_6_n, xgdac.xnb6_7_n, xgdac.xnb6_8_n, xgdac.xnb6_9_n, xgdac.xnb6_10_n, xgdac.xnb6_11_n, xgdac.xnb6_12_n, xgdac.xnb6_13_n, xgdac.xnb6_14_n, xgdac.xnb6_15_n, xgdac.xsnb6_n) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.616 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.725 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -375,204 +189,58 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xsnb6_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb6_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb4_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb4_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb2_n | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb2_p | nfet | 0.00 | -0.196 | -0.196 | -0.316 | trim switch, off, linear |
-| gain DAC | xgdac.xsnb5_n | nfet | 5.59 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb5_p | nfet | 5.59 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb1_n | nfet | 0.39 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb1_p | nfet | 0.39 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb3_n | nfet | 1.40 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb3_p | nfet | 1.40 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb0_n | nfet | 0.21 | 1.604 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xsnb0_p | nfet | 0.21 | 1.604 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.70 | 1.435 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs3 | nfet | 1.43 | 1.435 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.36 | 1.435 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.18 | 1.435 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_1_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_2_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_3_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_4_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_5_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_6_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_7_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_8_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_9_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_10_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_11_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_12_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_13_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_14_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_15_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_1_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_2_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_3_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_4_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_5_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_6_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_7_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_8_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_9_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_10_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_11_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_12_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_13_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_14_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb6_15_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_1_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_2_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_3_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_1_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_2_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb4_3_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb2_0_p | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xnb2_0_n | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_1_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_2_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_3_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_4_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_5_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_6_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_7_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_8_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_9_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_10_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_11_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_12_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_13_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_14_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_15_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_1_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_2_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_3_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_4_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_5_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_6_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_7_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_8_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_9_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_10_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_11_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_12_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_13_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_14_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb6_15_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.74 | 1.501 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb0_n | nfet | 0.18 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb0_p | nfet | 0.18 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xpb4_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_1_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_2_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_3_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_1_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_2_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xpb4_3_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xspb1_n | nfet | 0.35 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb1_p | nfet | 0.35 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb3_n | nfet | 1.42 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb3_p | nfet | 1.42 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xpb2_0_p | pfet | 0.00 | 0.790 | 0.000 | -0.120 | linear |
-| gain DAC | xgdac.xpb2_0_n | pfet | 0.00 | 0.790 | 0.000 | -0.120 | linear |
-| gain DAC | xgdac.xspb5_p | nfet | 5.69 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xspb5_n | nfet | 5.69 | 1.221 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnb0_0a_n | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
-| gain DAC | xgdac.xnb0_0a_p | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
-| gain DAC | xgdac.xnq_0a_p | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
-| gain DAC | xgdac.xnq_0a_n | nfet | 0.21 | 0.357 | 0.008 | -0.112 | linear |
-| gain DAC | xgdac.xnb0_0b_n | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
-| gain DAC | xgdac.xnb0_0b_p | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
-| gain DAC | xgdac.xnq_0b_p | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
-| gain DAC | xgdac.xnq_0b_n | nfet | 0.21 | 0.349 | 0.011 | -0.109 | linear |
-| gain DAC | xgdac.xnb0_0c_p | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
-| gain DAC | xgdac.xnb0_0c_n | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
-| gain DAC | xgdac.xnq_0c_p | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
-| gain DAC | xgdac.xnq_0c_n | nfet | 0.21 | 0.338 | 0.018 | -0.102 | linear |
-| gain DAC | xgdac.xnb1_0a_p | nfet | 0.39 | 0.357 | 0.018 | -0.102 | linear |
-| gain DAC | xgdac.xnb1_0a_n | nfet | 0.39 | 0.357 | 0.018 | -0.102 | linear |
-| expander | xexp.xc3_p | nfet | 19.20 | 0.422 | 0.135 | 0.015 | saturated |
-| expander | xexp.xc3_n | nfet | 19.20 | 0.422 | 0.135 | 0.015 | saturated |
-| compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
+| gain DAC | xgdac.xnxcb | nfet | 19.35 | 0.686 | 0.039 | -0.081 | linear |
+| expander | xexp.xc3_p | nfet | 19.33 | 0.422 | 0.135 | 0.015 | saturated |
+| expander | xexp.xc3_n | nfet | 19.33 | 0.422 | 0.135 | 0.015 | saturated |
 | compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
-| gain DAC | xgdac.xnb0_0d_p | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
-| gain DAC | xgdac.xnb0_0d_n | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
-| gain DAC | xgdac.xnq_0d_p | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
-| gain DAC | xgdac.xnq_0d_n | nfet | 0.21 | 0.320 | 0.159 | 0.039 | saturated |
+| compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
 | compressor | xcomp.xc3_p | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
 | compressor | xcomp.xc3_n | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
 | expander | xexp.xc1_p | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
 | expander | xexp.xc1_n | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
-| gain DAC | xgdac.xnb1_0b_p | nfet | 0.39 | 0.339 | 0.178 | 0.058 | saturated |
-| gain DAC | xgdac.xnb1_0b_n | nfet | 0.39 | 0.339 | 0.178 | 0.058 | saturated |
-| expander | xexp.xvl | nfet | 51.96 | 0.193 | 0.193 | 0.073 | saturated |
-| gain DAC | xgdac.xnb5_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_2_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_3_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_4_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_5_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_6_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_7_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_2_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_3_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_4_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_5_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_6_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb5_7_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb3_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb3_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb3_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnb3_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xnx | nfet | 19.35 | 0.460 | 0.181 | 0.061 | saturated |
+| expander | xexp.xvl | nfet | 51.86 | 0.193 | 0.193 | 0.073 | saturated |
+| gain DAC | xgdac.xsnk_p | nfet | 19.39 | 0.460 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xsnk_n | nfet | 19.39 | 0.460 | 0.196 | 0.076 | saturated |
 | core | xcore.xm7_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm9_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm10_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm8_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm11_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm12_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_0_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_1_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_2_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_3_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_4_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_5_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_6_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_7_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_8_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_9_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_10_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_11_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_12_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_13_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_14_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_15_p | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_0_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_1_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_2_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_3_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_4_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_5_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_6_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_7_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_8_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_9_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_10_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_11_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_12_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_13_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_14_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xnz_15_n | nfet | 0.70 | 0.357 | 0.196 | 0.076 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -580,13 +248,13 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xb4 | 0.358 | 0.299 | 0.179 |
-| compressor | xcomp.xc1_p | 0.424 | 0.149 | 0.029 |
+| compressor | xcomp.xc1_n | 0.424 | 0.149 | 0.029 |
 | core | xcore.xm7_g | 0.402 | 0.196 | 0.076 |
 | loop mirror | xloop.xpm_n | 0.807 | 0.246 | 0.126 |
 | expander | xexp.xc3_p | 0.422 | 0.135 | 0.015 |
-| gain DAC | xgdac.xpb2_0_p | 0.790 | 0.000 | -0.120 |
+| gain DAC | xgdac.xnxcb | 0.686 | 0.039 | -0.081 |
 
-At this corner 16 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. 16 conducting device(s) sit below the 0.12 V knee: xgdac.xpb2_0_p, xgdac.xnq_0a_p, xgdac.xnq_0b_p, xgdac.xnq_0c_p, xgdac.xnb0_0a_p, xgdac.xnb0_0b_p, xgdac.xnb0_0c_p, xgdac.xnb1_0a_p, xgdac.xpb2_0_n, xgdac.xnq_0a_n, xgdac.xnq_0b_n, xgdac.xnq_0c_n, xgdac.xnb0_0a_n, xgdac.xnb0_0b_n, xgdac.xnb0_0c_n, xgdac.xnb1_0a_n. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_p conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xspb5_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb0_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb1_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb3_n conducts in the linear region, as a switch must. The closed trim switch xgdac.xsnb5_n conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xpb4_0_p, xgdac.xpb4_1_p, xgdac.xpb4_2_p, xgdac.xpb4_3_p, xgdac.xpb6_0_p, xgdac.xpb6_1_p, xgdac.xpb6_2_p, xgdac.xpb6_3_p, xgdac.xpb6_4_p, xgdac.xpb6_5_p, xgdac.xpb6_6_p, xgdac.xpb6_7_p, xgdac.xpb6_8_p, xgdac.xpb6_9_p, xgdac.xpb6_10_p, xgdac.xpb6_11_p, xgdac.xpb6_12_p, xgdac.xpb6_13_p, xgdac.xpb6_14_p, xgdac.xpb6_15_p, xgdac.xnb2_0_p, xgdac.xsnb2_p, xgdac.xnb4_0_p, xgdac.xnb4_1_p, xgdac.xnb4_2_p, xgdac.xnb4_3_p, xgdac.xsnb4_p, xgdac.xnb6_0_p, xgdac.xnb6_1_p, xgdac.xnb6_2_p, xgdac.xnb6_3_p, xgdac.xnb6_4_p, xgdac.xnb6_5_p, xgdac.xnb6_6_p, xgdac.xnb6_7_p, xgdac.xnb6_8_p, xgdac.xnb6_9_p, xgdac.xnb6_10_p, xgdac.xnb6_11_p, xgdac.xnb6_12_p, xgdac.xnb6_13_p, xgdac.xnb6_14_p, xgdac.xnb6_15_p, xgdac.xsnb6_p, xgdac.xpb4_0_n, xgdac.xpb4_1_n, xgdac.xpb4_2_n, xgdac.xpb4_3_n, xgdac.xpb6_0_n, xgdac.xpb6_1_n, xgdac.xpb6_2_n, xgdac.xpb6_3_n, xgdac.xpb6_4_n, xgdac.xpb6_5_n, xgdac.xpb6_6_n, xgdac.xpb6_7_n, xgdac.xpb6_8_n, xgdac.xpb6_9_n, xgdac.xpb6_10_n, xgdac.xpb6_11_n, xgdac.xpb6_12_n, xgdac.xpb6_13_n, xgdac.xpb6_14_n, xgdac.xpb6_15_n, xgdac.xnb2_0_n, xgdac.xsnb2_n, xgdac.xnb4_0_n, xgdac.xnb4_1_n, xgdac.xnb4_2_n, xgdac.xnb4_3_n, xgdac.xsnb4_n, xgdac.xnb6_0_n, xgdac.xnb6_1_n, xgdac.xnb6_2_n, xgdac.xnb6_3_n, xgdac.xnb6_4_n, xgdac.xnb6_5_n, xgdac.xnb6_6_n, xgdac.xnb6_7_n, xgdac.xnb6_8_n, xgdac.xnb6_9_n, xgdac.xnb6_10_n, xgdac.xnb6_11_n, xgdac.xnb6_12_n, xgdac.xnb6_13_n, xgdac.xnb6_14_n, xgdac.xnb6_15_n, xgdac.xsnb6_n) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.567 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.686 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ## Gain mismatch
 
@@ -658,24 +326,24 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xcore.xm1_2p | P | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2p | P | nfet | 4/2 | 15.16 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_2p | P | nfet | 4/2 | 15.15 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm5_2p | P | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm1_2n | N | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2n | N | nfet | 4/2 | 15.16 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_2n | N | nfet | 4/2 | 15.15 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm5_2n | N | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm4_g | shared | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcore.xm5_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
 | xcore.xm6_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm13_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
 | xcore.xm14_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
 | xloop.xpm_p | P | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
@@ -685,19 +353,19 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xexp.xpi_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
 | xexp.xpic_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
 | xexp.xm1_p | P | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_p | P | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_p | P | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_p | P | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_p | P | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_p | P | nfet | 8/4 | 10.24 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xm2a_p | P | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_p | P | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.15 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 | xexp.xpi_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
 | xexp.xpic_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
 | xexp.xm1_n | N | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_n | N | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_n | N | nfet | 8/4 | 12.89 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_n | N | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_n | N | nfet | 8/4 | 8.66 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_n | N | nfet | 8/4 | 10.24 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xm2a_n | N | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_n | N | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.15 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
