@@ -266,6 +266,21 @@ ff_hot), and two l=16 devices in series leave it within 22 mV of the E node
 at every corner, with the sink within 0.3 % of its diode (-36.99 dBc at
 ff_hot).
 
+Compressor g_f phase
+--------------------
+
+The compressor's g_f reached -2.2° against V(C_G) at 5.12 kHz (gpath, tt),
+over its 2° budget. About 0.9° of it was the Ig_f mirror node GMC, 0.7° the
+diode node DC, and the rest came from the follower M2, whose current holds
+the difference between the core's Ig_f copies on X and the mirror's copies
+into DC. Running M2 at 4·Iref halved that part (-2.6° to -2.1°). The IMD
+sensitivity table showed that capacitance on the mirror diode's cascode node
+SG lowers the products, and a MIM capacitor there gives the mirror a lead:
+50 fF gave -1.6° and -44.0 dBc, 98 fF gave -0.9° and -44.9 dBc (gpath and
+imd benches at tt, one run each on a copy of the project), against -2.2°
+and -43.1 dBc without it. The lead and the lags both scale with Ig_f, so
+the correction holds as g moves. The 98 fF capacitor is kept.
+
 Figures of the revised compressor and expander
 ----------------------------------------------
 
