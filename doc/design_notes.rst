@@ -294,26 +294,26 @@ gain_1k (ac)                                -0.03 dB     -0.34 dB     +0.20 dB
 noise (noise)                               42.3 pA      44.6 pA      40.8 pA
 compressor, expander and gain DAC (noise)   934 pA²      1019 pA²     889 pA²
 their flicker share (noise)                 34 %         36 %         31 %
-difference product (imd)                    -43.1 dBc    -43.7 dBc    -42.1 dBc
-sum product (imd)                           -55.6 dBc    -55.3 dBc    -65.5 dBc
-worse product, 10 nA/g_f bias (imd_bias)    -38.0 dBc    -38.7 dBc    -37.0 dBc
-compressor g_f phase (gpath)                -2.2°        -2.4°        -2.2°
+difference product (imd)                    -44.9 dBc    -45.7 dBc    -43.2 dBc
+sum product (imd)                           -58.1 dBc    -57.8 dBc    -58.6 dBc
+worse product, 10 nA/g_f bias (imd_bias)    -38.5 dBc    -39.3 dBc    -37.4 dBc
+compressor g_f phase (gpath)                -0.9°        -0.7°        -1.3°
 expander g_f phase (gpath)                  -0.7°        -0.7°        -0.9°
 supply current (idd)                        824.5 nA
 cutoff held over 0 and 70 C (trim)          7.88 to 8.14 kHz, code 18, pass
 ==========================================  ===========  ===========  ===========
 
-The noise row is still missed, and the compressor's g_f phase misses its
-2° budget by 0.2 to 0.4°. The supply grew by 104 nA against the first cut
+The noise row is still missed. The supply grew by 104 nA against the first cut
 (QUOTL budgets, Supply current): the compressor's 4·Iref and 2·Ig_f
 branches, the expander's 2·x·Iref and the gain DAC, whose own branches take
 97 nA. The bias, compressor, expander and gain DAC draw 396 nA from VDD,
 and the compressor's and expander's followers another 140 nA from XS.
 
 The gain code at both ends of its range (imd bench at tt, one run each on a
-copy of the project with the bench's GTRIM drive changed) gave -42.6 dBc at
-code 0 and -44.1 dBc at code 127, with the fundamental 4.2 dB below and
-4.7 dB above its level at code 43.
+copy of the project with the bench's GTRIM drive changed) gave -44.4 dBc at
+code 0 and -45.7 dBc at code 127, with the fundamental 4.2 dB below and
+4.7 dB above its level at code 43. Five seeded mismatch samples at ss_cold
+(imd bench, --samples 5) gave -47.8 to -43.5 dBc.
 
 The headroom table at ss, 1.5 V, 0 C (scripts/budgets.py) leaves the
 compressor's output cascode 0.197 V, the expander's M3 cascode 0.190 V and
