@@ -23,12 +23,13 @@ xvl VLC VLC VSS VLC sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 p
 cj_vl VLC VDD 1p
 
 * Ig_f pfet mirror, one diode and two copies a side
-* The MIM capacitor of 98 fF on the diode's cascode node SG gives the
-* mirror a lead that cancels most of the lag of GMC and DC: the compressor's
-* g_f phase went from -2.2° to -0.9° at 5.12 kHz and the worse IMD product
-* from -43.1 to -44.9 dBc (gpath and imd benches, tt). Both the lead and the
-* lags scale with Ig_f, so they track over g.
-xcsg SG VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The MIM capacitor of 144 fF on the diode's cascode node SG gives the
+* mirror a lead that cancels most of the lag of GMC and DC: with M3 and M4
+* at w=6 l=3 the compressor's g_f phase went from -1.8° to -1.2° at
+* 5.12 kHz and the worse IMD product from -42.8 to -43.6 dBc (gpath and imd
+* benches, tt). Both the lead and the lags scale with Ig_f, so they track
+* over g.
+xcsg SG VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xpg SG GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgc GMC PCAS SG VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpga_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,8 +41,8 @@ xpgc_n DCN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 
 * side P loop
 * M1 and M2 are w=8 l=4 for flicker noise, since INP takes gate load at
-* no cost in IMD. M3 and M4 stay w=4 l=2, since DC and GMC set the
-* compressor's g_f phase.
+* no cost in IMD. M3 and M4 are only w=6 l=3, since DC and GMC set the
+* compressor's g_f phase and most of its IMD.
 xm1_p N1P INP VLC VLC sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc1_p INP VCN N1P N1P sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cj_n1p N1P VDD 11f
@@ -51,8 +52,8 @@ xm2c_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xm2d_p N2P INP XCP XCP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2_p XS VCN N2P N2P sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cj_n2p N2P VDD 11f
-xm3a_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3a_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3b_p N3P DCP XCP XCP sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc3_p DCP VCN N3P N3P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_n3p N3P VDD 11f
 cj_xcp XCP VDD 100f
@@ -60,9 +61,9 @@ xra_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 xrb_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrd_p XCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4b_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4c_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * output cascode and pfet mirror into A1P, w=24 for VSG 0.84 V at 30 nA
 * (ss, 0 C), which leaves the cascode and M4 about 0.2 V each
 xk_p OCP VCN KCP KCP sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,8 +83,8 @@ xm2c_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xm2d_n N2N INN XCN XCN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2_n XS VCN N2N N2N sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cj_n2n N2N VDD 11f
-xm3a_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3a_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3b_n N3N DCN XCN XCN sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc3_n DCN VCN N3N N3N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_n3n N3N VDD 11f
 cj_xcn XCN VDD 100f
@@ -91,9 +92,9 @@ xra_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 xrb_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrd_n XCN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4b_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4c_n KCN DCN VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xk_n OCN VCN KCN KCN sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_kcn KCN VDD 11f
 xpo_n SON OCN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
