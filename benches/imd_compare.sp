@@ -2,7 +2,7 @@ QUOTL intermodulation against the uncompensated reference
 .include ../circuits/quotl.spice
 .include quotl_reference.spice
 
-* supply, trim code 16 and gain code 43
+* supply, trim code 16 and gain code 42
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -21,7 +21,7 @@ vgt4 GT4 0 0
 vgt3 GT3 0 {vdd}
 vgt2 GT2 0 0
 vgt1 GT1 0 {vdd}
-vgt0 GT0 0 {vdd}
+vgt0 GT0 0 0
 rgt6 GT6 GTRIM6 1k
 rgt5 GT5 GTRIM5 1k
 rgt4 GT4 GTRIM4 1k

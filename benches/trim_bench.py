@@ -87,7 +87,7 @@ rtrim1 drive1 TRIM1 1k
 vtrim0 drive0 VSS {{bit0*vdd}}
 rtrim0 drive0 TRIM0 1k
 
-* gain code 43, the default
+* gain code 42, the default
 vgtrim6 gdrive6 VSS 0
 rgtrim6 gdrive6 GTRIM6 1k
 vgtrim5 gdrive5 VSS {{vdd}}
@@ -100,7 +100,7 @@ vgtrim2 gdrive2 VSS 0
 rgtrim2 gdrive2 GTRIM2 1k
 vgtrim1 gdrive1 VSS {{vdd}}
 rgtrim1 gdrive1 GTRIM1 1k
-vgtrim0 gdrive0 VSS {{vdd}}
+vgtrim0 gdrive0 VSS 0
 rgtrim0 gdrive0 GTRIM0 1k
 
 .options abstol=1e-15 reltol=1e-4
