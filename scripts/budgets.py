@@ -268,7 +268,7 @@ def flatten(subckts: dict[str, Subckt], top: str, instance: str, nets: list[str]
 # bench deck
 
 BENCH = """\
-* supply, trim code 16 and gain code 43
+* supply, trim code 16 and gain code 42
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -287,7 +287,7 @@ vgt4 GT4 0 0
 vgt3 GT3 0 {vdd}
 vgt2 GT2 0 0
 vgt1 GT1 0 {vdd}
-vgt0 GT0 0 {vdd}
+vgt0 GT0 0 0
 rgt6 GT6 GTRIM6 1k
 rgt5 GT5 GTRIM5 1k
 rgt4 GT4 GTRIM4 1k
@@ -920,7 +920,7 @@ def main(argv=None) -> int:
         "These tables hold the budgets of the first-cut macro device by device, taken from "
         "ngspice operating points of the whole macro. The bench drives it as the idd bench does: "
         "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
-        "through 100 kΩ, trim code 16 and gain code 43. You regenerate this file with "
+        "through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with "
         f"`{COMMAND}`, which takes about ten seconds.",
         "",
         *supply, *gate, *poles, *headroom, *sigma,
