@@ -199,21 +199,26 @@ Each step below was one run of the noise, imd and gpath benches at tt on a
 copy of the project, outside CI. The figure for the compressor, expander
 and gain DAC is their share of the noise bench's contributor list.
 
-========================================================  =======  ========  =========  ===============
-Change                                                     Noise    Own pA²   IMD (dBc)  Compressor g_f
-========================================================  =======  ========  =========  ===============
-first alternating loops                                    49.4 pA  1601      -42.4      -2.3°
-expander loop devices at four times the area (w=8 l=4)     46.7 pA  1341      -42.0      -2.3°
-compressor loop devices at four times the area             47.6 pA  1422      -36.1      -6.1°
-expander loop devices at sixteen times the area            45.9 pA  1264      -41.0      -2.3°
-expander at four times, its input mirror too               46.2 pA  1285      -41.5      -2.3°
-and the compressor's M3 at 2·Ig_f, two more core copies    45.8 pA  1194      -41.5      -2.6°
-and the compressor's M2 at 4·Iref                          43.7 pA  1067      -42.6      -2.1°
-and compressor M1, M2 at four times, expander M3 at 2·Iref 42.3 pA  926       -42.4      -2.1°
-========================================================  =======  ========  =========  ===============
+==========================================================  =======  =======  =========  ==============
+Change                                                      Noise    Own pA²  IMD (dBc)  Compressor g_f
+==========================================================  =======  =======  =========  ==============
+first alternating loops                                     49.4 pA  1601     -42.4      -2.3°
+expander loop devices at four times the area (w=8 l=4)      46.7 pA  1341     -42.0      -2.3°
+compressor loop devices at four times the area              47.6 pA  1422     -36.1      -6.1°
+expander loop devices at sixteen times the area             45.9 pA  1264     -41.0      -2.3°
+expander at four times, its input mirror too                46.2 pA  1285     -41.5      -2.3°
+and the compressor's M3 at 2·Ig_f, two more core copies     45.8 pA  1194     -41.5      -2.6°
+and the compressor's M2 at 4·Iref                           43.7 pA  1067     -42.6      -2.1°
+and compressor M1, M2 at four times, expander M3 at 2·Iref  42.3 pA  926      -42.4      -2.1°
+with the 98 fF lead capacitor on SG (next section)          42.3 pA  934      -44.9      -0.9°
+and expander input mirror at twice the width, not kept      42.3 pA  927      -44.1      -0.9°
+and compressor M3, M4 at w=8 l=4, 200 fF lead, not kept     41.2 pA  860      -41.8      -1.7°
+and compressor M3, M4 at w=6 l=3, 144 fF lead               41.5 pA  879      -43.6      -1.2°
+==========================================================  =======  =======  =========  ==============
 
 The compressor's diode node DC and the Ig_f mirror node GMC set its g_f
-phase and most of its IMD, so M3, M4 and the mirror stay small. The input
+phase and most of its IMD, so the mirror stays small and M3 and M4 grew
+only to w=6 l=3, which cost 1.3 dB of IMD for 55 pA². The input
 node takes gate load almost for free (IMD sensitivity table), so M1 and M2
 grew. The expander's sixteenfold step pushed its g_f phase to -2.4° and was
 not kept. What is left is mostly shot noise of devices whose current is
