@@ -62,7 +62,6 @@ POLE_NODES = [
     ("x2p", "xexp.xpi_p"), ("x2n", "xexp.xpi_n"),
     ("xexp.aep", "xexp.xm1_p"), ("xexp.aen", "xexp.xm1_n"),
     ("gep", "xexp.xm2a_p"), ("gen", "xexp.xm2a_n"),
-    ("xcomp.dcp", "xcomp.xm3a_p"), ("xcomp.dcn", "xcomp.xm3a_n"),
     ("gmc", "xcomp.xpg"),
     ("f", "xcore.xcg"), ("xcore.nf", "xcore.xnf"),
 ]
