@@ -187,8 +187,8 @@ VCN, so M1 to M3 share one VDS of about 0.22 V. A second error came from a
 width ratio: the expander's M1 at w=6 against M4 at w=4 gave a loop error of
 -7.6 %, and its change over temperature was most of the expander's drift.
 Every loop now uses whole units and pairs devices of equal current density
-(M1 with M2, M3 with M4). With the final sizes and gain code 43 the drift
-is -0.23 dB at ss and +0.15 dB at ff (same kind of runs), of which the
+(M1 with M2, M3 with M4). With the final sizes and gain code 42 the drift
+is -0.22 dB at ss and +0.14 dB at ff (same kind of runs), of which the
 compressor gives -0.08 and +0.09 dB, the expander -0.06 and -0.04 dB and
 the core -0.09 and +0.09 dB.
 
@@ -290,39 +290,45 @@ Figures of the revised compressor and expander
 ----------------------------------------------
 
 One `signoff sim` of each bench at each corner (--samples 0, schematic,
-gain code 43, trim code 16 where the bench holds it) gave:
+gain code 42, trim code 16 where the bench holds it) gave the figures below.
+The trim bench at tt chose code 18, and all four held points passed, with
+the gain at 1 kHz between -0.22 and +0.16 dB.
 
-==========================================  ===========  ===========  ===========
-Figure                                      tt           ss_cold      ff_hot
-==========================================  ===========  ===========  ===========
-gain_1k (ac)                                -0.03 dB     -0.34 dB     +0.20 dB
-noise (noise)                               42.3 pA      44.6 pA      40.8 pA
-compressor, expander and gain DAC (noise)   934 pA²      1019 pA²     889 pA²
-their flicker share (noise)                 34 %         36 %         31 %
-difference product (imd)                    -44.9 dBc    -45.7 dBc    -43.2 dBc
-sum product (imd)                           -58.1 dBc    -57.8 dBc    -58.6 dBc
-worse product, 10 nA/g_f bias (imd_bias)    -38.5 dBc    -39.3 dBc    -37.4 dBc
-compressor g_f phase (gpath)                -0.9°        -0.7°        -1.3°
-expander g_f phase (gpath)                  -0.7°        -0.7°        -0.9°
-supply current (idd)                        824.5 nA
-cutoff held over 0 and 70 C (trim)          7.88 to 8.14 kHz, code 18, pass
-==========================================  ===========  ===========  ===========
+=========================================  =============  =========  =========
+Figure                                     tt             ss_cold    ff_hot
+=========================================  =============  =========  =========
+gain_1k (ac)                               -0.01 dB       -0.32 dB   +0.20 dB
+noise (noise)                              41.52 pA       43.73 pA   40.03 pA
+compressor, expander and gain DAC (noise)  880 pA²        958 pA²    840 pA²
+their flicker share (noise)                30 %           32 %       28 %
+difference product (imd)                   -43.6 dBc      -44.7 dBc  -41.9 dBc
+sum product (imd)                          -58.8 dBc      -58.5 dBc  -58.5 dBc
+worse product, 10 nA/g_f bias (imd_bias)   -38.6 dBc      -39.4 dBc  -37.5 dBc
+compressor g_f phase (gpath)               -1.2°          -0.9°      -1.7°
+expander g_f phase (gpath)                 -0.7°          -0.7°      -0.9°
+supply current (idd)                       824.1 nA
+cutoff, code held at 0 and 70 C (trim)     7.88-8.14 kHz
+=========================================  =============  =========  =========
 
-The noise row is still missed. The supply grew by 104 nA against the first cut
-(QUOTL budgets, Supply current): the compressor's 4·Iref and 2·Ig_f
+The noise row is still missed at every corner. The supply grew by 103.5 nA
+against the first cut (QUOTL budgets, Supply current): the compressor's 4·Iref and 2·Ig_f
 branches, the expander's 2·x·Iref and the gain DAC, whose own branches take
 97 nA. The bias, compressor, expander and gain DAC draw 396 nA from VDD,
 and the compressor's and expander's followers another 140 nA from XS.
 
 The gain code at both ends of its range (imd bench at tt, one run each on a
-copy of the project with the bench's GTRIM drive changed) gave -44.4 dBc at
-code 0 and -45.7 dBc at code 127, with the fundamental 4.2 dB below and
-4.7 dB above its level at code 43. Five seeded mismatch samples at ss_cold
-(imd bench, --samples 5) gave -47.8 to -43.5 dBc.
+copy of the project with the bench's GTRIM drive changed) gave -43.1 dBc at
+code 0 and -44.5 dBc at code 127, with the fundamental 4.2 dB below and
+4.7 dB above its level at code 42. Five seeded mismatch samples at ss_cold
+(imd bench, --samples 5) gave -46.8 to -43.5 dBc.
 
 The headroom table at ss, 1.5 V, 0 C (scripts/budgets.py) leaves the
 compressor's output cascode 0.197 V, the expander's M3 cascode 0.190 V and
-the gain DAC's cascode 0.182 V, a few millivolts to 40 mV short of the
-80 mV of spare, and the compressor's M4 at 0.455 V of VGS. The one device
+the gain DAC's cascode 0.181 V, a few millivolts to 20 mV short of the
+80 mV of spare. Every translinear VGS stays at or under 0.448 V, and INP
+sits at 0.68 V. The one device
 that it lists as linear is the lower half of the gain DAC's two-device
 cascode, which acts as one long device.
+
+The moving-pole table leaves out the compressor's DC nodes, because their
+setting devices M3 are l=3 and the gm/ID tables hold l = 1, 2, 4 and 8 only.

@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 43. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
 
 ## Supply current
 
@@ -40,16 +40,16 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | loop mirror | xloop.xpmo_p | pfet | 15.6 |
 | loop mirror | xloop.xpm_n | pfet | 15.6 |
 | loop mirror | xloop.xpmo_n | pfet | 15.6 |
-| expander | xexp.xpi_p | pfet | 15.4 |
-| expander | xexp.xpic_p | pfet | 15.4 |
-| expander | xexp.xpi_n | pfet | 15.4 |
-| expander | xexp.xpic_n | pfet | 15.4 |
+| expander | xexp.xpi_p | pfet | 15.5 |
+| expander | xexp.xpic_p | pfet | 15.5 |
+| expander | xexp.xpi_n | pfet | 15.5 |
+| expander | xexp.xpic_n | pfet | 15.5 |
 | gain DAC | xgdac.xpr | pfet | 10.0 |
 | gain DAC | xgdac.xprq | pfet | 10.0 |
-| gain DAC | xgdac.xpx | pfet | 19.3 |
-| gain DAC | xgdac.xsrc_p | pfet | 19.3 |
-| gain DAC | xgdac.xsrc_n | pfet | 19.3 |
-| gain DAC | xgdac.xpnx | pfet | 19.3 |
+| gain DAC | xgdac.xpx | pfet | 19.1 |
+| gain DAC | xgdac.xsrc_p | pfet | 19.1 |
+| gain DAC | xgdac.xsrc_n | pfet | 19.1 |
+| gain DAC | xgdac.xpnx | pfet | 19.2 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
@@ -57,12 +57,12 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 |---|---|
 | bias | 61.7 |
 | DAC | 366.2 |
-| compressor | 175.3 |
-| loop mirror | 62.3 |
-| expander | 61.8 |
-| gain DAC | 97.2 |
-| sum of the branches | 824.5 |
-| I(VDD), same .op | 824.5 |
+| compressor | 175.4 |
+| loop mirror | 62.4 |
+| expander | 61.9 |
+| gain DAC | 96.5 |
+| sum of the branches | 824.0 |
+| I(VDD), same .op | 824.1 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
@@ -76,10 +76,10 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 411.8 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
-| xcore.c1n | 411.8 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
-| xcore.c2p | 405.1 | 24.6 | 3.3 | 31.0 | 464.0 | 69.1 | 0.69 |
-| xcore.c2n | 405.1 | 24.6 | 3.3 | 31.0 | 464.0 | 69.1 | 0.69 |
+| xcore.c1p | 411.9 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
+| xcore.c1n | 411.9 | 24.6 | 3.3 | 31.0 | 470.8 | 75.9 | 0.76 |
+| xcore.c2p | 405.1 | 24.6 | 3.3 | 31.0 | 464.1 | 69.1 | 0.69 |
+| xcore.c2n | 405.1 | 24.6 | 3.3 | 31.0 | 464.1 | 69.1 | 0.69 |
 | cg | 335.9 | 24.6 | 3.4 | 31.0 | 394.9 | 0.0 | 0.00 |
 
 The largest difference from CG is 75.9 fF, 0.76 % of C, against the limit of 1 %.
@@ -94,27 +94,25 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 78.5 | 15.76 | 1.554 | 794 | -65.7 |
-| a1n | xcore.xm1_1n | 78.5 | 15.76 | 1.554 | 794 | -65.7 |
-| a2p | xcore.xm1_2p | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
-| a2n | xcore.xm1_2n | 72.0 | 15.63 | 1.554 | 859 | -66.3 |
-| xcomp.ocp | xcomp.xpo_p | 140.8 | 31.31 | 1.828 | 749 | -65.1 |
-| xcomp.ocn | xcomp.xpo_n | 140.8 | 31.31 | 1.828 | 749 | -65.1 |
-| l1p | xloop.xpm_p | 34.3 | 15.58 | 2.055 | 1358 | -70.3 |
-| l1n | xloop.xpm_n | 34.3 | 15.58 | 2.055 | 1358 | -70.3 |
-| x2p | xexp.xpi_p | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
-| x2n | xexp.xpi_n | 95.2 | 15.45 | 2.106 | 474 | -61.2 |
-| xexp.aep | xexp.xm1_p | 370.6 | 15.45 | 1.544 | 166 | -52.1 |
-| xexp.aen | xexp.xm1_n | 370.6 | 15.45 | 1.544 | 166 | -52.1 |
-| gep | xexp.xm2a_p | 479.9 | 14.42 | 1.541 | 120 | -49.2 |
-| gen | xexp.xm2a_n | 479.9 | 14.42 | 1.541 | 120 | -49.2 |
-| xcomp.dcp | xcomp.xm3a_p | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
-| xcomp.dcn | xcomp.xm3a_n | 163.4 | 10.01 | 1.536 | 245 | -55.5 |
+| a1p | xcore.xm1_1p | 78.5 | 15.78 | 1.554 | 795 | -65.7 |
+| a1n | xcore.xm1_1n | 78.5 | 15.78 | 1.554 | 795 | -65.7 |
+| a2p | xcore.xm1_2p | 72.0 | 15.64 | 1.554 | 860 | -66.3 |
+| a2n | xcore.xm1_2n | 72.0 | 15.64 | 1.554 | 860 | -66.3 |
+| xcomp.ocp | xcomp.xpo_p | 140.8 | 31.34 | 1.828 | 749 | -65.1 |
+| xcomp.ocn | xcomp.xpo_n | 140.8 | 31.34 | 1.828 | 749 | -65.1 |
+| l1p | xloop.xpm_p | 34.4 | 15.59 | 2.055 | 1359 | -70.3 |
+| l1n | xloop.xpm_n | 34.4 | 15.59 | 2.055 | 1359 | -70.3 |
+| x2p | xexp.xpi_p | 95.2 | 15.46 | 2.107 | 475 | -61.2 |
+| x2n | xexp.xpi_n | 95.2 | 15.46 | 2.107 | 475 | -61.2 |
+| xexp.aep | xexp.xm1_p | 370.7 | 15.47 | 1.544 | 166 | -52.1 |
+| xexp.aen | xexp.xm1_n | 370.7 | 15.47 | 1.544 | 166 | -52.1 |
+| gep | xexp.xm2a_p | 479.8 | 14.42 | 1.541 | 120 | -49.2 |
+| gen | xexp.xm2a_n | 479.8 | 14.42 | 1.541 | 120 | -49.2 |
 | gmc | xcomp.xpg | 68.9 | 10.02 | 1.967 | 455 | -60.8 |
 | f | xcore.xcg | 38.5 | 14.88 | 2.046 | 1162 | -69.0 |
 | xcore.nf | xcore.xnf | 646.2 | 14.88 | 1.614 | 88 | -46.5 |
 
-The products sum to -41.6 dBc as power and -31.5 dBc as amplitude (worst case).
+The products sum to -42.0 dBc as power and -32.6 dBc as amplitude (worst case).
 
 ## Headroom
 
@@ -129,10 +127,10 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | gain DAC | xgdac.xs6 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
 | gain DAC | xgdac.xs4 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
 | gain DAC | xgdac.xs2 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
 | gain DAC | xgdac.xs5 | nfet | 5.14 | 1.108 | -0.000 | -0.120 | trim switch, linear |
 | gain DAC | xgdac.xs3 | nfet | 1.29 | 1.108 | -0.000 | -0.120 | trim switch, linear |
 | gain DAC | xgdac.xs1 | nfet | 0.32 | 1.108 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.16 | 1.108 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.403 | 0.000 | -0.120 | off, linear |
@@ -158,15 +156,16 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.33 | 1.171 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 17.38 | 0.725 | 0.037 | -0.083 | linear |
-| gain DAC | xgdac.xks | nfet | 17.36 | 0.553 | 0.182 | 0.062 | saturated |
-| expander | xexp.xc3_n | nfet | 17.34 | 0.464 | 0.190 | 0.070 | saturated |
-| expander | xexp.xc3_p | nfet | 17.34 | 0.464 | 0.190 | 0.070 | saturated |
-| core | xcore.xk_2p | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
-| core | xcore.xk_2n | nfet | 14.92 | 0.549 | 0.194 | 0.074 | saturated |
-| compressor | xcomp.xk_p | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
-| compressor | xcomp.xk_n | nfet | 30.77 | 0.485 | 0.197 | 0.077 | saturated |
+| gain DAC | xgdac.xnxcb | nfet | 17.21 | 0.725 | 0.037 | -0.083 | linear |
+| gain DAC | xgdac.xks | nfet | 17.20 | 0.553 | 0.182 | 0.062 | saturated |
+| expander | xexp.xc3_p | nfet | 17.18 | 0.464 | 0.189 | 0.069 | saturated |
+| expander | xexp.xc3_n | nfet | 17.18 | 0.464 | 0.189 | 0.069 | saturated |
+| core | xcore.xk_2n | nfet | 14.95 | 0.549 | 0.194 | 0.074 | saturated |
+| core | xcore.xk_2p | nfet | 14.95 | 0.549 | 0.194 | 0.074 | saturated |
+| compressor | xcomp.xk_n | nfet | 30.84 | 0.485 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xk_p | nfet | 30.84 | 0.485 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
@@ -175,13 +174,13 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xkd | 0.616 | 0.258 | 0.138 |
-| compressor | xcomp.xk_p | 0.485 | 0.197 | 0.077 |
-| core | xcore.xk_2p | 0.549 | 0.194 | 0.074 |
-| loop mirror | xloop.xpm_p | 0.878 | 0.210 | 0.090 |
-| expander | xexp.xc3_n | 0.464 | 0.190 | 0.070 |
+| compressor | xcomp.xk_n | 0.485 | 0.197 | 0.077 |
+| core | xcore.xk_2n | 0.549 | 0.194 | 0.074 |
+| loop mirror | xloop.xpm_n | 0.879 | 0.210 | 0.090 |
+| expander | xexp.xc3_p | 0.464 | 0.189 | 0.069 |
 | gain DAC | xgdac.xnxcb | 0.725 | 0.037 | -0.083 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.725 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.725 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -192,10 +191,10 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 | gain DAC | xgdac.xs6 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
 | gain DAC | xgdac.xs4 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
 | gain DAC | xgdac.xs2 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
 | gain DAC | xgdac.xs5 | nfet | 5.70 | 1.435 | -0.000 | -0.120 | trim switch, linear |
 | gain DAC | xgdac.xs3 | nfet | 1.43 | 1.435 | -0.000 | -0.120 | trim switch, linear |
 | gain DAC | xgdac.xs1 | nfet | 0.36 | 1.435 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.18 | 1.435 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.358 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
@@ -221,26 +220,27 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 | gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.304 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 3.74 | 1.501 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 19.35 | 0.686 | 0.039 | -0.081 | linear |
-| expander | xexp.xc3_p | nfet | 19.33 | 0.422 | 0.135 | 0.015 | saturated |
-| expander | xexp.xc3_n | nfet | 19.33 | 0.422 | 0.135 | 0.015 | saturated |
+| gain DAC | xgdac.xnxcb | nfet | 19.17 | 0.685 | 0.039 | -0.081 | linear |
+| expander | xexp.xc3_p | nfet | 19.15 | 0.422 | 0.134 | 0.014 | saturated |
+| expander | xexp.xc3_n | nfet | 19.15 | 0.422 | 0.134 | 0.014 | saturated |
 | compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
 | compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.149 | 0.029 | saturated |
-| compressor | xcomp.xc3_p | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
-| compressor | xcomp.xc3_n | nfet | 20.02 | 0.423 | 0.168 | 0.048 | saturated |
-| expander | xexp.xc1_p | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
-| expander | xexp.xc1_n | nfet | 15.45 | 0.441 | 0.170 | 0.050 | saturated |
-| gain DAC | xgdac.xnx | nfet | 19.35 | 0.460 | 0.181 | 0.061 | saturated |
-| expander | xexp.xvl | nfet | 51.86 | 0.193 | 0.193 | 0.073 | saturated |
-| gain DAC | xgdac.xsnk_p | nfet | 19.39 | 0.460 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xsnk_n | nfet | 19.39 | 0.460 | 0.196 | 0.076 | saturated |
-| core | xcore.xm7_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
-| core | xcore.xm9_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
-| core | xcore.xm10_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| compressor | xcomp.xc3_n | nfet | 20.02 | 0.423 | 0.155 | 0.035 | saturated |
+| compressor | xcomp.xc3_p | nfet | 20.02 | 0.423 | 0.155 | 0.035 | saturated |
+| expander | xexp.xc1_n | nfet | 15.47 | 0.441 | 0.170 | 0.050 | saturated |
+| expander | xexp.xc1_p | nfet | 15.47 | 0.441 | 0.170 | 0.050 | saturated |
+| gain DAC | xgdac.xnx | nfet | 19.17 | 0.459 | 0.181 | 0.061 | saturated |
+| expander | xexp.xvl | nfet | 51.72 | 0.193 | 0.193 | 0.073 | saturated |
+| gain DAC | xgdac.xsnk_n | nfet | 19.21 | 0.459 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xsnk_p | nfet | 19.21 | 0.459 | 0.196 | 0.076 | saturated |
 | core | xcore.xm8_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm11_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 | core | xcore.xm12_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm7_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm9_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
+| core | xcore.xm10_g | nfet | 9.59 | 0.402 | 0.196 | 0.076 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -249,12 +249,12 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xb4 | 0.358 | 0.299 | 0.179 |
 | compressor | xcomp.xc1_n | 0.424 | 0.149 | 0.029 |
-| core | xcore.xm7_g | 0.402 | 0.196 | 0.076 |
-| loop mirror | xloop.xpm_n | 0.807 | 0.246 | 0.126 |
-| expander | xexp.xc3_p | 0.422 | 0.135 | 0.015 |
-| gain DAC | xgdac.xnxcb | 0.686 | 0.039 | -0.081 |
+| core | xcore.xm8_g | 0.402 | 0.196 | 0.076 |
+| loop mirror | xloop.xpm_p | 0.807 | 0.246 | 0.126 |
+| expander | xexp.xc3_p | 0.422 | 0.134 | 0.014 |
+| gain DAC | xgdac.xnxcb | 0.685 | 0.039 | -0.081 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.686 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 38 dummy gates (drain, source and body on one net) are left out. Outside the switches, the largest VGS is 0.685 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ## Gain mismatch
 
@@ -286,93 +286,93 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xcomp.xm2b_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
 | xcomp.xm2c_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
 | xcomp.xm2d_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_p | P | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
-| xcomp.xm3b_p | P | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xm3a_p | P | nfet | 6/3 | 8.99 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_p | P | nfet | 6/3 | 8.99 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_p | P | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_p | P | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xm4a_p | P | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_p | P | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_p | P | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_p | P | pfet | 24/1 | 30.84 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_p | P | pfet | 24/1 | 30.84 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
 | xcomp.xm1_n | N | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 | xcomp.xm2a_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
 | xcomp.xm2b_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
 | xcomp.xm2c_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
 | xcomp.xm2d_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_n | N | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
-| xcomp.xm3b_n | N | nfet | 4/2 | 8.99 | 27.6 | 3.76 | 1 | 0.50 | 1.88 |
+| xcomp.xm3a_n | N | nfet | 6/3 | 8.99 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_n | N | nfet | 6/3 | 8.99 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_n | N | nfet | 4/2 | 10.26 | 27.5 | 3.75 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_n | N | pfet | 24/1 | 30.77 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcore.xm1_1p | P | nfet | 4/2 | 15.65 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
+| xcomp.xm4a_n | N | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_n | N | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_n | N | nfet | 6/3 | 10.28 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_n | N | pfet | 24/1 | 30.84 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_n | N | pfet | 24/1 | 30.84 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcore.xm1_1p | P | nfet | 4/2 | 15.69 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
 | xcore.xm2_1p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 15.26 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_1n | N | nfet | 4/2 | 15.65 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
+| xcore.xm1_1n | N | nfet | 4/2 | 15.69 | 27.2 | 3.71 | 0.5 | 1.00 | 1.85 |
 | xcore.xm2_1n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 15.26 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2p | P | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_2p | P | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2p | P | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2p | P | nfet | 4/2 | 15.15 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2p | P | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
+| xcore.xm4_2p | P | nfet | 4/2 | 15.18 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2p | P | nfet | 4/2 | 14.95 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2p | P | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
-| xcore.xm1_2n | N | nfet | 4/2 | 15.29 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_2n | N | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_2n | N | nfet | 4/2 | 13.23 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2n | N | nfet | 4/2 | 13.28 | 27.3 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_2n | N | nfet | 4/2 | 15.15 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm5_2n | N | nfet | 4/2 | 14.92 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
+| xcore.xm4_2n | N | nfet | 4/2 | 15.18 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm5_2n | N | nfet | 4/2 | 14.95 | 27.2 | 3.71 | 1 | 1.00 | 3.71 |
 | xcore.xs_2n | N | nfet | 4/8 | 13.28 | 26.2 | 1.78 | 0.5 | 1.00 | 0.89 |
 | xcore.xm4_g | shared | nfet | 4/2 | 9.01 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
 | xcore.xm5_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
 | xcore.xm6_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.65 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.66 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
 | xcore.xm13_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
 | xcore.xm14_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.50 | 1.88 |
-| xloop.xpm_p | P | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_p | P | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpm_n | N | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_n | N | pfet | 4/1 | 15.26 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xexp.xpi_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
-| xexp.xpic_p | P | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
-| xexp.xm1_p | P | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
+| xloop.xpm_p | P | pfet | 4/1 | 15.29 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_p | P | pfet | 4/1 | 15.29 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpm_n | N | pfet | 4/1 | 15.29 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_n | N | pfet | 4/1 | 15.29 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xexp.xpi_p | P | pfet | 8/2 | 14.95 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xpic_p | P | pfet | 8/2 | 14.95 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xm1_p | P | nfet | 8/4 | 14.95 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
 | xexp.xm2a_p | P | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
 | xexp.xm2b_p | P | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_p | P | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_p | P | nfet | 8/4 | 10.15 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xexp.xpi_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
-| xexp.xpic_n | N | pfet | 8/2 | 14.92 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
-| xexp.xm1_n | N | nfet | 8/4 | 14.92 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.07 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xpi_n | N | pfet | 8/2 | 14.95 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xpic_n | N | pfet | 8/2 | 14.95 | 19.2 | 2.97 | 1 | 1.00 | 2.97 |
+| xexp.xm1_n | N | nfet | 8/4 | 14.95 | 27.6 | 1.88 | 1 | 1.00 | 1.88 |
 | xexp.xm2a_n | N | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
 | xexp.xm2b_n | N | nfet | 8/4 | 13.03 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_n | N | nfet | 8/4 | 8.67 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_n | N | nfet | 8/4 | 10.15 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.07 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
 | Part | σ (%) |
 |---|---|
-| side P | 12.42 |
-| side N | 12.42 |
+| side P | 12.16 |
+| side N | 12.16 |
 | shared | 7.20 |
-| differential gain | 11.36 |
+| differential gain | 11.21 |
 | target | 2.50 |
