@@ -19,7 +19,7 @@
 *
 * Matched groups, each drawn together:
 *   - each half's loop: M1 to M5 and the half's cascode
-*   - the Ig_f copies xm4_g to xm12_g with the dummy gates of every C node
+*   - the Ig_f copies xm4_g to xm14_g with the dummy gates of every C node
 *   - the Io sinks on NIO: xs_1p to xs_2n and xs_g
 *   - the fold mirror: xnf and xf_1p to xf_2n
 *   - the XS holder xh with its bias stack xha, xhb, xhr
@@ -49,6 +49,8 @@ xy3_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy4_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy5_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy6_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy7_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy8_1p VSS C1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C-node sink, its DC part Io - Ib from NIO and Ib - IC from the fold
 * w=10.74 takes 2/3 of the w=16 diode's Io in the same bin, sigma 1.1 %
 * (gm/ID 27.3 at ss, 0 C, A_VT from tables/mismatch.csv). Ib = Io/3.
@@ -71,6 +73,8 @@ xy3_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xy4_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy5_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy6_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy7_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy8_1n VSS C1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_1n C1N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_1n C1N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_1na C1N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -94,6 +98,9 @@ xm5b_2p K2P C2P S5_2P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm5c_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5d_2p S5_2P C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2p X2P XB2 K2P K2P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy gates for the two extra Ig_f copies on CG
+xy1_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy2_2p VSS C2P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_2p C2P NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_2p C2P NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2pa C2P VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -117,6 +124,9 @@ xm5b_2n K2N C2N S5_2N VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm5c_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5d_2n S5_2N C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk_2n X2N XB2 K2N K2N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy gates for the two extra Ig_f copies on CG
+xy1_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy2_2n VSS C2N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_2n C2N NIO VSS VSS sky130_fd_pr__nfet_01v8 w=10.74 l=8 ad=3.115 as=3.115 pd=22.06 ps=22.06
 xf_2n C2N NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_2na C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -124,7 +134,7 @@ xc_2nb C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nc C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nd C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
-* generator half, input IG, nine Ig_f outputs on CG
+* generator half, input IG, eleven Ig_f outputs on CG
 * Three copies sink 3·Ig_f at each expander E node, so that node's pole
 * moves three times higher and the expander's diode can be a single unit.
 xm1_g IG IG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -140,6 +150,9 @@ xm9_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xm10_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two more copies, so that each compressor X node takes 2·Ig_f
+xm13_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C_G sink, plain Io on the DAC's nfet line
 xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc_ga CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2

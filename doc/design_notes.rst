@@ -179,7 +179,7 @@ benches, tt, before the cascodes of the DAC):
 
 =====================  ==================  ======
 Added at NF            IC lag (degrees)    Worse product
-=====================  ==================  =============
+=====================  ==================  ======
 none                   1.75                -41.2 dBc
 50 fF                  2.47                -42.0 dBc
 100 fF                 3.19                -42.8 dBc
@@ -382,3 +382,184 @@ left, showed 204 fF of source load on C1P against 12 fF of drain load on
 C1N, an error of 2.4 % of C. The script now swaps drain and source of the
 matrix for a device whose vds has the reverse sign, and the same sinks give
 12.3 fF on every node.
+=======
+Compressor and expander loops off the signal nodes
+--------------------------------------------------
+
+The first cut fed each compressor input node with an Ig_f source and an
+Ig_f sink, and returned the expander's Iref at its input node AE. Both loops
+are now alternating ones. The input diode M1 carries the pin current alone,
+the follower M2 and the diode M3 share the node X (E in the expander), and
+the sources and p-well of M1 and of the output device M4 sit on a level VL
+that cancels around the loop. A plain nfet diode carrying the loop current
+(80 nA at g = 1) sits at 0.38 to 0.46 V at ss, 0 C for W/L of 200 to 20
+(gm/ID tables, l=1), too high to leave M4 and its cascode 0.2 V each under
+the output mirror at 1.5 V. A diode whose p-well is tied to its gate (an
+.op of the kit's model) sits at 0.27 V at ss, 0 C, 0.23 V at tt and 0.16 V
+at ff, 70 C for w=400 l=1, and w=800 l=1 is used, with INP near 0.7 V at
+ss, 0 C. The first version of these loops gave 49.4 pA of noise at tt, of
+which the compressor, expander and gain DAC made 1601 pA², and -42.4 dBc
+(noise and imd benches, tt), against 55.1 pA and -44.3 dBc before.
+
+Gain drift of the new loops
+---------------------------
+
+Measured without mismatch on the ac bench's circuit, outside CI, the first
+alternating loops moved the gain by -0.48 dB from 27 C and 1.8 V to 0 C and
+1.5 V at ss, and by +0.56 dB from 27 C and 1.8 V to 70 C and 1.98 V at ff,
+against -0.26 and +0.26 dB before. The compressor and expander each gave
+about 0.2 dB of it (incremental block gains from two operating points).
+The cause was the drain voltages: M2's drain sat on XS and M4's on a
+cascode from VCN, while M1 and M3 are diodes, and the difference between
+the two sums of VDS changed by about 60 mV over each pair of points. With
+an nfet VA of only 5 V (gm/ID tables, l=2) that is 1.3 %. Every loop device
+except the expander's M4, whose drain is the OUTP pin, now has a cascode on
+VCN, so M1 to M3 share one VDS of about 0.22 V. A second error came from a
+width ratio: the expander's M1 at w=6 against M4 at w=4 gave a loop error of
+-7.6 %, and its change over temperature was most of the expander's drift.
+Every loop now uses whole units and pairs devices of equal current density
+(M1 with M2, M3 with M4). With the final sizes and gain code 42 the drift
+is -0.22 dB at ss and +0.14 dB at ff (same kind of runs), of which the
+compressor gives -0.08 and +0.09 dB, the expander -0.06 and -0.04 dB and
+the core -0.09 and +0.09 dB.
+
+Noise of the compressor and expander
+------------------------------------
+
+Each step below was one run of the noise, imd and gpath benches at tt on a
+copy of the project, outside CI. The figure for the compressor, expander
+and gain DAC is their share of the noise bench's contributor list.
+
+==========================================================  =======  =======  =========  ==============
+Change                                                      Noise    Own pA²  IMD (dBc)  Compressor g_f
+==========================================================  =======  =======  =========  ==============
+first alternating loops                                     49.4 pA  1601     -42.4      -2.3°
+expander loop devices at four times the area (w=8 l=4)      46.7 pA  1341     -42.0      -2.3°
+compressor loop devices at four times the area              47.6 pA  1422     -36.1      -6.1°
+expander loop devices at sixteen times the area             45.9 pA  1264     -41.0      -2.3°
+expander at four times, its input mirror too                46.2 pA  1285     -41.5      -2.3°
+and the compressor's M3 at 2·Ig_f, two more core copies     45.8 pA  1194     -41.5      -2.6°
+and the compressor's M2 at 4·Iref                           43.7 pA  1067     -42.6      -2.1°
+and compressor M1, M2 at four times, expander M3 at 2·Iref  42.3 pA  926      -42.4      -2.1°
+with the 98 fF lead capacitor on SG (next section)          42.3 pA  934      -44.9      -0.9°
+and expander input mirror at twice the width, not kept      42.3 pA  927      -44.1      -0.9°
+and compressor M3, M4 at w=8 l=4, 200 fF lead, not kept     41.2 pA  860      -41.8      -1.7°
+and compressor M3, M4 at w=6 l=3, 144 fF lead               41.5 pA  879      -43.6      -1.2°
+==========================================================  =======  =======  =========  ==============
+
+The compressor's diode node DC and the Ig_f mirror node GMC set its g_f
+phase and most of its IMD, so the mirror stays small and M3 and M4 grew
+only to w=6 l=3, which cost 1.3 dB of IMD for 55 pA². The input
+node takes gate load almost for free (IMD sensitivity table), so M1 and M2
+grew. The expander's sixteenfold step pushed its g_f phase to -2.4° and was
+not kept. What is left is mostly shot noise of devices whose current is
+fixed by the signal (the compressor's M1 at Iin, the expander's M1 at I2 and
+M4 at Iout), and the flicker noise of the compressor's small M3, M4 and Ig_f
+copies.
+
+Gain DAC units smaller than one unit
+------------------------------------
+
+The gain DAC's two smallest bits and the quarter unit of its base were
+first built as four and two units in series. At tt the four-unit stack gave
+1.33 times its share and the two-unit stack 1.19 times, so the step from
+code 43 to 44 was 0.003 dB. Width scaling (w=0.5 and w=1 at l=8) gave 4.7
+times the share, because narrow devices fall in another bin. Splitting one
+unit over four or two equal devices on a cascode gate was exact on the pfet
+side, but on the nfet side the unused shares had to go to VDD, and with an
+nfet VA of 5 V at l=2 the used share came out 13 % low. The quarter units
+now sit on a second reference diode of 56 units, so every DAC device is the
+same unit at one of two currents. Every step then lies between 0.173 and
+0.180 nA against the ideal 0.179 nA, and the DAC current is within 0.5 % of
+its law at every code tried (.op at codes 0 to 5, 42 to 44, 63, 64 and
+127, tt). The off switches leak 0.6 pA (l=4) and 1.4 pA (l=1) each at
+ff_hot (.op at code 0), against a tenth of a step of 20 pA at 70 C.
+
+Four DACs, one source and one sink per side, made the imd bench take about
+three minutes at tt and six at ss_cold, against half a minute before
+(signoff sim, while other runs shared the machine). Without the DACs' bits
+it took 100 s, so most of the time went into their 260 devices. One DAC now
+sums 2·x·Iref into a pfet diode whose copies feed both sides' sources and,
+through an nfet diode, their sinks, so each source and its sink still pass
+the same current. The cell has 70 devices, and the imd bench takes about
+100 s at tt, against 48 s for the first cut in the same conditions.
+
+Gain DAC sinks short of their sources
+-------------------------------------
+
+With the shared DAC the imd_bias bench lost 0.8 dB at tt against the four
+DACs (-37.35 against -38.19 dBc, the same gain code, one run each). Its
+sinks were nfet copies of a diode at its own VGS, about 0.43 V, while their
+drains sit on the E nodes at 0.13 to 0.24 V, so with an nfet VA of 10 V
+(tables, l=8) they ran 2.3 % short of the sources and the follower M2 lost
+0.46 nA of its 30 nA (.op, tt). Extra capacitance on the DAC's diode nodes
+changed nothing (-37.35 dBc). A cascode on the diode's drain with its gate
+on the expander's own D node found a second operating point, with the
+diode's gate at VDD, and was dropped. A cascode on VCN holds the diode's
+drain NR near the E node instead: one w=0.42 l=4 device left NR at 0.33 V
+(-37.65 dBc), l=16 left it at 0.27 V (-37.78 dBc at tt, -36.63 dBc at
+ff_hot), and two l=16 devices in series leave it within 22 mV of the E node
+at every corner, with the sink within 0.3 % of its diode (-36.99 dBc at
+ff_hot).
+
+Compressor g_f phase
+--------------------
+
+The compressor's g_f reached -2.2° against V(C_G) at 5.12 kHz (gpath, tt),
+over its 2° budget. About 0.9° of it was the Ig_f mirror node GMC, 0.7° the
+diode node DC, and the rest came from the follower M2, whose current holds
+the difference between the core's Ig_f copies on X and the mirror's copies
+into DC. Running M2 at 4·Iref halved that part (-2.6° to -2.1°). The IMD
+sensitivity table showed that capacitance on the mirror diode's cascode node
+SG lowers the products, and a MIM capacitor there gives the mirror a lead:
+50 fF gave -1.6° and -44.0 dBc, 98 fF gave -0.9° and -44.9 dBc (gpath and
+imd benches at tt, one run each on a copy of the project), against -2.2°
+and -43.1 dBc without it. The lead and the lags both scale with Ig_f, so
+the correction holds as g moves. The 98 fF capacitor is kept.
+
+Figures of the revised compressor and expander
+----------------------------------------------
+
+One `signoff sim` of each bench at each corner (--samples 0, schematic,
+gain code 42, trim code 16 where the bench holds it) gave the figures below.
+The trim bench at tt chose code 18, and all four held points passed, with
+the gain at 1 kHz between -0.22 and +0.16 dB.
+
+=========================================  =============  =========  =========
+Figure                                     tt             ss_cold    ff_hot
+=========================================  =============  =========  =========
+gain_1k (ac)                               -0.01 dB       -0.32 dB   +0.20 dB
+noise (noise)                              41.52 pA       43.73 pA   40.03 pA
+compressor, expander and gain DAC (noise)  880 pA²        958 pA²    840 pA²
+their flicker share (noise)                30 %           32 %       28 %
+difference product (imd)                   -43.6 dBc      -44.7 dBc  -41.9 dBc
+sum product (imd)                          -58.8 dBc      -58.5 dBc  -58.5 dBc
+worse product, 10 nA/g_f bias (imd_bias)   -38.6 dBc      -39.4 dBc  -37.5 dBc
+compressor g_f phase (gpath)               -1.2°          -0.9°      -1.7°
+expander g_f phase (gpath)                 -0.7°          -0.7°      -0.9°
+supply current (idd)                       824.1 nA
+cutoff, code held at 0 and 70 C (trim)     7.88-8.14 kHz
+=========================================  =============  =========  =========
+
+The noise row is still missed at every corner. The supply grew by 103.5 nA
+against the first cut (QUOTL budgets, Supply current): the compressor's 4·Iref and 2·Ig_f
+branches, the expander's 2·x·Iref and the gain DAC, whose own branches take
+97 nA. The bias, compressor, expander and gain DAC draw 396 nA from VDD,
+and the compressor's and expander's followers another 140 nA from XS.
+
+The gain code at both ends of its range (imd bench at tt, one run each on a
+copy of the project with the bench's GTRIM drive changed) gave -43.1 dBc at
+code 0 and -44.5 dBc at code 127, with the fundamental 4.2 dB below and
+4.7 dB above its level at code 42. Five seeded mismatch samples at ss_cold
+(imd bench, --samples 5) gave -46.8 to -43.5 dBc.
+
+The headroom table at ss, 1.5 V, 0 C (scripts/budgets.py) leaves the
+compressor's output cascode 0.197 V, the expander's M3 cascode 0.190 V and
+the gain DAC's cascode 0.181 V, a few millivolts to 20 mV short of the
+80 mV of spare. Every translinear VGS stays at or under 0.448 V, and INP
+sits at 0.68 V. The one device
+that it lists as linear is the lower half of the gain DAC's two-device
+cascode, which acts as one long device.
+
+The moving-pole table leaves out the compressor's DC nodes, because their
+setting devices M3 are l=3 and the gm/ID tables hold l = 1, 2, 4 and 8 only.

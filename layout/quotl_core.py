@@ -143,13 +143,14 @@ def second_design():
             chain += [(first if number % 2 == 0 else second, L_LOOP), "VSS"]
         return chain
 
-    copies = [dummies("C1P", "C1N", 6),
+    copies = [dummies("C1P", "C1N", 8),
               ["KG", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GAP"],
               ["GAN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
               ["GEN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEP"],
               ["GEP", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GEN"],
-              ["GEN", ("CG", L_LOOP), "VSS"],
-              dummies("C1N", "C1P", 6)]
+              ["GEN", ("CG", L_LOOP), "VSS", ("CG", L_LOOP), "GAP"],
+              ["GAN", ("CG", L_LOOP), "VSS"],
+              dummies("C1N", "C1P", 8)]
     sink_g = Group([["CG", ("NIO", L_SINK), "VSS"]], "VSS", w=W_SINK_G)
     fold = Group([["C1P", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C2P"], ["NF", ("NF", L_FOLD), "VSS"],
                   ["C2N", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C1N"]], "VSS", w=W_FOLD)
@@ -159,11 +160,13 @@ def second_design():
                   Group([["C2P", ("NIO", L_SINK), "VSS", ("NIO", L_SINK), "C2N"]], "VSS", w=W_SINK)]}),
         half("2P", "A2P", "D2P", "C2P", "XS", "K2P", "X2P",
              [composite("A2P", "A2P", "S1_2P"), composite("A1P", "C2P", "S4_2P"), composite("K2P", "C2P", "S5_2P")],
-             {3: [fold, Group([["NF", ("VSS", L_FOLD_PFET), "F"]], "F", "p", "nwell", W_FOLD)]}, {"F": 1}),
+             {3: [fold, Group([["NF", ("VSS", L_FOLD_PFET), "F"]], "F", "p", "nwell", W_FOLD),
+                  Group([fingers("VSS", "C2P", "VSS", 2, L_LOOP)], "VSS")]}, {"F": 1}),
         half("G", "IG", "DG", "CG", "F", "KG", "GMC", [["IG", ("IG", L_LOOP), "VSS"]],
              {3: [Group(copies, "VSS")]}),                                  # M4 to M12 and the dummies
         half("2N", "A2N", "D2N", "C2N", "XS", "K2N", "X2N",
-             [composite("A2N", "A2N", "S1_2N"), composite("A1N", "C2N", "S4_2N"), composite("K2N", "C2N", "S5_2N")]),
+             [composite("A2N", "A2N", "S1_2N"), composite("A1N", "C2N", "S4_2N"), composite("K2N", "C2N", "S5_2N")],
+             {3: [Group([fingers("VSS", "C2N", "VSS", 2, L_LOOP)], "VSS")]}),
         half("1N", "A1N", "D1N", "C1N", "XS", "K1N", "L1N", [["A1N", ("A1N", L_LOOP), "VSS", ("C1N", L_LOOP), "K1N"]]),
         Slice("holder", {
             1: [Group([fingers("VDD", "XG", "XS", HOLD_FINGERS, L_HOLD)], "XS", well="island", w=W_HOLD / HOLD_FINGERS),

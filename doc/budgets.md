@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, and trim code 16. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
 
 ## Supply current
 
@@ -27,23 +27,29 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | DAC | xdac.xpxb | pfet | 2.6 |
 | DAC | xdac.xpn | pfet | 14.5 |
 | compressor | xcomp.xpg | pfet | 9.8 |
-| compressor | xcomp.xpg_p | pfet | 9.8 |
-| compressor | xcomp.xpg_n | pfet | 9.8 |
-| compressor | xcomp.xpo_p | pfet | 29.7 |
-| compressor | xcomp.xpm_p | pfet | 29.7 |
-| compressor | xcomp.xpo_n | pfet | 29.7 |
-| compressor | xcomp.xpm_n | pfet | 29.7 |
-| core | xcore.xh | nfet | 136.4 |
-| loop mirror | xloop.xpm_p | pfet | 14.8 |
-| loop mirror | xloop.xpmo_p | pfet | 14.8 |
-| loop mirror | xloop.xpm_n | pfet | 14.8 |
-| loop mirror | xloop.xpmo_n | pfet | 14.8 |
-| expander | xexp.xpi_p | pfet | 14.8 |
-| expander | xexp.xpic_p | pfet | 14.8 |
-| expander | xexp.xps_p | pfet | 10.2 |
-| expander | xexp.xpi_n | pfet | 14.8 |
-| expander | xexp.xpic_n | pfet | 14.8 |
-| expander | xexp.xps_n | pfet | 10.2 |
+| compressor | xcomp.xpga_p | pfet | 9.8 |
+| compressor | xcomp.xpgb_p | pfet | 9.8 |
+| compressor | xcomp.xpga_n | pfet | 9.8 |
+| compressor | xcomp.xpgb_n | pfet | 9.8 |
+| compressor | xcomp.xpo_p | pfet | 30.9 |
+| compressor | xcomp.xpm_p | pfet | 30.9 |
+| compressor | xcomp.xpo_n | pfet | 30.9 |
+| compressor | xcomp.xpm_n | pfet | 30.9 |
+| core | xcore.xh | nfet | 190.1 |
+| loop mirror | xloop.xpm_p | pfet | 15.4 |
+| loop mirror | xloop.xpmo_p | pfet | 15.4 |
+| loop mirror | xloop.xpm_n | pfet | 15.4 |
+| loop mirror | xloop.xpmo_n | pfet | 15.4 |
+| expander | xexp.xpi_p | pfet | 15.3 |
+| expander | xexp.xpic_p | pfet | 15.3 |
+| expander | xexp.xpi_n | pfet | 15.3 |
+| expander | xexp.xpic_n | pfet | 15.3 |
+| gain DAC | xgdac.xpr | pfet | 10.0 |
+| gain DAC | xgdac.xprq | pfet | 10.0 |
+| gain DAC | xgdac.xpx | pfet | 19.1 |
+| gain DAC | xgdac.xsrc_p | pfet | 19.1 |
+| gain DAC | xgdac.xsrc_n | pfet | 19.1 |
+| gain DAC | xgdac.xpnx | pfet | 19.2 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
@@ -51,16 +57,17 @@ Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/
 |---|---|
 | bias | 61.7 |
 | DAC | 121.4 |
-| compressor | 148.2 |
-| core | 136.4 |
-| loop mirror | 59.2 |
-| expander | 79.5 |
-| sum of the branches | 606.4 |
-| I(VDD), same .op | 606.4 |
+| compressor | 172.8 |
+| core | 190.1 |
+| loop mirror | 61.7 |
+| expander | 61.3 |
+| gain DAC | 96.5 |
+| sum of the branches | 765.5 |
+| I(VDD), same .op | 765.5 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
-The DAC, the loop mirror and the XS holder xh of the core draw 317.0 nA together against their budget of 330 nA. Of that, xh passes 136.4 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
+The DAC, the loop mirror and the XS holder xh of the core draw 373.2 nA together against their budget of 330 nA. Of that, xh passes 190.1 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
 
 ## Gate load on the C nodes
 
@@ -72,13 +79,13 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 258.3 | 24.6 | 9.6 | 31.0 | 323.4 | -18.4 | -0.18 |
-| xcore.c1n | 258.3 | 24.6 | 9.6 | 31.0 | 323.4 | -18.4 | -0.18 |
-| xcore.c2p | 264.2 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
-| xcore.c2n | 264.2 | 24.6 | 9.6 | 31.0 | 329.3 | -12.5 | -0.12 |
-| cg | 273.0 | 24.7 | 13.2 | 31.0 | 341.8 | 0.0 | 0.00 |
+| xcore.c1p | 335.2 | 24.6 | 9.6 | 0.0 | 369.4 | -3.6 | -0.04 |
+| xcore.c1n | 335.2 | 24.6 | 9.6 | 0.0 | 369.4 | -3.6 | -0.04 |
+| xcore.c2p | 340.6 | 24.6 | 9.6 | 0.0 | 374.7 | 1.8 | 0.02 |
+| xcore.c2n | 340.6 | 24.6 | 9.6 | 0.0 | 374.7 | 1.8 | 0.02 |
+| cg | 335.1 | 24.7 | 13.2 | 0.0 | 372.9 | 0.0 | 0.00 |
 
-The largest difference from CG is 18.4 fF, 0.18 % of C, against the limit of 1 %.
+The largest difference from CG is 3.6 fF, 0.04 % of C, against the limit of 1 %.
 
 ## Moving poles
 
@@ -90,25 +97,25 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 87.9 | 14.84 | 1.552 | 669 | -64.2 |
-| a1n | xcore.xm1_1n | 87.9 | 14.84 | 1.552 | 669 | -64.2 |
-| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 177.3 | 14.77 | 1.542 | 332 | -58.1 |
-| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 177.3 | 14.77 | 1.542 | 332 | -58.1 |
-| xcomp.ocp | xcomp.xpo_p | 36.2 | 29.66 | 2.154 | 2342 | -75.0 |
-| xcomp.ocn | xcomp.xpo_n | 36.2 | 29.66 | 2.154 | 2342 | -75.0 |
-| l1p | xloop.xpm_p | 34.5 | 14.81 | 2.045 | 1293 | -69.9 |
-| l1n | xloop.xpm_n | 34.5 | 14.81 | 2.045 | 1293 | -69.9 |
-| x2p | xexp.xpi_p | 32.6 | 14.76 | 2.045 | 1364 | -70.3 |
-| x2n | xexp.xpi_n | 32.6 | 14.76 | 2.045 | 1364 | -70.3 |
-| xexp.aep | xexp.xm1_p | 69.8 | 14.68 | 1.551 | 834 | -66.1 |
-| xexp.aen | xexp.xm1_n | 69.8 | 14.68 | 1.551 | 834 | -66.1 |
-| gep | xexp.xm3_p | 108.4 | 29.22 | 1.583 | 1047 | -68.1 |
-| gen | xexp.xm3_n | 108.4 | 29.22 | 1.583 | 1047 | -68.1 |
-| gmc | xcomp.xpg | 47.4 | 9.85 | 1.963 | 651 | -63.9 |
-| f | xcore.xcg | 17.7 | 4.82 | 2.092 | 800 | -65.7 |
-| xcore.nf | xcore.xnf | 46.3 | 4.82 | 1.563 | 410 | -59.9 |
+| a1p | xcore.xm1_1p | 75.3 | 15.52 | 1.554 | 816 | -65.9 |
+| a1n | xcore.xm1_1n | 75.3 | 15.52 | 1.554 | 816 | -65.9 |
+| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 161.7 | 15.38 | 1.544 | 379 | -59.2 |
+| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 161.7 | 15.38 | 1.544 | 379 | -59.2 |
+| xcomp.ocp | xcomp.xpo_p | 140.7 | 30.91 | 1.825 | 741 | -65.0 |
+| xcomp.ocn | xcomp.xpo_n | 140.7 | 30.91 | 1.825 | 741 | -65.0 |
+| l1p | xloop.xpm_p | 34.6 | 15.43 | 2.053 | 1338 | -70.2 |
+| l1n | xloop.xpm_n | 34.6 | 15.43 | 2.053 | 1338 | -70.2 |
+| x2p | xexp.xpi_p | 95.4 | 15.33 | 2.105 | 470 | -61.1 |
+| x2n | xexp.xpi_n | 95.4 | 15.33 | 2.105 | 470 | -61.1 |
+| xexp.aep | xexp.xm1_p | 370.0 | 15.33 | 1.543 | 165 | -52.0 |
+| xexp.aen | xexp.xm1_n | 370.0 | 15.33 | 1.543 | 165 | -52.0 |
+| gep | xexp.xm2a_p | 479.5 | 14.04 | 1.539 | 117 | -49.0 |
+| gen | xexp.xm2a_n | 479.5 | 14.04 | 1.539 | 117 | -49.0 |
+| gmc | xcomp.xpg | 69.1 | 9.85 | 1.963 | 447 | -60.7 |
+| f | xcore.xcg | 12.7 | 4.82 | 2.092 | 1113 | -68.6 |
+| xcore.nf | xcore.xnf | 36.3 | 4.82 | 1.563 | 523 | -62.0 |
 
-The products sum to -51.7 dBc as power and -40.6 dBc as amplitude (worst case).
+The products sum to -43.5 dBc as power and -33.6 dBc as amplitude (worst case).
 
 ## Headroom
 
@@ -120,26 +127,53 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.14 | 1.108 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs3 | nfet | 1.29 | 1.108 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.32 | 1.108 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 1.65 | 1.149 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xnxcb | nfet | 17.21 | 0.725 | 0.037 | -0.083 | linear |
+| core | xcore.xk_2p | nfet | 15.24 | 0.461 | 0.132 | 0.012 | saturated |
+| core | xcore.xk_2n | nfet | 15.24 | 0.461 | 0.132 | 0.012 | saturated |
 | DAC | xdac.xpxa | pfet | 2.56 | 0.890 | 0.146 | 0.026 | saturated |
-| core | xcore.xk_2p | nfet | 14.60 | 0.459 | 0.165 | 0.045 | saturated |
-| core | xcore.xk_2n | nfet | 14.60 | 0.459 | 0.165 | 0.045 | saturated |
-| core | xcore.xk_1p | nfet | 14.61 | 0.459 | 0.165 | 0.045 | saturated |
-| core | xcore.xk_1n | nfet | 14.61 | 0.459 | 0.165 | 0.045 | saturated |
+| core | xcore.xk_1p | nfet | 15.30 | 0.460 | 0.164 | 0.044 | saturated |
+| core | xcore.xk_1n | nfet | 15.30 | 0.460 | 0.164 | 0.044 | saturated |
 | core | xcore.xk_g | nfet | 8.89 | 0.441 | 0.173 | 0.053 | saturated |
-| compressor | xcomp.xpo_p | pfet | 29.25 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpo_n | pfet | 29.25 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_p | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
-| compressor | xcomp.xpm_n | pfet | 29.26 | 0.913 | 0.185 | 0.065 | saturated |
+| gain DAC | xgdac.xks | nfet | 17.20 | 0.553 | 0.182 | 0.062 | saturated |
 | DAC | xdac.xpf | pfet | 17.38 | 0.912 | 0.189 | 0.069 | saturated |
-| expander | xexp.xpi_p | pfet | 14.60 | 0.876 | 0.196 | 0.076 | saturated |
-| expander | xexp.xpi_n | pfet | 14.60 | 0.876 | 0.196 | 0.076 | saturated |
-| expander | xexp.xpic_p | pfet | 14.60 | 0.876 | 0.197 | 0.077 | saturated |
-| expander | xexp.xpic_n | pfet | 14.60 | 0.876 | 0.197 | 0.077 | saturated |
+| expander | xexp.xc3_n | nfet | 17.18 | 0.464 | 0.192 | 0.072 | saturated |
+| expander | xexp.xc3_p | nfet | 17.18 | 0.464 | 0.192 | 0.072 | saturated |
+| compressor | xcomp.xk_p | nfet | 30.66 | 0.485 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xk_n | nfet | 30.66 | 0.485 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
@@ -148,12 +182,13 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/bud
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
 | DAC | xdac.xpxa | 0.890 | 0.146 | 0.026 |
-| compressor | xcomp.xpo_p | 0.913 | 0.185 | 0.065 |
-| core | xcore.xk_2p | 0.459 | 0.165 | 0.045 |
-| loop mirror | xloop.xpm_p | 0.876 | 0.212 | 0.092 |
-| expander | xexp.xpi_p | 0.876 | 0.196 | 0.076 |
+| compressor | xcomp.xk_p | 0.485 | 0.197 | 0.077 |
+| core | xcore.xk_2p | 0.461 | 0.132 | 0.012 |
+| loop mirror | xloop.xpm_p | 0.879 | 0.210 | 0.090 |
+| expander | xexp.xc3_n | 0.464 | 0.192 | 0.072 |
+| gain DAC | xgdac.xnxcb | 0.725 | 0.037 | -0.083 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 25 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.594 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.725 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -161,11 +196,59 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.70 | 1.435 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs3 | nfet | 1.43 | 1.435 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.36 | 1.435 | -0.000 | -0.120 | trim switch, linear |
 | DAC | xdac.xb3 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb2 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb1 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xb0 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.304 | 0.000 | -0.120 | off, linear |
 | DAC | xdac.xs4 | nfet | 1.86 | 1.477 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xnxcb | nfet | 19.17 | 0.685 | 0.039 | -0.081 | linear |
+| expander | xexp.xc3_p | nfet | 19.15 | 0.422 | 0.135 | 0.015 | saturated |
+| expander | xexp.xc3_n | nfet | 19.15 | 0.422 | 0.135 | 0.015 | saturated |
+| compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
+| compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
+| compressor | xcomp.xc3_p | nfet | 19.67 | 0.422 | 0.153 | 0.033 | saturated |
+| compressor | xcomp.xc3_n | nfet | 19.67 | 0.422 | 0.153 | 0.033 | saturated |
+| expander | xexp.xc1_p | nfet | 15.33 | 0.440 | 0.169 | 0.049 | saturated |
+| expander | xexp.xc1_n | nfet | 15.33 | 0.440 | 0.169 | 0.049 | saturated |
+| gain DAC | xgdac.xnx | nfet | 19.17 | 0.459 | 0.181 | 0.061 | saturated |
+| expander | xexp.xvl | nfet | 51.82 | 0.193 | 0.193 | 0.073 | saturated |
+| gain DAC | xgdac.xsnk_p | nfet | 19.21 | 0.459 | 0.197 | 0.077 | saturated |
+| gain DAC | xgdac.xsnk_n | nfet | 19.21 | 0.459 | 0.197 | 0.077 | saturated |
+| core | xcore.xm7_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| core | xcore.xm9_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| core | xcore.xm10_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| core | xcore.xm8_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| core | xcore.xm11_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| core | xcore.xm12_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
@@ -173,12 +256,13 @@ Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/bu
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
 | DAC | xdac.xpf | 0.847 | 0.222 | 0.102 |
-| compressor | xcomp.xpo_n | 0.842 | 0.220 | 0.100 |
-| core | xcore.xcg | 0.757 | 0.326 | 0.206 |
-| loop mirror | xloop.xpm_p | 0.804 | 0.248 | 0.128 |
-| expander | xexp.xpi_n | 0.804 | 0.233 | 0.113 |
+| compressor | xcomp.xc1_n | 0.424 | 0.148 | 0.028 |
+| core | xcore.xm7_g | 0.401 | 0.197 | 0.077 |
+| loop mirror | xloop.xpm_n | 0.806 | 0.246 | 0.126 |
+| expander | xexp.xc3_p | 0.422 | 0.135 | 0.015 |
+| gain DAC | xgdac.xnxcb | 0.685 | 0.039 | -0.081 |
 
-At this corner no conducting signal or bias device is in the linear region. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3) carry no current and sit at VDS near zero. The 25 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.543 V (nfet, xdac.xkd) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.685 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ### Drain rail XS
 
@@ -188,27 +272,27 @@ VDS of each M3 on XS against its M2, ngspice .op at ss, 1.5 V, 0 C, g = 1, made 
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xm3_p | xcomp.xm2_p | 0.479 | 0.448 | 32 |
-| xcomp.xm3_n | xcomp.xm2_n | 0.479 | 0.448 | 32 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.465 | 0.462 | 4 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.465 | 0.462 | 4 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.467 | 0.462 | 5 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.467 | 0.462 | 5 |
-| xexp.xm3_p | xexp.xm2_p | 0.504 | 0.449 | 55 |
-| xexp.xm3_n | xexp.xm2_n | 0.504 | 0.449 | 55 |
+| xcomp.xc2_p | xbias.xv2 | 0.434 | 0.472 | -38 |
+| xcomp.xc2_n | xbias.xv2 | 0.434 | 0.472 | -38 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.452 | 0.462 | -10 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.452 | 0.462 | -10 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.454 | 0.462 | -8 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.454 | 0.462 | -8 |
+| xexp.xc2_p | xbias.xv2 | 0.450 | 0.472 | -22 |
+| xexp.xc2_n | xbias.xv2 | 0.450 | 0.472 | -22 |
 
 VDS of each M3 on XS against its M2, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xm3_p | xcomp.xm2_p | 0.429 | 0.401 | 28 |
-| xcomp.xm3_n | xcomp.xm2_n | 0.429 | 0.401 | 28 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.413 | 0.416 | -3 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.413 | 0.416 | -3 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.416 | 0.416 | -1 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.416 | 0.416 | -1 |
-| xexp.xm3_p | xexp.xm2_p | 0.455 | 0.402 | 53 |
-| xexp.xm3_n | xexp.xm2_n | 0.455 | 0.402 | 53 |
+| xcomp.xc2_p | xbias.xv2 | 0.368 | 0.433 | -65 |
+| xcomp.xc2_n | xbias.xv2 | 0.368 | 0.433 | -65 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.399 | 0.416 | -18 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.399 | 0.416 | -18 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.402 | 0.416 | -15 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.402 | 0.416 | -15 |
+| xexp.xc2_p | xbias.xv2 | 0.385 | 0.433 | -48 |
+| xexp.xc2_n | xbias.xv2 | 0.385 | 0.433 | -48 |
 
 ## Gain mismatch
 
@@ -236,110 +320,126 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 | xdac.xna_2p | P | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
 | xdac.xna_2n | N | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
 | xcomp.xpg | shared | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpg_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xm1_p | P | nfet | 4/2 | 10.00 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_p | P | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xm3_p | P | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xr_p | P | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_p | P | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_p | P | pfet | 4/1 | 29.25 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_p | P | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xm1_n | N | nfet | 4/2 | 10.00 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xcomp.xm2_n | N | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xm3_n | N | nfet | 4/2 | 9.03 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcomp.xr_n | N | nfet | 4/8 | 9.03 | 26.5 | 1.81 | 1 | 1.00 | 1.81 |
-| xcomp.xm4a_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4b_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xm4c_n | N | nfet | 4/2 | 9.75 | 27.6 | 3.76 | 1 | 0.33 | 1.25 |
-| xcomp.xpo_n | N | pfet | 4/1 | 29.25 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcomp.xpm_n | N | pfet | 4/1 | 29.26 | 18.7 | 5.78 | 1 | 1.00 | 5.78 |
-| xcore.xm1_1p | P | nfet | 4/2 | 14.58 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcomp.xpga_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpga_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xm1_p | P | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm2a_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_p | P | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_p | P | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xra_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrb_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrc_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrd_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xm4a_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_p | P | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_p | P | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xm1_n | N | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm2a_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_n | N | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_n | N | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xra_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrb_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrc_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xrd_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
+| xcomp.xm4a_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_n | N | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_n | N | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcore.xm1_1p | P | nfet | 4/2 | 15.34 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 14.61 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 15.30 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
 | xcore.xf_1p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1_1n | N | nfet | 4/2 | 14.58 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm1_1n | N | nfet | 4/2 | 15.34 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xm2_1n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_1n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 14.61 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 15.30 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
 | xcore.xs_1n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
 | xcore.xf_1n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2p | P | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2p | P | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1a_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
 | xcore.xm2_2p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2p | P | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2p | P | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2p | P | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2p | P | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2p | P | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2p | P | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2p | P | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2p | P | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xm4a_2p | P | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2p | P | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2p | P | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2p | P | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
 | xcore.xs_2p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
 | xcore.xf_2p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2n | N | nfet | 4/2 | 7.28 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2n | N | nfet | 4/2 | 7.28 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1a_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
 | xcore.xm2_2n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
 | xcore.xm3_2n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2n | N | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2n | N | nfet | 4/2 | 7.31 | 27.9 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2n | N | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2n | N | nfet | 4/2 | 7.31 | 27.1 | 3.69 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2n | N | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2n | N | nfet | 4/2 | 7.30 | 27.9 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2n | N | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2n | N | nfet | 4/2 | 7.30 | 27.1 | 3.69 | 1 | 0.25 | 0.92 |
+| xcore.xm4a_2n | N | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2n | N | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2n | N | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2n | N | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
 | xcore.xs_2n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
 | xcore.xf_2n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
 | xcore.xm4_g | shared | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 8.85 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm6_g | N | nfet | 4/2 | 8.85 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.80 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm5_g | P | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm6_g | N | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm13_g | P | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm14_g | N | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
 | xcore.xs_g | shared | nfet | 16/8 | 13.05 | 27.7 | 0.94 | 1 | 1.00 | 0.95 |
 | xcore.xnf | shared | nfet | 1/2 | 4.32 | 27.5 | 7.49 | 1 | 0.33 | 2.49 |
-| xloop.xpm_p | P | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_p | P | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpm_n | N | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xloop.xpmo_n | N | pfet | 4/1 | 14.61 | 19.1 | 5.93 | 0.5 | 1.00 | 2.97 |
-| xexp.xpi_p | P | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_p | P | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xm1_p | P | nfet | 4/2 | 14.44 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_p | P | nfet | 4/2 | 9.21 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xexp.xps_p | P | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
-| xexp.xrs_p | P | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_p | P | nfet | 4/2 | 26.40 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_p | P | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_p | P | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xpi_n | N | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xpic_n | N | pfet | 4/1 | 14.60 | 19.1 | 5.93 | 1 | 1.00 | 5.93 |
-| xexp.xm1_n | N | nfet | 4/2 | 14.44 | 27.3 | 3.72 | 1 | 1.00 | 3.72 |
-| xexp.xm2_n | N | nfet | 4/2 | 9.21 | 27.6 | 3.76 | 1 | 1.00 | 3.76 |
-| xexp.xps_n | N | pfet | 16.5/4 | 9.21 | 19.4 | 1.48 | 1 | 1.00 | 1.48 |
-| xexp.xrs_n | N | nfet | 4.12/8 | 9.38 | 26.5 | 1.78 | 1 | 1.00 | 1.78 |
-| xexp.xm3_n | N | nfet | 4/2 | 26.40 | 26.8 | 3.65 | 1 | 1.00 | 3.65 |
-| xexp.xm4a_n | N | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
-| xexp.xm4b_n | N | nfet | 4/2 | 5.15 | 28.0 | 3.82 | 1 | 0.50 | 1.91 |
+| xloop.xpm_p | P | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_p | P | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpm_n | N | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_n | N | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xexp.xpi_p | P | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_p | P | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xm1_p | P | nfet | 8/4 | 15.24 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_p | P | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_p | P | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.55 | 27.8 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xpi_n | N | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_n | N | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xm1_n | N | nfet | 8/4 | 15.24 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_n | N | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_n | N | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.55 | 27.8 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
 | Part | σ (%) |
 |---|---|
-| side P | 18.63 |
-| side N | 18.63 |
+| side P | 11.53 |
+| side N | 11.53 |
 | shared | 7.89 |
-| differential gain | 15.35 |
+| differential gain | 11.35 |
 | target | 2.50 |
