@@ -14,13 +14,16 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
-vgt6 GT6 0 0
-vgt5 GT5 0 {vdd}
-vgt4 GT4 0 0
-vgt3 GT3 0 {vdd}
-vgt2 GT2 0 0
-vgt1 GT1 0 {vdd}
-vgt0 GT0 0 0
+* gain code as a parameter, so that a run can sweep it
+.param gain_code=42
+.func gbit(n) {floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}
+vgt6 GT6 0 {vdd*gbit(6)}
+vgt5 GT5 0 {vdd*gbit(5)}
+vgt4 GT4 0 {vdd*gbit(4)}
+vgt3 GT3 0 {vdd*gbit(3)}
+vgt2 GT2 0 {vdd*gbit(2)}
+vgt1 GT1 0 {vdd*gbit(1)}
+vgt0 GT0 0 {vdd*gbit(0)}
 rgt6 GT6 GTRIM6 1k
 rgt5 GT5 GTRIM5 1k
 rgt4 GT4 GTRIM4 1k
