@@ -18,6 +18,8 @@ from quotl import DataError, acsweep, print_figures, trim  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 IREF_27C = 10e-9
+# the gain code at which every other bench runs
+DEFAULT_GAIN_CODE = 42
 # the cutoff and gain rows, which a sample must meet to count as trimmed
 FC_LIMITS_KHZ = (7.6, 8.4)
 GAIN_LIMIT_DB = 0.7
@@ -39,6 +41,7 @@ DECK = """\
 .include {top}
 
 .param bit4=0 bit3=1 bit2=0 bit1=0 bit0=0
+.param gbit6=0 gbit5=0 gbit4=0 gbit3=0 gbit2=0 gbit1=0 gbit0=0
 .param iref={iref:.6e}
 
 xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -87,20 +90,20 @@ rtrim1 drive1 TRIM1 1k
 vtrim0 drive0 VSS {{bit0*vdd}}
 rtrim0 drive0 TRIM0 1k
 
-* gain code 42, the default
-vgtrim6 gdrive6 VSS 0
+* gain code
+vgtrim6 gdrive6 VSS {{gbit6*vdd}}
 rgtrim6 gdrive6 GTRIM6 1k
-vgtrim5 gdrive5 VSS {{vdd}}
+vgtrim5 gdrive5 VSS {{gbit5*vdd}}
 rgtrim5 gdrive5 GTRIM5 1k
-vgtrim4 gdrive4 VSS 0
+vgtrim4 gdrive4 VSS {{gbit4*vdd}}
 rgtrim4 gdrive4 GTRIM4 1k
-vgtrim3 gdrive3 VSS {{vdd}}
+vgtrim3 gdrive3 VSS {{gbit3*vdd}}
 rgtrim3 gdrive3 GTRIM3 1k
-vgtrim2 gdrive2 VSS 0
+vgtrim2 gdrive2 VSS {{gbit2*vdd}}
 rgtrim2 gdrive2 GTRIM2 1k
-vgtrim1 gdrive1 VSS {{vdd}}
+vgtrim1 gdrive1 VSS {{gbit1*vdd}}
 rgtrim1 gdrive1 GTRIM1 1k
-vgtrim0 gdrive0 VSS 0
+vgtrim0 gdrive0 VSS {{gbit0*vdd}}
 rgtrim0 gdrive0 GTRIM0 1k
 
 .options abstol=1e-15 reltol=1e-4
@@ -194,8 +197,9 @@ class TrimBench:
         self.folder = Path(folder)
         self.c_node = c_node
 
-    def set_point(self, code, vdd, temperature):
+    def set_point(self, code, gain_code, vdd, temperature):
         commands = [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(5)]
+        commands += [f"alterparam gbit{bit}={(gain_code >> bit) & 1}" for bit in range(7)]
         commands += [f"alterparam vdd={vdd}", f"alterparam iref={ptat_iref(temperature):.6e}", "reset",
                      f"option temp={temperature}"]
         self.ngspice.run(commands)
@@ -222,10 +226,15 @@ class TrimBench:
             raise BenchError(f"ngspice wrote no {name}")
         return path
 
-    def measure_fc(self, code):
-        progress(f"ac sweep at code {code}, {TRIM_VDD} V, {TRIM_TEMP:g} C")
-        self.set_point(code, TRIM_VDD, TRIM_TEMP)
-        return trim.measure_from_sweep_file(self.sweep(f"trim_code{code:02d}.txt"))
+    def measure(self, code, gain_code):
+        progress(f"ac sweep at code {code}, gain code {gain_code}, {TRIM_VDD} V, {TRIM_TEMP:g} C")
+        self.set_point(code, gain_code, TRIM_VDD, TRIM_TEMP)
+        return trim.point_from_sweep_file(self.sweep(f"trim_code{code:02d}_gain{gain_code:03d}.txt"))
+
+    def gain_at(self, code, gain_code, vdd, temperature, name):
+        progress(f"ac sweep at code {code}, gain code {gain_code}, {vdd:g} V, {temperature:g} C")
+        self.set_point(code, gain_code, vdd, temperature)
+        return acsweep.measure_file(self.sweep(name))["gain_1k_db"]
 
 
 def environment(name):
@@ -278,18 +287,21 @@ def main(argv=None):
         ngspice.run(["set ngbehavior=hsa", "set num_threads=1", f"source {deck.name}"])
         bench = TrimBench(ngspice, folder, arguments.c_node)
 
-        # trim at 27 C and 1.8 V
+        # trim both codes at 27 C and 1.8 V
         progress(f"operating point at {TRIM_VDD} V, {TRIM_TEMP:g} C")
-        bench.set_point(trim.FIRST_CODES[0], TRIM_VDD, TRIM_TEMP)
+        bench.set_point(trim.FIRST_CODES[0], trim.GAIN_FIRST_CODES[0], TRIM_VDD, TRIM_TEMP)
         trim_point = bench.operating_point()
-        result = trim.search(bench.measure_fc, report=progress)
-        progress(f"chosen code {result.code}, {'inside' if result.inside else 'outside'} the trim window")
+        result = trim.search_both(bench.measure, report=progress)
+        progress(f"chosen codes {result.code} and gain {result.gain_code}, "
+                 f"{'inside' if result.inside else 'outside'} the trim window")
+        untrimmed_27c_db = bench.gain_at(result.code, DEFAULT_GAIN_CODE, TRIM_VDD, TRIM_TEMP, "untrimmed_27c.txt")
 
-        # check the held code at the corner
-        progress(f"ac sweep at code {result.code}, {vdd:g} V, {temperature:g} C")
-        bench.set_point(result.code, vdd, temperature)
+        # hold both codes at the corner
+        progress(f"ac sweep at code {result.code}, gain code {result.gain_code}, {vdd:g} V, {temperature:g} C")
+        bench.set_point(result.code, result.gain_code, vdd, temperature)
         corner_point = bench.operating_point()
         figures = acsweep.measure_file(bench.sweep("corner.txt"))
+        untrimmed_db = bench.gain_at(result.code, DEFAULT_GAIN_CODE, vdd, temperature, "untrimmed.txt")
 
         status = ngspice.close()
         ngspice = None
@@ -308,11 +320,15 @@ def main(argv=None):
         "trim_c_node_v": trim_point["op_c_node"],
         "trim_idd_na": trim_point["op_idd"] * 1e9,
         "trim_fc_khz": result.fc_hz / 1000,
+        "trim_gain_1k_db": result.gain_db,
+        "untrimmed_gain_27c_db": untrimmed_27c_db,
         "c_node_v": corner_point["op_c_node"],
         "idd_na": corner_point["op_idd"] * 1e9,
         "code": result.code,
+        "gain_code": result.gain_code,
         "fc_khz": fc_khz,
         "gain_1k_db": gain_db,
+        "untrimmed_gain_1k_db": untrimmed_db,
         "offset_na": corner_point["op_offset"] * 1e9,
         "pass": int(passed),
     })
