@@ -27,7 +27,7 @@ layout-png: layout
 # C-node load table of the extracted core at tt
 core-load: layout
 	$(SIGNOFF) extract signoff/quotl_core.toml quotl_core
-	$(PYTHON) benches/core_load.py --netlist build/extracted/quotl_core.spice --table
+	$(PYTHON) benches/core_load.py --netlist build/extracted/quotl_core.spice --table --write tables/core_load.md
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -202,3 +202,43 @@ def test_holder_table_gives_m3_against_its_diode(vds3, vds2):
                      f"{1e3 * (vds3 - vds2):.0f}"]]
     with pytest.raises(budgets.BudgetError, match="stacked diode"):
         budgets.holder_rows(result, [m3])
+
+
+# Tables from slower runs
+
+def test_sensitivity_section_keeps_order_and_sign(tmp_path):
+    path = tmp_path / "sensitivity.csv"
+    path.write_text("# made by: test; imd bench at tt, baseline -44.000\n"
+                    "cell,node,net,imd_worst_dbc,change_db\n"
+                    "quotl_core,D1P,D1P,-43.500,+0.500\n"
+                    "quotl_core,CG,quotl_core.CG,-44.400,-0.400\n")
+    lines = budgets.sensitivity_section(path)
+    rows = [line for line in lines if line.startswith("| D1P") or line.startswith("| quotl_core.CG")]
+    assert rows == ["| D1P | quotl_core | -43.50 | +0.50 |", "| quotl_core.CG | quotl_core | -44.40 | -0.40 |"]
+    assert any("baseline -44.000" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    "cell,node,net,imd_worst_dbc,change_db\nquotl_core,D1P,D1P,-43.5,+0.5\n",
+    "# made by: test; x\ncell,node,net,imd_worst_dbc,change_db\nquotl_core,D1P,D1P,garbage,+0.5\n",
+    "# made by: test; x\ncell,node,net,imd_worst_dbc,change_db\n",
+])
+def test_sensitivity_section_rejects(tmp_path, text):
+    path = tmp_path / "sensitivity.csv"
+    path.write_text(text)
+    with pytest.raises(budgets.BudgetError):
+        budgets.sensitivity_section(path)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(budgets.BudgetError, match="make core-load"):
+        budgets.extracted_load_section(tmp_path / "core_load.md")
+    with pytest.raises(budgets.BudgetError, match="make sensitivity"):
+        budgets.sensitivity_section(tmp_path / "absent.csv")
+
+
+def test_extracted_table_needs_cg(tmp_path):
+    path = tmp_path / "core_load.md"
+    path.write_text("| Node | Total (fF) |\n|---|---|\n| C1P | 644.4 |\n")
+    with pytest.raises(budgets.BudgetError, match="CG"):
+        budgets.extracted_load_section(path)

@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the first-cut macro device by device, taken from ngspice operating points of the whole macro. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the macro device by device, taken from ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
 
 ## Supply current
 
@@ -87,6 +87,21 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 The largest difference from CG is 3.6 fF, 0.04 % of C, against the limit of 1 %.
 
+## Gate load on the extracted core
+
+The same budget on the drawn core, wiring included, from the extraction of the layout (`make core-load`, which writes tables/core_load.md). Every C node must carry C_G's load to within 1 % of C.
+
+
+C-node load apart from the four unit capacitors, ngspice .op at tt, 1.8 V, 27 C, g = 1, code 16, gain code 42, extracted core quotl_core.spice, made by benches/core_load.py.
+
+| Node | Gates (fF) | Source (fF) | Drain (fF) | Wiring (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
+|---|---|---|---|---|---|---|---|
+| C1P | 335.2 | 25.6 | 12.3 | 271.4 | 644.4 | 10.9 | 0.11 |
+| C1N | 335.2 | 25.6 | 12.3 | 272.2 | 645.3 | 11.8 | 0.12 |
+| C2P | 340.6 | 25.5 | 12.3 | 259.3 | 637.7 | 4.2 | 0.04 |
+| C2N | 340.6 | 25.5 | 12.3 | 269.0 | 647.5 | 13.9 | 0.14 |
+| CG | 335.1 | 25.6 | 16.9 | 255.9 | 633.5 | 0.0 | 0.00 |
+
 ## Moving poles
 
 A node that carries a g-scaled current I through a capacitance Cx has a pole at I/(Cx·n·UT), which moves with g. Its lag at the IMD tones adds a product of about 20·log10(0.074·ωs·Cx·n·UT/I) dBc at ωs = 2π·5.6 kHz. The plan allows −46 dBc for the sum.
@@ -116,6 +131,73 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 | xcore.nf | xcore.xnf | 36.3 | 4.82 | 1.563 | 523 | -62.0 |
 
 The products sum to -43.5 dBc as power and -33.6 dBc as amplitude (worst case).
+
+## IMD sensitivity by node
+
+Change of imd_worst_dbc when 50 fF is added from one node to VSS, one node at a time, made by `make sensitivity` (tables/imd_sensitivity.csv): imd bench at tt on the schematic, --samples 0, circuits of commit f21430a, 50 fF from the node to VSS inside the cell, baseline imd_worst_dbc -44.287. A positive change is a worse product. This table, not the moving-pole estimate, guides which devices may grow.
+
+| Node | Cell | Worse product (dBc) | Change (dB) |
+|---|---|---|---|
+| GMC | quotl_compressor | -43.33 | +0.95 |
+| quotl_compressor.DCP | quotl_compressor | -43.47 | +0.82 |
+| quotl_compressor.DCN | quotl_compressor | -43.47 | +0.82 |
+| quotl_core.KG | quotl_core | -43.71 | +0.58 |
+| D1P | quotl_core | -43.78 | +0.51 |
+| D1N | quotl_core | -43.78 | +0.51 |
+| quotl_compressor.SGP | quotl_compressor | -43.89 | +0.39 |
+| quotl_compressor.SGN | quotl_compressor | -43.89 | +0.39 |
+| D2P | quotl_core | -43.96 | +0.33 |
+| D2N | quotl_core | -43.96 | +0.33 |
+| A1P | quotl_compressor | -43.97 | +0.32 |
+| A1N | quotl_compressor | -43.97 | +0.32 |
+| quotl_compressor.ECP | quotl_compressor | -43.97 | +0.32 |
+| quotl_compressor.ECN | quotl_compressor | -43.97 | +0.32 |
+| L1P | quotl_core | -44.03 | +0.26 |
+| L1N | quotl_core | -44.03 | +0.26 |
+| quotl_expander.DEP | quotl_expander | -44.05 | +0.24 |
+| quotl_expander.DEN | quotl_expander | -44.05 | +0.24 |
+| quotl_compressor.OCP | quotl_compressor | -44.08 | +0.21 |
+| quotl_compressor.OCN | quotl_compressor | -44.08 | +0.21 |
+| A2P | quotl_core | -44.09 | +0.20 |
+| A2N | quotl_core | -44.09 | +0.20 |
+| quotl_loop_mirror.SOP | quotl_loop_mirror | -44.10 | +0.18 |
+| quotl_loop_mirror.SON | quotl_loop_mirror | -44.10 | +0.18 |
+| quotl_compressor.SMP | quotl_compressor | -44.13 | +0.15 |
+| quotl_compressor.SMN | quotl_compressor | -44.13 | +0.15 |
+| quotl_core.K1P | quotl_core | -44.13 | +0.15 |
+| quotl_core.K1N | quotl_core | -44.13 | +0.15 |
+| X2P | quotl_core | -44.14 | +0.15 |
+| X2N | quotl_core | -44.14 | +0.15 |
+| quotl_core.C1P | quotl_core | -44.16 | +0.13 |
+| quotl_core.C1N | quotl_core | -44.16 | +0.13 |
+| quotl_compressor.KCP | quotl_compressor | -44.17 | +0.12 |
+| quotl_compressor.KCN | quotl_compressor | -44.17 | +0.12 |
+| quotl_expander.SCP | quotl_expander | -44.17 | +0.12 |
+| quotl_expander.SCN | quotl_expander | -44.17 | +0.12 |
+| quotl_expander.AEP | quotl_expander | -44.18 | +0.11 |
+| quotl_expander.AEN | quotl_expander | -44.18 | +0.11 |
+| quotl_core.K2P | quotl_core | -44.20 | +0.09 |
+| quotl_core.K2N | quotl_core | -44.20 | +0.09 |
+| GEP | quotl_core | -44.23 | +0.05 |
+| GEN | quotl_core | -44.23 | +0.05 |
+| quotl_core.C2P | quotl_core | -44.24 | +0.05 |
+| quotl_core.C2N | quotl_core | -44.24 | +0.05 |
+| OUTP | quotl_expander | -44.29 | +0.00 |
+| OUTN | quotl_expander | -44.29 | +0.00 |
+| INP | quotl_compressor | -44.29 | -0.00 |
+| INN | quotl_compressor | -44.29 | -0.00 |
+| IG | quotl_core | -44.29 | -0.01 |
+| DG | quotl_core | -44.30 | -0.01 |
+| quotl_expander.SIP | quotl_expander | -44.40 | -0.11 |
+| quotl_expander.SIN | quotl_expander | -44.40 | -0.11 |
+| quotl_compressor.SOP | quotl_compressor | -44.44 | -0.16 |
+| quotl_compressor.SON | quotl_compressor | -44.44 | -0.16 |
+| quotl_loop_mirror.SIP | quotl_loop_mirror | -44.47 | -0.19 |
+| quotl_loop_mirror.SIN | quotl_loop_mirror | -44.47 | -0.19 |
+| quotl_core.NF | quotl_core | -44.55 | -0.26 |
+| F | quotl_core | -44.65 | -0.36 |
+| CG | quotl_core | -44.69 | -0.40 |
+| quotl_compressor.SG | quotl_compressor | -45.12 | -0.84 |
 
 ## Headroom
 
