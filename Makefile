@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim check test layout layout-png core-load signoff tables reference plots gstep sensitivity crossings clean
 
 # imd bench at tt, figures printed
-sim:
-	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
+sim: layout
+	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt --samples 0
 
 # unit tests, the core's GDS, then every sign-off configuration
 check: test layout signoff
@@ -44,7 +44,7 @@ reference:
 	$(PYTHON) benches/make_reference.py
 
 # g step from 1/16 to 1 and back, recorded outside CI
-gstep:
+gstep: layout
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner tt
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ss_cold
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ff_hot
@@ -53,14 +53,16 @@ gstep:
 sensitivity:
 	$(PYTHON) scripts/imd_sensitivity.py --jobs 2
 
-# ac, noise and imd at the crossings of process, supply and temperature, recorded outside CI
-crossings:
-	mkdir -p build
+# ac, noise and imd at the crossings of process, supply and temperature, and imd at both
+# ends of the gain code, recorded outside CI
+crossings: layout
 	$(SIGNOFF) sim signoff/quotl.toml ac noise imd --corner ss_cold,ff_hot --at vdd=1.5,1.98 --at temp=0,70 \
 		--samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt --at gain_code=0,127 \
+		--samples 0 -j 2 --out build/crossings_gain 2>&1 | tee build/crossings_gain.log
 
 # README curves from the ac and imd benches at tt
-plots:
+plots: layout
 	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt
 	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
 	$(PYTHON) scripts/plots.py
