@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim check test layout layout-png core-load signoff tables reference plots gstep sensitivity crossings clean
