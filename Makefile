@@ -58,10 +58,12 @@ sensitivity:
 # ac, noise and imd at the crossings of process, supply and temperature, and imd at both
 # ends of the gain code, recorded outside CI
 crossings: layout
+	status=0; \
 	$(SIGNOFF) sim signoff/quotl.toml ac noise imd --corner ss_cold,ff_hot --at vdd=1.5,1.98 --at temp=0,70 \
-		--samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+		--samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log || status=1; \
 	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt --at gain_code=0,127 \
-		--samples 0 -j 2 --out build/crossings_gain 2>&1 | tee build/crossings_gain.log
+		--samples 0 -j 2 --out build/crossings_gain 2>&1 | tee build/crossings_gain.log || status=1; \
+	exit $$status
 
 # README curves from the ac and imd benches at tt
 plots: layout
