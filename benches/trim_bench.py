@@ -19,7 +19,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 IREF_27C = 10e-9
 # the gain code at which every other bench runs
-DEFAULT_GAIN_CODE = 42
+DEFAULT_GAIN_CODE = 39
 # the cutoff and gain rows, which a sample must meet to count as trimmed
 FC_LIMITS_KHZ = (7.6, 8.4)
 GAIN_LIMIT_DB = 0.7

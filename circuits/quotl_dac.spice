@@ -1,7 +1,7 @@
 * QUOTL tuning DAC
 *
 * Io(code) = Io_mid·(0.75 + code/62) from a copy of Iref. Code 16 gives
-* 14.5 nA and 7.90 kHz at tt, 27 C (ac bench).
+* 8.00 kHz at tt, 27 C with the extracted core (ac bench).
 * Every Io source and sink of the five halves hangs on the two Io lines
 * here: pfet sources on IOS (w=16 l=4, VSG 0.82 V and VA 73 V at 14 nA,
 * tables, tt) and nfet sinks on NIO (w=16 l=8, sigma 0.9 % from
@@ -26,11 +26,12 @@
 
 * reference diode
 * xpr takes Iref/2, and the IOS diode below takes Io/2, which saves 12 nA
-* of supply without a change of the unit widths. w=22.3 keeps the LSB
-* device at 0.53 um, above the 0.42 um minimum.
+* of supply without a change of the unit widths. xnd at w=21.23 centres code 16
+* at 8.00 kHz on the extracted core, whose wiring adds about 0.26 pF to
+* each C node (ac bench at tt).
 xpr SNDAC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.44 l=4 ad=2.158 as=2.158 pd=15.46 ps=15.46
 xcr NDAC PCAS SNDAC VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=22.3 l=8 ad=6.47 as=6.47 pd=45.18 ps=45.18
+xnd NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=21.23 l=8 ad=6.157 as=6.157 pd=43.04 ps=43.04
 
 * base, 0.75·Io_mid at half scale on SUM
 xbase SUM NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=24.84 l=8 ad=7.2 as=7.2 pd=50.3 ps=50.3

@@ -4,8 +4,8 @@
 * source into the diode node D and an equal nfet sink at the E node, with
 * x = (65 + code)/112 for code = GTRIM[6:0] from 0 to 127, 0.580 to 1.714.
 * One step is 2·Iref/112 (0.18 nA at 27 C), 0.13 dB of gain at code 0 and
-* 0.04 dB at code 127. The default code 42 sits nearest 0 dB at tt (ac
-* bench, -0.02 dB).
+* 0.04 dB at code 127. The default code 39 sits nearest 0 dB at tt (ac
+* bench, +0.01 dB with the extracted core).
 * One binary DAC sums 2·x·Iref into the pfet diode PX, whose copies make
 * both sides' sources and, through the nfet diode NX, their sinks, so each
 * source and its sink pass the same DAC current. Every DAC device is the

@@ -281,7 +281,7 @@ def flatten(subckts: dict[str, Subckt], top: str, instance: str, nets: list[str]
 # bench deck
 
 BENCH = """\
-* supply, trim code 16 and gain code 42
+* supply, trim code 16 and gain code 39
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -294,13 +294,15 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
-vgt6 GT6 0 0
-vgt5 GT5 0 {vdd}
-vgt4 GT4 0 0
-vgt3 GT3 0 {vdd}
-vgt2 GT2 0 0
-vgt1 GT1 0 {vdd}
-vgt0 GT0 0 0
+.param gain_code=39
+.func gbit(n) {floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}
+vgt6 GT6 0 {vdd*gbit(6)}
+vgt5 GT5 0 {vdd*gbit(5)}
+vgt4 GT4 0 {vdd*gbit(4)}
+vgt3 GT3 0 {vdd*gbit(3)}
+vgt2 GT2 0 {vdd*gbit(2)}
+vgt1 GT1 0 {vdd*gbit(1)}
+vgt0 GT0 0 {vdd*gbit(0)}
 rgt6 GT6 GTRIM6 1k
 rgt5 GT5 GTRIM5 1k
 rgt4 GT4 GTRIM4 1k
@@ -1069,7 +1071,7 @@ def main(argv=None) -> int:
         "These tables hold the budgets of the macro device by device, taken from "
         "ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: "
         "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
-        "through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with "
+        "through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with "
         f"`{COMMAND}`, which takes about ten seconds.",
         "",
         *supply, *gate, *extracted, *poles, *sensitivity, *headroom, *sigma,

@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the macro device by device, taken from ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 42. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the macro device by device, taken from ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
 
 ## Supply current
 
@@ -17,57 +17,57 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | bias | xbias.xpvc | pfet | 10.5 |
 | bias | xbias.xpc | pfet | 30.7 |
 | DAC | xdac.xpr | pfet | 4.9 |
-| DAC | xdac.xpm | pfet | 7.3 |
-| DAC | xdac.xpd_1p | pfet | 14.5 |
-| DAC | xdac.xpd_1n | pfet | 14.5 |
-| DAC | xdac.xpd_2p | pfet | 14.5 |
-| DAC | xdac.xpd_2n | pfet | 14.5 |
-| DAC | xdac.xpd_g | pfet | 14.5 |
-| DAC | xdac.xpf | pfet | 19.4 |
-| DAC | xdac.xpxb | pfet | 2.6 |
-| DAC | xdac.xpn | pfet | 14.5 |
-| compressor | xcomp.xpg | pfet | 9.8 |
+| DAC | xdac.xpm | pfet | 7.7 |
+| DAC | xdac.xpd_1p | pfet | 15.3 |
+| DAC | xdac.xpd_1n | pfet | 15.3 |
+| DAC | xdac.xpd_2p | pfet | 15.3 |
+| DAC | xdac.xpd_2n | pfet | 15.3 |
+| DAC | xdac.xpd_g | pfet | 15.3 |
+| DAC | xdac.xpf | pfet | 20.4 |
+| DAC | xdac.xpxb | pfet | 2.8 |
+| DAC | xdac.xpn | pfet | 15.3 |
+| compressor | xcomp.xpg | pfet | 9.9 |
 | compressor | xcomp.xpga_p | pfet | 9.8 |
 | compressor | xcomp.xpgb_p | pfet | 9.8 |
 | compressor | xcomp.xpga_n | pfet | 9.8 |
 | compressor | xcomp.xpgb_n | pfet | 9.8 |
-| compressor | xcomp.xpo_p | pfet | 30.9 |
-| compressor | xcomp.xpm_p | pfet | 30.9 |
-| compressor | xcomp.xpo_n | pfet | 30.9 |
-| compressor | xcomp.xpm_n | pfet | 30.9 |
-| core | xcore.xh | nfet | 190.1 |
-| loop mirror | xloop.xpm_p | pfet | 15.4 |
-| loop mirror | xloop.xpmo_p | pfet | 15.4 |
-| loop mirror | xloop.xpm_n | pfet | 15.4 |
-| loop mirror | xloop.xpmo_n | pfet | 15.4 |
-| expander | xexp.xpi_p | pfet | 15.3 |
-| expander | xexp.xpic_p | pfet | 15.3 |
-| expander | xexp.xpi_n | pfet | 15.3 |
-| expander | xexp.xpic_n | pfet | 15.3 |
+| compressor | xcomp.xpo_p | pfet | 31.0 |
+| compressor | xcomp.xpm_p | pfet | 31.0 |
+| compressor | xcomp.xpo_n | pfet | 31.0 |
+| compressor | xcomp.xpm_n | pfet | 31.0 |
+| core | xcore.xh | nfet | 193.0 |
+| loop mirror | xloop.xpm_p | pfet | 15.5 |
+| loop mirror | xloop.xpmo_p | pfet | 15.5 |
+| loop mirror | xloop.xpm_n | pfet | 15.5 |
+| loop mirror | xloop.xpmo_n | pfet | 15.5 |
+| expander | xexp.xpi_p | pfet | 15.4 |
+| expander | xexp.xpic_p | pfet | 15.4 |
+| expander | xexp.xpi_n | pfet | 15.4 |
+| expander | xexp.xpic_n | pfet | 15.4 |
 | gain DAC | xgdac.xpr | pfet | 10.0 |
 | gain DAC | xgdac.xprq | pfet | 10.0 |
-| gain DAC | xgdac.xpx | pfet | 19.1 |
-| gain DAC | xgdac.xsrc_p | pfet | 19.1 |
-| gain DAC | xgdac.xsrc_n | pfet | 19.1 |
-| gain DAC | xgdac.xpnx | pfet | 19.2 |
+| gain DAC | xgdac.xpx | pfet | 18.5 |
+| gain DAC | xgdac.xsrc_p | pfet | 18.6 |
+| gain DAC | xgdac.xsrc_n | pfet | 18.6 |
+| gain DAC | xgdac.xpnx | pfet | 18.6 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Block | Current (nA) |
 |---|---|
 | bias | 61.7 |
-| DAC | 121.4 |
-| compressor | 172.8 |
-| core | 190.1 |
-| loop mirror | 61.7 |
-| expander | 61.3 |
-| gain DAC | 96.5 |
-| sum of the branches | 765.5 |
-| I(VDD), same .op | 765.5 |
+| DAC | 127.3 |
+| compressor | 173.1 |
+| core | 193.0 |
+| loop mirror | 61.9 |
+| expander | 61.5 |
+| gain DAC | 94.4 |
+| sum of the branches | 772.8 |
+| I(VDD), same .op | 772.8 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
-The DAC, the loop mirror and the XS holder xh of the core draw 373.2 nA together against their budget of 330 nA. Of that, xh passes 190.1 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
+The DAC, the loop mirror and the XS holder xh of the core draw 382.1 nA together against their budget of 330 nA. Of that, xh passes 193.0 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
 
 ## Gate load on the C nodes
 
@@ -79,13 +79,13 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 335.2 | 24.6 | 9.6 | 0.0 | 369.4 | -3.6 | -0.04 |
-| xcore.c1n | 335.2 | 24.6 | 9.6 | 0.0 | 369.4 | -3.6 | -0.04 |
-| xcore.c2p | 340.6 | 24.6 | 9.6 | 0.0 | 374.7 | 1.8 | 0.02 |
-| xcore.c2n | 340.6 | 24.6 | 9.6 | 0.0 | 374.7 | 1.8 | 0.02 |
-| cg | 335.1 | 24.7 | 13.2 | 0.0 | 372.9 | 0.0 | 0.00 |
+| xcore.c1p | 335.3 | 24.7 | 9.6 | 0.0 | 369.5 | -3.5 | -0.04 |
+| xcore.c1n | 335.3 | 24.7 | 9.6 | 0.0 | 369.5 | -3.5 | -0.04 |
+| xcore.c2p | 340.6 | 24.7 | 9.6 | 0.0 | 374.9 | 1.9 | 0.02 |
+| xcore.c2n | 340.6 | 24.7 | 9.6 | 0.0 | 374.9 | 1.9 | 0.02 |
+| cg | 335.1 | 24.7 | 13.2 | 0.0 | 373.0 | 0.0 | 0.00 |
 
-The largest difference from CG is 3.6 fF, 0.04 % of C, against the limit of 1 %.
+The largest difference from CG is 3.5 fF, 0.04 % of C, against the limit of 1 %.
 
 ## Gate load on the extracted core
 
@@ -112,23 +112,23 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 75.3 | 15.52 | 1.554 | 816 | -65.9 |
-| a1n | xcore.xm1_1n | 75.3 | 15.52 | 1.554 | 816 | -65.9 |
-| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 161.7 | 15.38 | 1.544 | 379 | -59.2 |
-| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 161.7 | 15.38 | 1.544 | 379 | -59.2 |
-| xcomp.ocp | xcomp.xpo_p | 140.7 | 30.91 | 1.825 | 741 | -65.0 |
-| xcomp.ocn | xcomp.xpo_n | 140.7 | 30.91 | 1.825 | 741 | -65.0 |
-| l1p | xloop.xpm_p | 34.6 | 15.43 | 2.053 | 1338 | -70.2 |
-| l1n | xloop.xpm_n | 34.6 | 15.43 | 2.053 | 1338 | -70.2 |
-| x2p | xexp.xpi_p | 95.4 | 15.33 | 2.105 | 470 | -61.1 |
-| x2n | xexp.xpi_n | 95.4 | 15.33 | 2.105 | 470 | -61.1 |
-| xexp.aep | xexp.xm1_p | 370.0 | 15.33 | 1.543 | 165 | -52.0 |
-| xexp.aen | xexp.xm1_n | 370.0 | 15.33 | 1.543 | 165 | -52.0 |
-| gep | xexp.xm2a_p | 479.5 | 14.04 | 1.539 | 117 | -49.0 |
-| gen | xexp.xm2a_n | 479.5 | 14.04 | 1.539 | 117 | -49.0 |
-| gmc | xcomp.xpg | 69.1 | 9.85 | 1.963 | 447 | -60.7 |
-| f | xcore.xcg | 12.7 | 4.82 | 2.092 | 1113 | -68.6 |
-| xcore.nf | xcore.xnf | 36.3 | 4.82 | 1.563 | 523 | -62.0 |
+| a1p | xcore.xm1_1p | 75.4 | 15.53 | 1.554 | 816 | -65.9 |
+| a1n | xcore.xm1_1n | 75.4 | 15.53 | 1.554 | 816 | -65.9 |
+| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 161.7 | 15.42 | 1.544 | 380 | -59.2 |
+| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 161.7 | 15.42 | 1.544 | 380 | -59.2 |
+| xcomp.ocp | xcomp.xpo_p | 140.7 | 30.97 | 1.826 | 742 | -65.1 |
+| xcomp.ocn | xcomp.xpo_n | 140.7 | 30.97 | 1.826 | 742 | -65.1 |
+| l1p | xloop.xpm_p | 34.6 | 15.46 | 2.053 | 1340 | -70.2 |
+| l1n | xloop.xpm_n | 34.6 | 15.46 | 2.053 | 1340 | -70.2 |
+| x2p | xexp.xpi_p | 95.4 | 15.37 | 2.106 | 471 | -61.1 |
+| x2n | xexp.xpi_n | 95.4 | 15.37 | 2.106 | 471 | -61.1 |
+| xexp.aep | xexp.xm1_p | 370.0 | 15.37 | 1.543 | 166 | -52.0 |
+| xexp.aen | xexp.xm1_n | 370.0 | 15.37 | 1.543 | 166 | -52.0 |
+| gep | xexp.xm2a_p | 479.2 | 14.05 | 1.540 | 117 | -49.0 |
+| gen | xexp.xm2a_n | 479.2 | 14.05 | 1.540 | 117 | -49.0 |
+| gmc | xcomp.xpg | 69.1 | 9.86 | 1.964 | 447 | -60.7 |
+| f | xcore.xcg | 12.7 | 5.07 | 2.100 | 1166 | -69.0 |
+| xcore.nf | xcore.xnf | 36.5 | 5.07 | 1.566 | 547 | -62.4 |
 
 The products sum to -43.5 dBc as power and -33.6 dBc as amplitude (worst case).
 
@@ -209,17 +209,17 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
-| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
-| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.392 | -0.392 | -0.512 | trim switch, off, linear |
-| gain DAC | xgdac.xs5 | nfet | 5.14 | 1.108 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs3 | nfet | 1.29 | 1.108 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs1 | nfet | 0.32 | 1.108 | -0.000 | -0.120 | trim switch, linear |
-| DAC | xdac.xb3 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb2 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb1 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb0 | nfet | 0.00 | 0.379 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
+| gain DAC | xgdac.xs3 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.14 | 1.107 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.32 | 1.107 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.64 | 1.107 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.16 | 1.107 | -0.000 | -0.120 | trim switch, linear |
+| DAC | xdac.xb3 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb2 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb1 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb0 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
@@ -240,37 +240,43 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scr
 | gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.65 | 1.149 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 17.21 | 0.725 | 0.037 | -0.083 | linear |
-| core | xcore.xk_2p | nfet | 15.24 | 0.461 | 0.132 | 0.012 | saturated |
-| core | xcore.xk_2n | nfet | 15.24 | 0.461 | 0.132 | 0.012 | saturated |
-| DAC | xdac.xpxa | pfet | 2.56 | 0.890 | 0.146 | 0.026 | saturated |
-| core | xcore.xk_1p | nfet | 15.30 | 0.460 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_1n | nfet | 15.30 | 0.460 | 0.164 | 0.044 | saturated |
-| core | xcore.xk_g | nfet | 8.89 | 0.441 | 0.173 | 0.053 | saturated |
-| gain DAC | xgdac.xks | nfet | 17.20 | 0.553 | 0.182 | 0.062 | saturated |
-| DAC | xdac.xpf | pfet | 17.38 | 0.912 | 0.189 | 0.069 | saturated |
-| expander | xexp.xc3_n | nfet | 17.18 | 0.464 | 0.192 | 0.072 | saturated |
-| expander | xexp.xc3_p | nfet | 17.18 | 0.464 | 0.192 | 0.072 | saturated |
-| compressor | xcomp.xk_p | nfet | 30.66 | 0.485 | 0.197 | 0.077 | saturated |
-| compressor | xcomp.xk_n | nfet | 30.66 | 0.485 | 0.197 | 0.077 | saturated |
+| gain DAC | xgdac.xb3_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb3_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xs4 | nfet | 1.73 | 1.150 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xnxcb | nfet | 16.74 | 0.723 | 0.036 | -0.084 | linear |
+| core | xcore.xk_2p | nfet | 15.29 | 0.461 | 0.128 | 0.008 | saturated |
+| core | xcore.xk_2n | nfet | 15.29 | 0.461 | 0.128 | 0.008 | saturated |
+| DAC | xdac.xpxa | pfet | 2.68 | 0.893 | 0.142 | 0.022 | saturated |
+| core | xcore.xk_1p | nfet | 15.34 | 0.460 | 0.161 | 0.041 | saturated |
+| core | xcore.xk_1n | nfet | 15.34 | 0.460 | 0.161 | 0.041 | saturated |
+| core | xcore.xk_g | nfet | 8.91 | 0.441 | 0.170 | 0.050 | saturated |
+| gain DAC | xgdac.xks | nfet | 16.72 | 0.552 | 0.182 | 0.062 | saturated |
+| DAC | xdac.xpf | pfet | 18.26 | 0.915 | 0.187 | 0.067 | saturated |
+| expander | xexp.xc3_n | nfet | 16.70 | 0.463 | 0.190 | 0.070 | saturated |
+| expander | xexp.xc3_p | nfet | 16.70 | 0.463 | 0.190 | 0.070 | saturated |
+| compressor | xcomp.xk_p | nfet | 30.71 | 0.485 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xk_n | nfet | 30.71 | 0.485 | 0.197 | 0.077 | saturated |
 | bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
+| DAC | xdac.xpd_1p | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
+| DAC | xdac.xpd_1n | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
+| DAC | xdac.xpd_2p | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
+| DAC | xdac.xpd_2n | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
+| DAC | xdac.xpd_g | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
+| DAC | xdac.xpn | pfet | 13.68 | 0.915 | 0.199 | 0.079 | saturated |
 
 Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
 
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
 | bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
-| DAC | xdac.xpxa | 0.890 | 0.146 | 0.026 |
+| DAC | xdac.xpxa | 0.893 | 0.142 | 0.022 |
 | compressor | xcomp.xk_p | 0.485 | 0.197 | 0.077 |
-| core | xcore.xk_2p | 0.461 | 0.132 | 0.012 |
+| core | xcore.xk_2p | 0.461 | 0.128 | 0.008 |
 | loop mirror | xloop.xpm_p | 0.879 | 0.210 | 0.090 |
-| expander | xexp.xc3_n | 0.464 | 0.192 | 0.072 |
-| gain DAC | xgdac.xnxcb | 0.725 | 0.037 | -0.083 |
+| expander | xexp.xc3_n | 0.463 | 0.190 | 0.070 |
+| gain DAC | xgdac.xnxcb | 0.723 | 0.036 | -0.084 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.725 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs2 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.723 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### Typical corner
 
@@ -278,14 +284,14 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 
 | Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
 |---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
-| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
-| gain DAC | xgdac.xs2 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.00 | -0.365 | -0.365 | -0.485 | trim switch, off, linear |
-| gain DAC | xgdac.xs5 | nfet | 5.70 | 1.435 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs3 | nfet | 1.43 | 1.435 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs1 | nfet | 0.36 | 1.435 | -0.000 | -0.120 | trim switch, linear |
-| DAC | xdac.xb3 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
+| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
+| gain DAC | xgdac.xs3 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
+| gain DAC | xgdac.xs5 | nfet | 5.70 | 1.434 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs1 | nfet | 0.36 | 1.434 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs2 | nfet | 0.71 | 1.434 | -0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xs0 | nfet | 0.18 | 1.434 | -0.000 | -0.120 | trim switch, linear |
+| DAC | xdac.xb3 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
@@ -302,49 +308,49 @@ Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by sc
 | gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb2 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb2 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
 | gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb1 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb0 | nfet | 0.00 | 0.331 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb2_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb0_0 | nfet | 0.00 | 0.304 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.86 | 1.477 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 19.17 | 0.685 | 0.039 | -0.081 | linear |
-| expander | xexp.xc3_p | nfet | 19.15 | 0.422 | 0.135 | 0.015 | saturated |
-| expander | xexp.xc3_n | nfet | 19.15 | 0.422 | 0.135 | 0.015 | saturated |
-| compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
+| DAC | xdac.xb1 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xb0 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb3_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| gain DAC | xgdac.xb3_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
+| DAC | xdac.xs4 | nfet | 1.95 | 1.478 | 0.000 | -0.120 | trim switch, linear |
+| gain DAC | xgdac.xnxcb | nfet | 18.64 | 0.683 | 0.038 | -0.082 | linear |
+| expander | xexp.xc3_n | nfet | 18.62 | 0.421 | 0.133 | 0.013 | saturated |
+| expander | xexp.xc3_p | nfet | 18.62 | 0.421 | 0.133 | 0.013 | saturated |
 | compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
-| compressor | xcomp.xc3_p | nfet | 19.67 | 0.422 | 0.153 | 0.033 | saturated |
-| compressor | xcomp.xc3_n | nfet | 19.67 | 0.422 | 0.153 | 0.033 | saturated |
-| expander | xexp.xc1_p | nfet | 15.33 | 0.440 | 0.169 | 0.049 | saturated |
-| expander | xexp.xc1_n | nfet | 15.33 | 0.440 | 0.169 | 0.049 | saturated |
-| gain DAC | xgdac.xnx | nfet | 19.17 | 0.459 | 0.181 | 0.061 | saturated |
-| expander | xexp.xvl | nfet | 51.82 | 0.193 | 0.193 | 0.073 | saturated |
-| gain DAC | xgdac.xsnk_p | nfet | 19.21 | 0.459 | 0.197 | 0.077 | saturated |
-| gain DAC | xgdac.xsnk_n | nfet | 19.21 | 0.459 | 0.197 | 0.077 | saturated |
-| core | xcore.xm7_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
-| core | xcore.xm9_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
-| core | xcore.xm10_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
-| core | xcore.xm8_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
-| core | xcore.xm11_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
-| core | xcore.xm12_g | nfet | 9.34 | 0.401 | 0.197 | 0.077 | saturated |
+| compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
+| compressor | xcomp.xc3_n | nfet | 19.69 | 0.422 | 0.153 | 0.033 | saturated |
+| compressor | xcomp.xc3_p | nfet | 19.69 | 0.422 | 0.153 | 0.033 | saturated |
+| expander | xexp.xc1_n | nfet | 15.37 | 0.441 | 0.169 | 0.049 | saturated |
+| expander | xexp.xc1_p | nfet | 15.37 | 0.441 | 0.169 | 0.049 | saturated |
+| gain DAC | xgdac.xnx | nfet | 18.64 | 0.458 | 0.183 | 0.063 | saturated |
+| expander | xexp.xvl | nfet | 51.37 | 0.193 | 0.193 | 0.073 | saturated |
+| gain DAC | xgdac.xsnk_n | nfet | 18.67 | 0.458 | 0.196 | 0.076 | saturated |
+| gain DAC | xgdac.xsnk_p | nfet | 18.67 | 0.458 | 0.196 | 0.076 | saturated |
+| core | xcore.xm8_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| core | xcore.xm11_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| core | xcore.xm12_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| core | xcore.xm7_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| core | xcore.xm9_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| core | xcore.xm10_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
 
 Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
 
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
-| DAC | xdac.xpf | 0.847 | 0.222 | 0.102 |
-| compressor | xcomp.xc1_n | 0.424 | 0.148 | 0.028 |
-| core | xcore.xm7_g | 0.401 | 0.197 | 0.077 |
+| DAC | xdac.xpf | 0.849 | 0.220 | 0.100 |
+| compressor | xcomp.xc1_p | 0.424 | 0.148 | 0.028 |
+| core | xcore.xm8_g | 0.401 | 0.196 | 0.076 |
 | loop mirror | xloop.xpm_n | 0.806 | 0.246 | 0.126 |
-| expander | xexp.xc3_p | 0.422 | 0.135 | 0.015 |
-| gain DAC | xgdac.xnxcb | 0.685 | 0.039 | -0.081 |
+| expander | xexp.xc3_n | 0.421 | 0.133 | 0.013 |
+| gain DAC | xgdac.xnxcb | 0.683 | 0.038 | -0.082 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs3 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb0_0, xgdac.xs0, xgdac.xb2_0, xgdac.xs2, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.685 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs2 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.683 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
 
 ### Drain rail XS
 
@@ -354,27 +360,27 @@ VDS of each M3 on XS against its M2, ngspice .op at ss, 1.5 V, 0 C, g = 1, made 
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xc2_p | xbias.xv2 | 0.434 | 0.472 | -38 |
-| xcomp.xc2_n | xbias.xv2 | 0.434 | 0.472 | -38 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.452 | 0.462 | -10 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.452 | 0.462 | -10 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.454 | 0.462 | -8 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.454 | 0.462 | -8 |
-| xexp.xc2_p | xbias.xv2 | 0.450 | 0.472 | -22 |
-| xexp.xc2_n | xbias.xv2 | 0.450 | 0.472 | -22 |
+| xcomp.xc2_p | xbias.xv2 | 0.438 | 0.472 | -34 |
+| xcomp.xc2_n | xbias.xv2 | 0.438 | 0.472 | -34 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.456 | 0.463 | -7 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.456 | 0.463 | -7 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.458 | 0.463 | -5 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.458 | 0.463 | -5 |
+| xexp.xc2_p | xbias.xv2 | 0.455 | 0.472 | -18 |
+| xexp.xc2_n | xbias.xv2 | 0.455 | 0.472 | -18 |
 
 VDS of each M3 on XS against its M2, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xc2_p | xbias.xv2 | 0.368 | 0.433 | -65 |
-| xcomp.xc2_n | xbias.xv2 | 0.368 | 0.433 | -65 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.399 | 0.416 | -18 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.399 | 0.416 | -18 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.402 | 0.416 | -15 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.402 | 0.416 | -15 |
-| xexp.xc2_p | xbias.xv2 | 0.385 | 0.433 | -48 |
-| xexp.xc2_n | xbias.xv2 | 0.385 | 0.433 | -48 |
+| xcomp.xc2_p | xbias.xv2 | 0.372 | 0.433 | -61 |
+| xcomp.xc2_n | xbias.xv2 | 0.372 | 0.433 | -61 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.403 | 0.418 | -15 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.403 | 0.418 | -15 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.406 | 0.418 | -12 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.406 | 0.418 | -12 |
+| xexp.xc2_p | xbias.xv2 | 0.390 | 0.433 | -43 |
+| xexp.xc2_n | xbias.xv2 | 0.390 | 0.433 | -43 |
 
 ## Gain mismatch
 
@@ -390,131 +396,131 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 
 | Device | Side | Type | W/L (µm) | I (nA) | gm/ID (1/V) | σI/I (%) | Sensitivity | Share | Weighted (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| xdac.xpd_1p | P | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_1n | N | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2p | P | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2n | N | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpf | shared | pfet | 21.71/4 | 17.38 | 19.0 | 1.26 | 1 | 1.33 | 1.69 |
-| xdac.xpn | shared | pfet | 16/4 | 13.02 | 19.0 | 1.47 | 1 | 0.33 | 0.49 |
-| xdac.xnn | shared | nfet | 16/8 | 13.02 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
-| xdac.xna_1p | P | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_1n | N | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2p | P | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2n | N | nfet | 16/8 | 13.08 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xcomp.xpg | shared | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpga_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpgb_p | P | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpga_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpgb_n | N | pfet | 4/1 | 8.88 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xdac.xpd_1p | P | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_1n | N | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2p | P | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2n | N | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpf | shared | pfet | 21.71/4 | 18.26 | 18.9 | 1.26 | 1 | 1.33 | 1.68 |
+| xdac.xpn | shared | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 1 | 0.33 | 0.49 |
+| xdac.xnn | shared | nfet | 16/8 | 13.68 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
+| xdac.xna_1p | P | nfet | 16/8 | 13.75 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_1n | N | nfet | 16/8 | 13.75 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2p | P | nfet | 16/8 | 13.74 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2n | N | nfet | 16/8 | 13.74 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xcomp.xpg | shared | pfet | 4/1 | 8.90 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xpga_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpga_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
 | xcomp.xm1_p | P | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xcomp.xm2a_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2b_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2c_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2d_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_p | P | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
-| xcomp.xm3b_p | P | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm2a_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_p | P | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_p | P | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4b_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4c_p | P | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xpo_p | P | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_p | P | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xm4a_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_p | P | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_p | P | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
 | xcomp.xm1_n | N | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xcomp.xm2a_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2b_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2c_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2d_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_n | N | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
-| xcomp.xm3b_n | N | nfet | 6/3 | 8.88 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm2a_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_n | N | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_n | N | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4b_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4c_n | N | nfet | 6/3 | 10.22 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xpo_n | N | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_n | N | pfet | 24/1 | 30.66 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcore.xm1_1p | P | nfet | 4/2 | 15.34 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 15.30 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
-| xcore.xf_1p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1_1n | N | nfet | 4/2 | 15.34 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 15.30 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
-| xcore.xf_1n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2p | P | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2p | P | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2p | P | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2p | P | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2p | P | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2p | P | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2p | P | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2p | P | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xs_2p | P | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
-| xcore.xf_2p | P | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2n | N | nfet | 4/2 | 13.02 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2n | N | nfet | 4/2 | 12.99 | 27.4 | 3.73 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2n | N | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2n | N | nfet | 4/2 | 7.63 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2n | N | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2n | N | nfet | 4/2 | 7.63 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2n | N | nfet | 4/2 | 7.62 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2n | N | nfet | 4/2 | 7.62 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xs_2n | N | nfet | 10.74/8 | 8.68 | 27.7 | 1.15 | 0.5 | 0.67 | 0.39 |
-| xcore.xf_2n | N | nfet | 1/2 | 4.31 | 27.5 | 7.49 | 0.5 | 0.33 | 1.24 |
-| xcore.xm4_g | shared | nfet | 4/2 | 8.89 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm6_g | N | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.43 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm13_g | P | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm14_g | N | nfet | 4/2 | 8.45 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xs_g | shared | nfet | 16/8 | 13.05 | 27.7 | 0.94 | 1 | 1.00 | 0.95 |
-| xcore.xnf | shared | nfet | 1/2 | 4.32 | 27.5 | 7.49 | 1 | 0.33 | 2.49 |
-| xloop.xpm_p | P | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_p | P | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpm_n | N | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_n | N | pfet | 4/1 | 15.30 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xexp.xpi_p | P | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xpic_p | P | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xm1_p | P | nfet | 8/4 | 15.24 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_p | P | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_p | P | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_p | P | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_p | P | nfet | 8/4 | 10.55 | 27.8 | 1.90 | 1 | 1.00 | 1.90 |
-| xexp.xpi_n | N | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xpic_n | N | pfet | 8/2 | 15.24 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xm1_n | N | nfet | 8/4 | 15.24 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_n | N | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_n | N | nfet | 8/4 | 12.69 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_n | N | nfet | 8/4 | 8.59 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_n | N | nfet | 8/4 | 10.55 | 27.8 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm4a_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_n | N | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_n | N | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcore.xm1_1p | P | nfet | 4/2 | 15.35 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1p | P | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1p | P | nfet | 4/2 | 13.66 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1p | P | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_1p | P | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1_1n | N | nfet | 4/2 | 15.35 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1n | N | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1n | N | nfet | 4/2 | 13.66 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1n | N | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_1n | N | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1a_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2p | P | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2p | P | nfet | 4/2 | 13.65 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2p | P | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2p | P | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2p | P | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2p | P | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xs_2p | P | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_2p | P | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1a_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2n | N | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2n | N | nfet | 4/2 | 13.65 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2n | N | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2n | N | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2n | N | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2n | N | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xs_2n | N | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_2n | N | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm4_g | shared | nfet | 4/2 | 8.91 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm5_g | P | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm6_g | N | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm13_g | P | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm14_g | N | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xs_g | shared | nfet | 16/8 | 13.71 | 27.7 | 0.94 | 1 | 1.00 | 0.94 |
+| xcore.xnf | shared | nfet | 1/2 | 4.55 | 27.4 | 7.47 | 1 | 0.33 | 2.48 |
+| xloop.xpm_p | P | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_p | P | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpm_n | N | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_n | N | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xexp.xpi_p | P | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_p | P | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xm1_p | P | nfet | 8/4 | 15.28 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_p | P | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_p | P | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.28 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xpi_n | N | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_n | N | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xm1_n | N | nfet | 8/4 | 15.28 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
+| xexp.xm2a_n | N | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_n | N | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.28 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
@@ -522,6 +528,6 @@ Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.p
 |---|---|
 | side P | 11.53 |
 | side N | 11.53 |
-| shared | 7.89 |
-| differential gain | 11.35 |
+| shared | 7.88 |
+| differential gain | 11.34 |
 | target | 2.50 |
