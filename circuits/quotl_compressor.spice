@@ -23,13 +23,14 @@ xvl VLC VLC VSS VLC sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 p
 cj_vl VLC VDD 1p
 
 * Ig_f pfet mirror, one diode and two copies a side
-* The MIM capacitor of 144 fF on the diode's cascode node SG gives the
-* mirror a lead that cancels most of the lag of GMC and DC: with M3 and M4
-* at w=6 l=3 the compressor's g_f phase went from -1.8° to -1.2° at
-* 5.12 kHz and the worse IMD product from -42.8 to -43.6 dBc (gpath and imd
-* benches, tt). Both the lead and the lags scale with Ig_f, so they track
-* over g.
-xcsg SG VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* The MIM capacitor of 169 fF (2 fF/um² on 9.2 x 9.2 um) on the diode's
+* cascode node SG gives the mirror a lead that cancels most of the lag of
+* GMC and DC. With the merged core, 144 fF left the compressor's g_f at
+* -2.04° at ff_hot against the 2° budget; 169 fF gives -1.22°, -0.81° and
+* -1.80° at tt, ss_cold and ff_hot at 5.12 kHz, with the worse IMD product
+* unchanged within 0.3 dB (gpath, imd and imd_bias benches, design notes).
+* Both the lead and the lags scale with Ig_f, so they track over g.
+xcsg SG VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 xpg SG GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgc GMC PCAS SG VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpga_p SGP GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
