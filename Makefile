@@ -51,7 +51,7 @@ gstep: layout
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ss_cold
 	$(SIGNOFF) sim signoff/quotl.toml gstep --corner ff_hot
 
-# change of the worse IMD product with 50 fF at each node, about 20 minutes
+# change of the worse IMD product with 50 fF at each node, over an hour (83 nodes, two at a time)
 sensitivity:
 	$(PYTHON) scripts/imd_sensitivity.py --jobs 2
 

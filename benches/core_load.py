@@ -10,6 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from quotl import DataError  # noqa: E402
+from quotl.opraw import read_op_raw  # noqa: E402
+
 TOP = ROOT / "circuits" / "quotl.spice"
 C_NODES = ["c1p", "c1n", "c2p", "c2n", "cg"]
 REFERENCE = "cg"
@@ -210,19 +215,10 @@ def top_only(top):
 
 
 def read_raw(path):
-    if not path.is_file():
-        raise LoadError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
     try:
-        start = next(i for i, line in enumerate(lines) if line.startswith("Variables:"))
-        values_at = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
-    except StopIteration:
-        raise LoadError(f"{path}: not an ascii raw file") from None
-    names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", lines[i].split()[1].lower()) for i in range(start + 1, values_at)]
-    numbers = " ".join(lines[values_at + 1:]).split()[1:]
-    if len(numbers) != len(names):
-        raise LoadError(f"{path}: {len(names)} variables but {len(numbers)} values")
-    return dict(zip(names, map(float, numbers)))
+        return read_op_raw(path)
+    except DataError as error:
+        raise LoadError(str(error)) from None
 
 
 def simulate(netlist, header, vdd, folder):

@@ -177,9 +177,9 @@ The lag that the 2-degree line removes had been helping. Capacitance added
 at NF on a copy of the circuits moved imd_worst as follows (imd and gpath
 benches, tt, before the cascodes of the DAC):
 
-=====================  ==================  ======
+=====================  ==================  =============
 Added at NF            IC lag (degrees)    Worse product
-=====================  ==================  ======
+=====================  ==================  =============
 none                   1.75                -41.2 dBc
 50 fF                  2.47                -42.0 dBc
 100 fF                 3.19                -42.8 dBc
@@ -279,8 +279,8 @@ the composite 1.054 to 1.079 times. The composite also has lower white noise
 in the models. Each attempt, noise and imd benches at tt:
 
 ======================================================  =======  =========  ========
-Composites                                               Noise    Core,      Worse
-                                                                  loop, DAC  product
+Composites                                              Noise    Core,      Worse
+                                                                 loop, DAC  product
 ======================================================  =======  =========  ========
 none (sinks split, VCN cascodes)                        55.6 pA  1039 pA²   -41.2 dBc
 M4 of both integrators                                  54.0 pA  907 pA²    -41.0 dBc
@@ -307,7 +307,6 @@ ss_cold and ff_hot (noise bench). The core, the loop mirror and the DAC give
 channel noise of a unit at 15 nA is 1.76 times 2qI (.noise of one device at
 50 kHz). Without more current in the copies that leave the filter, the
 figure cannot reach 400 pA²; it is reported as missed.
-=======
 Top-plate contacts under a via4
 -------------------------------
 
@@ -382,7 +381,6 @@ left, showed 204 fF of source load on C1P against 12 fF of drain load on
 C1N, an error of 2.4 % of C. The script now swaps drain and source of the
 matrix for a device whose vds has the reverse sign, and the same sinks give
 12.3 fF on every node.
-=======
 Compressor and expander loops off the signal nodes
 --------------------------------------------------
 
@@ -563,3 +561,41 @@ cascode, which acts as one long device.
 
 The moving-pole table leaves out the compressor's DC nodes, because their
 setting devices M3 are l=3 and the gm/ID tables hold l = 1, 2, 4 and 8 only.
+
+Cutoff code saturated on the extracted core
+-------------------------------------------
+
+Once the cutoff rows ran on the extracted core, whose wiring adds about
+0.26 pF to each C node, the trim bench at ss_cold with 30 seeds passed 26
+samples. All four failures had the cutoff code at its top, 31, with fc at
+7.39 to 7.56 kHz (signoff sim, trim bench, --samples 30, the DAC's
+reference diode at w=22.3). The trim range had been centred on the
+schematic, which had only estimated wire loads. The reference diode xnd is
+now w=21.23, so code 16 gives 8.00 kHz at tt on the extracted core (7.07 and
+9.07 kHz at ss_cold and ff_hot, ac bench). The default gain code moved from
+42 to 39 in the same step, which reads +0.01 dB at tt (ac bench). The
+yield after the change is the trim_yield row of the README's run.
+
+Compressor g_f phase on the merged core
+---------------------------------------
+
+With the split-sink core and its extraction merged, the compressor's g_f
+lagged V(C_G) by 1.54°, 1.20° and 2.04° at tt, ss_cold and ff_hot at
+5.12 kHz (gpath bench, --samples 0), over the 2° budget at ff_hot. The lead
+capacitor on SG grew from 144 fF (8.5 x 8.5 um) to 169 fF (9.2 x 9.2 um):
+the same bench then gives -1.22°, -0.81° and -1.80°. The IMD did not move
+beyond a few tenths of a dB: the worse product is -41.95 dBc at tt and
+-40.54 dBc at ff_hot (imd bench) and -37.09 dBc at ff_hot with the following
+bias (imd_bias bench), against -41.7, -40.5 and -37.1 dBc before.
+
+Core fault after the split sinks
+--------------------------------
+
+The core fault of the split-sink core first took the fold copy off the C1P
+sink and sized that sink's NIO copy for the whole Io, in the schematic
+only. Once the macro's benches took the extracted core, the patch changed
+nothing that they simulate. The fault now ties the
+gate of the fold copy xf_1p to NIO in the schematic and in the drawing
+(layout/quotl_core.py), and its [[fault]] entry builds the layout with the
+patch before the benches run. On a copy of the project the imd bench at tt
+then gave -28.8 dBc, which fails imd_typical.

@@ -19,6 +19,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from quotl import DataError  # noqa: E402
+from quotl.opraw import read_op_raw  # noqa: E402
+
 TOP_DECK = REPO / "circuits" / "quotl.spice"
 OUTPUT = REPO / "doc" / "budgets.md"
 TABLES = REPO / "tables"
@@ -379,26 +384,10 @@ def make_deck(run: Run, devices: list[Device], library: Path) -> str:
 
 
 def read_raw(path: Path) -> dict[str, float]:
-    if not path.is_file():
-        raise BudgetError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
     try:
-        start = next(i for i, s in enumerate(lines) if s.startswith("Variables:"))
-        values_at = next(i for i, s in enumerate(lines) if s.startswith("Values:"))
-    except StopIteration:
-        raise BudgetError(f"{path}: not an ascii raw file") from None
-    names = [lines[i].split()[1].lower() for i in range(start + 1, values_at)]
-
-    # unwrap device parameters, which ngspice writes as i(@m...[id]) or v(@m...[vgs])
-    names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", n) for n in names]
-    numbers = " ".join(lines[values_at + 1:]).split()
-    if len(numbers) != len(names) + 1:
-        raise BudgetError(f"{path}: {len(names)} variables but {len(numbers) - 1} values")
-    values = dict(zip(names, map(float, numbers[1:])))
-    bad = [n for n, v in values.items() if not math.isfinite(v)]
-    if bad:
-        raise BudgetError(f"{path}: non-finite values, first {bad[0]}")
-    return values
+        return read_op_raw(path)
+    except DataError as error:
+        raise BudgetError(str(error)) from None
 
 
 def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict:
@@ -635,8 +624,9 @@ def gate_load_section(tt, devices, capacitors) -> tuple[list[str], dict]:
         "(cgso, cgdo, cgbo) and junction capacitance (capbd, capbs) that has exactly one of its "
         "two terminals in S. The gate column holds devices with only their gate on the node, the "
         "source column holds the M3 followers (source and body on the node), and the drain "
-        "column holds the C-node sinks. Wire loads (cw_*) and well junctions (cj*) go in the "
-        "plain column.",
+        "column holds the C-node sinks. Plain capacitors on the node go in the plain column; "
+        "the core's schematic holds none, since its wiring and well junctions come from the "
+        "extraction (next table).",
         "",
         f"Load per C node, {tt['run'].caption}, made by scripts/budgets.py.",
         "",

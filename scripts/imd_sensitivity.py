@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import re
 import shutil
 import subprocess
@@ -126,6 +127,26 @@ def run_imd(folder):
     raise SensitivityError(f"{values} holds no {ROW} at {CORNER}")
 
 
+def source_digest():
+    """Digest of every file that the copies take, to catch a change during the run."""
+    digest = hashlib.sha256()
+    for folder in COPIED:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def source_commit():
+    """The commit that the copies come from, and whether they differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *COPIED], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="change of the worse IMD product with 50 fF at each node")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
@@ -138,6 +159,7 @@ def main(argv=None):
     if arguments.only:
         nodes = [node for node in nodes if node[2] in arguments.only]
     progress(f"{len(nodes)} nodes, {arguments.jobs} at a time, imd at {CORNER}")
+    commit, digest = source_commit(), source_digest()
 
     # run the baseline, then one copy a node
     def job(index_node):
@@ -161,10 +183,14 @@ def main(argv=None):
         print(f"imd_sensitivity: error: {error}", file=sys.stderr)
         return 1
 
+    # the copies must all come from the same sources
+    if source_digest() != digest:
+        print("imd_sensitivity: error: the circuits, benches or tables changed during the run",
+              file=sys.stderr)
+        return 1
+
     # write the table, largest change first
     rows = sorted(zip(nodes, values), key=lambda item: -(item[1] - baseline))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
     with TABLE.open("w", newline="") as handle:
         handle.write(f"# made by: python3 scripts/imd_sensitivity.py -- generated file, do not edit; "
                      f"imd bench at {CORNER} on the schematic, --samples 0, circuits of commit {commit}, "

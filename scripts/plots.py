@@ -18,7 +18,7 @@ from quotl import acsweep, imd, read_table  # noqa: E402
 AC_RUN = ROOT / "build/signoff/quotl.sim.ac/spec/ac/tt/ac.txt"
 IMD_RUN = ROOT / "build/signoff/quotl.sim.imd/spec/imd/tt/imd.txt"
 OUT = ROOT / "doc"
-NOTE = "made by scripts/plots.py from the {} bench at tt, schematic"
+NOTE = "made by scripts/plots.py from the {} bench at tt, extracted core"
 
 
 def ac_plot():

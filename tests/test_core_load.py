@@ -87,7 +87,7 @@ def test_missing_operating_point_fails():
 
 def test_truncated_raw_fails():
     with pytest.raises(core_load.LoadError, match="3 variables but 2 values"):
-        core_load.read_raw(CASES / "core_load_truncated.raw")
+        core_load.read_raw(CASES / "core_load_truncated_raw.txt")
 
 
 def test_reversed_device_takes_the_other_side_of_the_matrix():

@@ -73,7 +73,7 @@ The DAC, the loop mirror and the XS holder xh of the core draw 382.1 nA together
 
 Every integrating node must carry the same load as CG to within 1 % of C (100 fF), because the generator's IC is scaled by C_G. The four unit MIM capacitors of each node (10 pF) are equal on every node and are left out.
 
-The load of a device on a node is the small-signal capacitance of the set S of its terminals on that node, with every other terminal held at AC ground. It is the sum of the intrinsic charge matrix over S (ngspice parameters cgg, cgd, cgs, cgb, cdg, cdd, cds, cdb, csg, csd, css, csb, cbg, cbd, cbs, cbb), plus each overlap capacitance (cgso, cgdo, cgbo) and junction capacitance (capbd, capbs) that has exactly one of its two terminals in S. The gate column holds devices with only their gate on the node, the source column holds the M3 followers (source and body on the node), and the drain column holds the C-node sinks. Wire loads (cw_*) and well junctions (cj*) go in the plain column.
+The load of a device on a node is the small-signal capacitance of the set S of its terminals on that node, with every other terminal held at AC ground. It is the sum of the intrinsic charge matrix over S (ngspice parameters cgg, cgd, cgs, cgb, cdg, cdd, cds, cdb, csg, csd, css, csb, cbg, cbd, cbs, cbb), plus each overlap capacitance (cgso, cgdo, cgbo) and junction capacitance (capbd, capbs) that has exactly one of its two terminals in S. The gate column holds devices with only their gate on the node, the source column holds the M3 followers (source and body on the node), and the drain column holds the C-node sinks. Plain capacitors on the node go in the plain column; the core's schematic holds none, since its wiring and well junctions come from the extraction (next table).
 
 Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
@@ -92,15 +92,15 @@ The largest difference from CG is 3.5 fF, 0.04 % of C, against the limit of 1 %.
 The same budget on the drawn core, wiring included, from the extraction of the layout (`make core-load`, which writes tables/core_load.md). Every C node must carry C_G's load to within 1 % of C.
 
 
-C-node load apart from the four unit capacitors, ngspice .op at tt, 1.8 V, 27 C, g = 1, code 16, gain code 42, extracted core quotl_core.spice, made by benches/core_load.py.
+C-node load apart from the four unit capacitors, ngspice .op at tt, 1.8 V, 27 C, g = 1, code 16, gain code 39, extracted core quotl_core.spice, made by benches/core_load.py.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Wiring (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| C1P | 335.2 | 25.6 | 12.3 | 271.4 | 644.4 | 10.9 | 0.11 |
-| C1N | 335.2 | 25.6 | 12.3 | 272.2 | 645.3 | 11.8 | 0.12 |
-| C2P | 340.6 | 25.5 | 12.3 | 259.3 | 637.7 | 4.2 | 0.04 |
-| C2N | 340.6 | 25.5 | 12.3 | 269.0 | 647.5 | 13.9 | 0.14 |
-| CG | 335.1 | 25.6 | 16.9 | 255.9 | 633.5 | 0.0 | 0.00 |
+| C1P | 335.3 | 25.6 | 12.3 | 271.4 | 644.6 | 10.9 | 0.11 |
+| C1N | 335.3 | 25.6 | 12.3 | 272.2 | 645.4 | 11.8 | 0.12 |
+| C2P | 340.6 | 25.6 | 12.3 | 259.3 | 637.9 | 4.2 | 0.04 |
+| C2N | 340.6 | 25.6 | 12.3 | 269.0 | 647.6 | 14.0 | 0.14 |
+| CG | 335.1 | 25.7 | 16.9 | 255.9 | 633.6 | 0.0 | 0.00 |
 
 ## Moving poles
 
@@ -134,70 +134,93 @@ The products sum to -43.5 dBc as power and -33.6 dBc as amplitude (worst case).
 
 ## IMD sensitivity by node
 
-Change of imd_worst_dbc when 50 fF is added from one node to VSS, one node at a time, made by `make sensitivity` (tables/imd_sensitivity.csv): imd bench at tt on the schematic, --samples 0, circuits of commit f21430a, 50 fF from the node to VSS inside the cell, baseline imd_worst_dbc -44.287. A positive change is a worse product. This table, not the moving-pole estimate, guides which devices may grow.
+Change of imd_worst_dbc when 50 fF is added from one node to VSS, one node at a time, made by `make sensitivity` (tables/imd_sensitivity.csv): imd bench at tt on the schematic, --samples 0, circuits of commit 3bcedd6, 50 fF from the node to VSS inside the cell, baseline imd_worst_dbc -42.703. A positive change is a worse product. This table, not the moving-pole estimate, guides which devices may grow.
 
 | Node | Cell | Worse product (dBc) | Change (dB) |
 |---|---|---|---|
-| GMC | quotl_compressor | -43.33 | +0.95 |
-| quotl_compressor.DCP | quotl_compressor | -43.47 | +0.82 |
-| quotl_compressor.DCN | quotl_compressor | -43.47 | +0.82 |
-| quotl_core.KG | quotl_core | -43.71 | +0.58 |
-| D1P | quotl_core | -43.78 | +0.51 |
-| D1N | quotl_core | -43.78 | +0.51 |
-| quotl_compressor.SGP | quotl_compressor | -43.89 | +0.39 |
-| quotl_compressor.SGN | quotl_compressor | -43.89 | +0.39 |
-| D2P | quotl_core | -43.96 | +0.33 |
-| D2N | quotl_core | -43.96 | +0.33 |
-| A1P | quotl_compressor | -43.97 | +0.32 |
-| A1N | quotl_compressor | -43.97 | +0.32 |
-| quotl_compressor.ECP | quotl_compressor | -43.97 | +0.32 |
-| quotl_compressor.ECN | quotl_compressor | -43.97 | +0.32 |
-| L1P | quotl_core | -44.03 | +0.26 |
-| L1N | quotl_core | -44.03 | +0.26 |
-| quotl_expander.DEP | quotl_expander | -44.05 | +0.24 |
-| quotl_expander.DEN | quotl_expander | -44.05 | +0.24 |
-| quotl_compressor.OCP | quotl_compressor | -44.08 | +0.21 |
-| quotl_compressor.OCN | quotl_compressor | -44.08 | +0.21 |
-| A2P | quotl_core | -44.09 | +0.20 |
-| A2N | quotl_core | -44.09 | +0.20 |
-| quotl_loop_mirror.SOP | quotl_loop_mirror | -44.10 | +0.18 |
-| quotl_loop_mirror.SON | quotl_loop_mirror | -44.10 | +0.18 |
-| quotl_compressor.SMP | quotl_compressor | -44.13 | +0.15 |
-| quotl_compressor.SMN | quotl_compressor | -44.13 | +0.15 |
-| quotl_core.K1P | quotl_core | -44.13 | +0.15 |
-| quotl_core.K1N | quotl_core | -44.13 | +0.15 |
-| X2P | quotl_core | -44.14 | +0.15 |
-| X2N | quotl_core | -44.14 | +0.15 |
-| quotl_core.C1P | quotl_core | -44.16 | +0.13 |
-| quotl_core.C1N | quotl_core | -44.16 | +0.13 |
-| quotl_compressor.KCP | quotl_compressor | -44.17 | +0.12 |
-| quotl_compressor.KCN | quotl_compressor | -44.17 | +0.12 |
-| quotl_expander.SCP | quotl_expander | -44.17 | +0.12 |
-| quotl_expander.SCN | quotl_expander | -44.17 | +0.12 |
-| quotl_expander.AEP | quotl_expander | -44.18 | +0.11 |
-| quotl_expander.AEN | quotl_expander | -44.18 | +0.11 |
-| quotl_core.K2P | quotl_core | -44.20 | +0.09 |
-| quotl_core.K2N | quotl_core | -44.20 | +0.09 |
-| GEP | quotl_core | -44.23 | +0.05 |
-| GEN | quotl_core | -44.23 | +0.05 |
-| quotl_core.C2P | quotl_core | -44.24 | +0.05 |
-| quotl_core.C2N | quotl_core | -44.24 | +0.05 |
-| OUTP | quotl_expander | -44.29 | +0.00 |
-| OUTN | quotl_expander | -44.29 | +0.00 |
-| INP | quotl_compressor | -44.29 | -0.00 |
-| INN | quotl_compressor | -44.29 | -0.00 |
-| IG | quotl_core | -44.29 | -0.01 |
-| DG | quotl_core | -44.30 | -0.01 |
-| quotl_expander.SIP | quotl_expander | -44.40 | -0.11 |
-| quotl_expander.SIN | quotl_expander | -44.40 | -0.11 |
-| quotl_compressor.SOP | quotl_compressor | -44.44 | -0.16 |
-| quotl_compressor.SON | quotl_compressor | -44.44 | -0.16 |
-| quotl_loop_mirror.SIP | quotl_loop_mirror | -44.47 | -0.19 |
-| quotl_loop_mirror.SIN | quotl_loop_mirror | -44.47 | -0.19 |
-| quotl_core.NF | quotl_core | -44.55 | -0.26 |
-| F | quotl_core | -44.65 | -0.36 |
-| CG | quotl_core | -44.69 | -0.40 |
-| quotl_compressor.SG | quotl_compressor | -45.12 | -0.84 |
+| GMC | quotl_compressor | -41.57 | +1.13 |
+| quotl_core.KG | quotl_core | -41.80 | +0.91 |
+| quotl_compressor.DCP | quotl_compressor | -42.17 | +0.53 |
+| quotl_compressor.DCN | quotl_compressor | -42.17 | +0.53 |
+| D1P | quotl_core | -42.36 | +0.34 |
+| D1N | quotl_core | -42.36 | +0.34 |
+| D2P | quotl_core | -42.41 | +0.29 |
+| D2N | quotl_core | -42.41 | +0.29 |
+| quotl_compressor.SGP | quotl_compressor | -42.47 | +0.23 |
+| quotl_compressor.SGN | quotl_compressor | -42.47 | +0.23 |
+| L1P | quotl_core | -42.48 | +0.23 |
+| L1N | quotl_core | -42.48 | +0.23 |
+| A1P | quotl_compressor | -42.48 | +0.22 |
+| A1N | quotl_compressor | -42.48 | +0.22 |
+| X2P | quotl_core | -42.48 | +0.22 |
+| X2N | quotl_core | -42.48 | +0.22 |
+| A2P | quotl_core | -42.53 | +0.17 |
+| A2N | quotl_core | -42.53 | +0.17 |
+| quotl_core.K1P | quotl_core | -42.53 | +0.17 |
+| quotl_core.K1N | quotl_core | -42.53 | +0.17 |
+| quotl_expander.AEP | quotl_expander | -42.53 | +0.17 |
+| quotl_expander.AEN | quotl_expander | -42.53 | +0.17 |
+| quotl_core.K2P | quotl_core | -42.54 | +0.16 |
+| quotl_core.K2N | quotl_core | -42.54 | +0.16 |
+| quotl_loop_mirror.SOP | quotl_loop_mirror | -42.54 | +0.16 |
+| quotl_loop_mirror.SON | quotl_loop_mirror | -42.54 | +0.16 |
+| quotl_expander.SCP | quotl_expander | -42.54 | +0.16 |
+| quotl_expander.SCN | quotl_expander | -42.54 | +0.16 |
+| DEP | quotl_expander | -42.54 | +0.16 |
+| DEN | quotl_expander | -42.54 | +0.16 |
+| quotl_compressor.OCP | quotl_compressor | -42.56 | +0.14 |
+| quotl_compressor.OCN | quotl_compressor | -42.56 | +0.14 |
+| quotl_compressor.KCP | quotl_compressor | -42.58 | +0.12 |
+| quotl_compressor.KCN | quotl_compressor | -42.58 | +0.12 |
+| GEP | quotl_core | -42.58 | +0.12 |
+| GEN | quotl_core | -42.58 | +0.12 |
+| quotl_core.C1P | quotl_core | -42.58 | +0.12 |
+| quotl_core.C1N | quotl_core | -42.58 | +0.12 |
+| quotl_compressor.SMP | quotl_compressor | -42.59 | +0.12 |
+| quotl_compressor.SMN | quotl_compressor | -42.59 | +0.12 |
+| quotl_core.C2P | quotl_core | -42.64 | +0.07 |
+| quotl_core.C2N | quotl_core | -42.64 | +0.07 |
+| GAP | quotl_compressor | -42.67 | +0.03 |
+| GAN | quotl_compressor | -42.67 | +0.03 |
+| quotl_expander.N3P | quotl_expander | -42.70 | +0.01 |
+| quotl_expander.N3N | quotl_expander | -42.70 | +0.01 |
+| quotl_compressor.N1P | quotl_compressor | -42.70 | +0.00 |
+| quotl_compressor.N1N | quotl_compressor | -42.70 | +0.00 |
+| quotl_core.S1_2P | quotl_core | -42.70 | +0.00 |
+| quotl_core.S1_2N | quotl_core | -42.70 | +0.00 |
+| quotl_core.S4_2P | quotl_core | -42.70 | +0.00 |
+| quotl_core.S4_2N | quotl_core | -42.70 | +0.00 |
+| OUTP | quotl_expander | -42.70 | +0.00 |
+| OUTN | quotl_expander | -42.70 | +0.00 |
+| quotl_compressor.N2P | quotl_compressor | -42.70 | -0.00 |
+| quotl_compressor.N2N | quotl_compressor | -42.70 | -0.00 |
+| quotl_expander.VLE | quotl_expander | -42.70 | -0.00 |
+| quotl_compressor.VLC | quotl_compressor | -42.70 | -0.00 |
+| quotl_core.S5_2P | quotl_core | -42.70 | -0.00 |
+| quotl_core.S5_2N | quotl_core | -42.70 | -0.00 |
+| quotl_expander.N2P | quotl_expander | -42.70 | -0.00 |
+| quotl_expander.N2N | quotl_expander | -42.70 | -0.00 |
+| quotl_core.XB1 | quotl_core | -42.70 | -0.00 |
+| quotl_core.XB2 | quotl_core | -42.71 | -0.01 |
+| IG | quotl_core | -42.71 | -0.01 |
+| DG | quotl_core | -42.71 | -0.01 |
+| XG | quotl_core | -42.71 | -0.01 |
+| INP | quotl_compressor | -42.72 | -0.01 |
+| INN | quotl_compressor | -42.72 | -0.01 |
+| quotl_compressor.SOP | quotl_compressor | -42.82 | -0.12 |
+| quotl_compressor.SON | quotl_compressor | -42.82 | -0.12 |
+| quotl_expander.N1P | quotl_expander | -42.86 | -0.15 |
+| quotl_expander.N1N | quotl_expander | -42.86 | -0.15 |
+| quotl_expander.SIP | quotl_expander | -42.86 | -0.16 |
+| quotl_expander.SIN | quotl_expander | -42.86 | -0.16 |
+| quotl_loop_mirror.SIP | quotl_loop_mirror | -42.87 | -0.17 |
+| quotl_loop_mirror.SIN | quotl_loop_mirror | -42.87 | -0.17 |
+| quotl_compressor.N3P | quotl_compressor | -42.92 | -0.22 |
+| quotl_compressor.N3N | quotl_compressor | -42.92 | -0.22 |
+| quotl_core.NF | quotl_core | -42.99 | -0.28 |
+| F | quotl_core | -43.07 | -0.36 |
+| CG | quotl_core | -43.10 | -0.40 |
+| quotl_compressor.SG | quotl_compressor | -43.69 | -0.99 |
 
 ## Headroom
 
