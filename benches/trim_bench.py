@@ -30,7 +30,7 @@ END_MARK = "@@quotl_trim_end@@"
 # fallback to a transient operating point voids the run.
 FAILURE = re.compile(
     r"error|no such command|not available|source stepping failed|transient op|singular|timestep too small"
-    r"|not found|could not|unknown",
+    r"|not found|could not|unknown|aborted",
     re.IGNORECASE,
 )
 
@@ -217,7 +217,9 @@ class TrimBench:
     def sweep(self, name):
         path = self.folder / name
         path.unlink(missing_ok=True)
+        # no earlier plot may stand in for a sweep that fails
         self.ngspice.run([
+            "destroy all",
             "ac dec 40 10 100k",
             "let gain = (i(vsensep) - i(vsensen))/2",
             f"wrdata {name} gain",

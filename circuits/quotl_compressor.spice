@@ -23,8 +23,9 @@ xvl VLC VLC VSS VLC sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 p
 cj_vl VLC VDD 1p
 
 * Ig_f pfet mirror, one diode and two copies a side
-* The MIM capacitor of 169 fF (2 fF/um² on 9.2 x 9.2 um) on the diode's
-* cascode node SG gives the mirror a lead that cancels most of the lag of
+* The MIM capacitor of 169 fF of area (2 fF/um² on 9.2 x 9.2 um; 176 fF
+* with the kit's 0.19 fF/um of perimeter, tt) on the diode's cascode node SG
+* gives the mirror a lead that cancels most of the lag of
 * GMC and DC. With the merged core, 144 fF left the compressor's g_f at
 * -2.04° at ff_hot against the 2° budget; 169 fF gives -1.22°, -0.81° and
 * -1.80° at tt, ss_cold and ff_hot at 5.12 kHz, with the worse IMD product

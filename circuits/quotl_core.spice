@@ -24,6 +24,10 @@
 *   - the fold mirror: xnf and xf_1p to xf_2n
 *   - the XS holder xh with its bias stack xha, xhb, xhr
 *
+* C is 10 pF a node, four MIM units of 35.2 x 35.2 um: 2 fF/um² and
+* 0.19 fF/um of perimeter (kit, tt) give 2.505 pF a unit, 10.02 pF a node.
+* Every C node and CG take the same four units in the common-centroid array.
+*
 * Devices whose source is off VSS sit in their own p-well in deep n-well,
 * whose n-well is tied to VDD. The cell is drawn by layout/quotl_core.py, and
 * its wire loads and well junctions come from the extracted netlist.
@@ -153,7 +157,8 @@ xm12_g GEN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * two more copies, so that each compressor X node takes 2·Ig_f
 xm13_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm14_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C_G sink, plain Io on the DAC's nfet line
+* C_G sink, plain Io on the DAC's nfet line: w=16 l=8, the size of the
+* DAC's NIO diode, so it copies Io 1:1 in the same bin
 xs_g CG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc_ga CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_gb CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2

@@ -16,6 +16,10 @@
 
 * reference diodes, Iref into fourteen units and into fifty-six
 * Each diode is one device of m units, so it stays in the unit's own bin.
+* The kit's mismatch model then draws once for the whole diode, with the
+* sigma of one unit rather than of fourteen or fifty-six, which overstates
+* the spread of the DAC's full scale; that error scales every code alike,
+* and the gain trim takes it out.
 xpr NG PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xng NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
 xprq NQ PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -582,11 +582,13 @@ Compressor g_f phase on the merged core
 With the split-sink core and its extraction merged, the compressor's g_f
 lagged V(C_G) by 1.54°, 1.20° and 2.04° at tt, ss_cold and ff_hot at
 5.12 kHz (gpath bench, --samples 0), over the 2° budget at ff_hot. The lead
-capacitor on SG grew from 144 fF (8.5 x 8.5 um) to 169 fF (9.2 x 9.2 um):
-the same bench then gives -1.22°, -0.81° and -1.80°. The IMD did not move
-beyond a few tenths of a dB: the worse product is -41.95 dBc at tt and
--40.54 dBc at ff_hot (imd bench) and -37.09 dBc at ff_hot with the following
-bias (imd_bias bench), against -41.7, -40.5 and -37.1 dBc before.
+capacitor on SG grew from 144 to 169 fF of area capacitance (8.5 and 9.2 um
+squares; 151 and 176 fF with the perimeter term), and the same bench then
+gives -1.22°, -0.81° and -1.80°. The IMD moved by a few tenths of a dB at
+most: the worse product is -41.95 dBc at tt and -40.54 dBc at ff_hot (imd
+bench) and -37.09 dBc at ff_hot with the following bias (imd_bias bench),
+against -41.7, -40.5 and -37.1 dBc from the same benches on the previous
+commits (the tt figure from before the cutoff DAC was re-centred).
 
 Core fault after the split sinks
 --------------------------------

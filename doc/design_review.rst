@@ -45,8 +45,8 @@ Plan review
        phase.
      - serious
      - The expander takes Ig_f straight from the generator. The compressor's
-       Ig_f mirror has a 169 fF lead capacitor on its cascode node. Only
-       Ib − IC passes the fold (V5).
+       Ig_f mirror has a lead capacitor (169 fF of area) on its cascode
+       node. Only Ib − IC passes the fold (V5).
      - gpath bench at the three corners, outside CI (compressor g_f -1.22°, -0.81°, -1.80°, expander g_f -0.74°, -0.69°, -1.00°, IC -1.72°, -1.77°, -1.63° at tt, ss_cold, ff_hot, against 2°)
    * - R3
      - Device mismatch at the plan's areas gives a gain sigma near 4.6 %,

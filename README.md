@@ -66,12 +66,12 @@ the whole macro.
 | Pin | Kind | Range | Bench drive |
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | |
-| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side, pin near 0.7 V at ss, 0 C | current source with 10 GΩ and 0.5 pF |
+| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side, pin near 0.68 V at ss, 0 C (.op, design notes) | current source with 10 GΩ and 0.5 pF |
 | OUTP, OUTN | current into the pin, sunk by the macro | pin at 0.35 V to VDD (see below) | held at 0.6 V through 100 kΩ and 1 pF |
 | IREF | current into the pin | 10 nA at 27 C, proportional to absolute temperature | current source with 10 GΩ and 0.5 pF |
 | IG | current into the pin | g·IREF, g from 1/16 to 1 | as IREF |
-| TRIM[4:0] | static logic, cutoff code | 0 or VDD; code 16 is 8.00 kHz at tt | 1 kΩ |
-| GTRIM[6:0] | static logic, gain code | 0 or VDD; code 39 is 0 dB at tt | 1 kΩ |
+| TRIM[4:0] | static logic, cutoff code | 0 or VDD; code 16 is 8.00 kHz at tt (plots run, ac bench) | 1 kΩ |
+| GTRIM[6:0] | static logic, gain code | 0 or VDD; code 39 is +0.01 dB at tt (signoff run, ac bench) | 1 kΩ |
 
 The input bias must follow g no faster than the generator does: set it to
 10 nA/g_f, where g_f is g through a first-order low-pass at 5.65 kHz. A bias
