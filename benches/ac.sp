@@ -4,11 +4,14 @@ QUOTL differential response at g = 1
 * supply, trim code 16 and gain code 39
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vt4 T4 0 {vdd}
-vt3 T3 0 0
-vt2 T2 0 0
-vt1 T1 0 0
-vt0 T0 0 0
+* trim code as a parameter, so that a run can sweep it
+.param trim_code=16
+.func tbit(n) {floor(trim_code/2**n) - 2*floor(trim_code/2**(n+1))}
+vt4 T4 0 {vdd*tbit(4)}
+vt3 T3 0 {vdd*tbit(3)}
+vt2 T2 0 {vdd*tbit(2)}
+vt1 T1 0 {vdd*tbit(1)}
+vt0 T0 0 {vdd*tbit(0)}
 rt4 T4 TRIM4 1k
 rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
