@@ -78,7 +78,13 @@ def analyse(frequency, magnitude, reference_hz=1000.0):
 
 
 def measure_file(path):
-    return analyse(*read_response(path))
+    frequency, magnitude = read_response(path)
+
+    # name the file in what the analysis refuses
+    try:
+        return analyse(frequency, magnitude)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
 
 
 def main(argv=None):

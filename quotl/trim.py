@@ -195,7 +195,12 @@ def search_both(measure, target=TARGET_HZ, tolerance=TOLERANCE, first_codes=FIRS
 
 def measure_from_sweep_file(path):
     frequency, magnitude = acsweep.read_response(path)
-    return acsweep.cutoff(frequency, magnitude)
+
+    # name the file in what the analysis refuses
+    try:
+        return acsweep.cutoff(frequency, magnitude)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
 
 
 def point_from_sweep_file(path):
