@@ -1,4 +1,4 @@
-QUOTL differential response at g = 1
+QUOTL differential response at g = 1, and the 1 kHz gain over g
 .include ../circuits/quotl.spice
 
 * supply, trim code 16 and gain code 39
@@ -52,6 +52,20 @@ bg 0 IG i = 10n*(temper+273.15)/300.15
 rg IG 0 10g
 cg IG 0 0.5p
 
+* steps of IG and of the input bias for g below 1
+* The steps are plain sources at zero during the sweep at g = 1, so that
+* sweep and its figures match those of a bench without them.
+* The pin table asks for an input bias of 10 nA/g_f, which is 10 nA/g while
+* g stands still. A fixed 10 nA at g = 1/16 would leave the input at a
+* sixteenth of that and the core's states near 2 nA, a point that the pin
+* table rules out, so the gains over g take the following bias.
+* input_bias_follows=0 holds 10 nA at every g instead, as the imd bench does.
+.param input_bias_follows=1
+.csparam bias_follows={input_bias_follows}
+ig_step 0 IG dc 0
+iinp_step 0 INP dc 0
+iinn_step 0 INN dc 0
+
 * outputs held at 0.6 V, current sensed
 vop OUTPS 0 0.6
 rop OUTP OUTPS 100k
@@ -64,8 +78,22 @@ xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GTRIM6 GTRI
 
 .options abstol=1e-15 reltol=1e-4
 .control
+* each .ac keeps its own operating point, so no separate op run is needed
+option keepopinfo
+set g_values = ( 0.0625 0.125 0.25 0.5 0.8 )
+
+* sweep the differential gain (Iop - Ion)/(Ip - In) at g = 1
+ac dec 40 10 100k
+let h = (i(von) - i(vop))/2
+wrdata ac.txt h
+let h_re = real(h[80])
+let h_im = imag(h[80])
+let f_1k = frequency[80]
+set h_text = "$&h_re $&h_im"
+set f_text = "$&f_1k"
+
 * check the operating point
-op
+setplot previous
 let op_c1p_v = v(xdut.xcore.c1p)
 let op_idd_na = -i(vdd)*1e9
 print op_c1p_v op_idd_na
@@ -73,9 +101,37 @@ if op_c1p_v < 0.25 or op_c1p_v > 0.7
   echo ERROR: the operating point failed, C1P is off its bias
 end
 
-* sweep the differential gain (Iop - Ion)/(Ip - In)
-ac dec 40 10 100k
-let h = (i(von) - i(vop))/2
-wrdata ac.txt h
+* first row of the table over g, the sweep's point at 1 kHz
+* g is taken at the pins, net of the current that the 10 GOhm shunts take.
+let g_pin = (@bg[i] - v(ig)/1e10)/(@bref[i] - v(iref)/1e10)
+let out_na = -i(vop)*1e9
+echo g 1 at the pins $&g_pin: C1P $&op_c1p_v V and output $&out_na nA on 10 nA, sweep point at $f_text Hz
+echo 1 $&g_pin $&op_c1p_v $&out_na $h_text > ac_g.txt
+
+* 1 kHz gain at each g below 1, one operating point each
+foreach g_now $g_values
+  let ig_step = ($g_now - 1)*@bref[i]
+  let bias_step = (1/$g_now - 1)*10n*bias_follows
+  alter ig_step dc = $&ig_step
+  alter iinp_step dc = $&bias_step
+  alter iinn_step dc = $&bias_step
+  ac lin 1 1k 1k
+  let h = (i(von) - i(vop))/2
+  let h_re = real(h)
+  let h_im = imag(h)
+  set h_text = "$&h_re $&h_im"
+
+  * a failed operating point leaves C1P near ground and the outputs unbiased
+  setplot previous
+  let c1p_v = v(xdut.xcore.c1p)
+  let g_pin = (@bg[i] + @ig_step[dc] - v(ig)/1e10)/(@bref[i] - v(iref)/1e10)
+  let bias_na = (10n + @iinp_step[dc])*1e9
+  let out_na = -i(vop)*1e9
+  echo g $g_now at the pins $&g_pin: C1P $&c1p_v V and output $&out_na nA on $&bias_na nA
+  if c1p_v < 0.15 or c1p_v > 0.7 or out_na < 0.5*bias_na or out_na > 2*bias_na
+    echo ERROR: the operating point at g = $g_now failed
+  end
+  echo $g_now $&g_pin $&c1p_v $&out_na $h_text >> ac_g.txt
+end
 .endc
 .end

@@ -601,3 +601,150 @@ gate of the fold copy xf_1p to NIO in the schematic and in the drawing
 (layout/quotl_core.py), and its [[fault]] entry builds the layout with the
 patch before the benches run. On a copy of the project the imd bench at tt
 then gave -28.8 dBc, which fails imd_typical.
+
+Gain against g
+--------------
+
+The macro's gain should not depend on g once g stands still, yet the gstep
+bench settles 1.68 to 1.80 dB higher at g = 1 than at g = 1/16. The ac bench
+now measures the 1 kHz gain at g = 1/16, 1/8, 1/4, 1/2 and 0.8 beside its
+sweep at g = 1, prints them (gain_1k_g16_db and so on) with the slope
+against ln g at 0.8 (gain_slope_g0p8_db, a parabola through 0.5, 0.8 and 1),
+and writes them with g at the pins to ac_gain.txt in its run folder. The
+input bias follows 10 nA/g as the pin table asks, and input_bias_follows=0
+holds it at 10 nA as the imd bench does. One `signoff sim` of the ac bench at
+each corner (--samples 0, extracted core, gain code 39), with and without
+input_bias_follows=0, gave:
+
+=======  =======  =======  =======  ===========  ===========  ===========
+g        tt       ss_cold  ff_hot   tt, 10 nA    ss_cold,     ff_hot,
+                                                 10 nA        10 nA
+=======  =======  =======  =======  ===========  ===========  ===========
+1/16     -1.21    -1.34    -1.39    -0.29        -0.43        -0.72
+1/8      -0.90    -0.96    -1.07    -0.02        -0.10        -0.28
+1/4      -0.45    -0.51    -0.56    +0.10        +0.03        -0.09
+1/2      -0.18    -0.23    -0.24    +0.10        +0.03        -0.04
+0.8      -0.05    -0.10    -0.10    +0.04        -0.02        -0.04
+1        +0.01    -0.05    -0.06    +0.01        -0.05        -0.06
+slope    +0.26    +0.26    +0.22    -0.14        -0.12        -0.05
+=======  =======  =======  =======  ===========  ===========  ===========
+
+Gains are in dB at 1 kHz, and the slope is in dB per unit of ln g at 0.8.
+The gstep bench runs its tone at 5.6 kHz, where the following bias gives
+1.62, 1.74 and 1.69 dB between g = 1 and 1/16 at tt, ss_cold and ff_hot
+(block runs below). About 1.2 dB of the step's difference is therefore
+static and 0.4 dB is extra roll-off at low g, from nodes whose current
+scales with g, such as the compressor's DC node at 2·Ig_f.
+
+The split comes from block runs outside CI on the ac bench's circuit with
+the schematic core, which gives the extracted core's gains within 0.01 dB at
+tt. Zero-volt sources probed the compressor's output into A1, the feedback
+copies, the A sinks and D sources, the loop mirror, the copy of I2 into the
+expander and both E-node sinks, and an .ac from 10 Hz to 10 kHz kept its own
+operating point at g = 1/16, 1/4, 0.7, 0.8, 0.9 and 1 under both bias rules.
+Each block is taken against its ideal law with g_f read as the generator's
+output into GMC over the IREF diode's current, so that g_f cancels between
+the compressor and the expander. Within a translinear loop whose other two
+devices carry fixed currents, the small-signal gain is the DC current ratio
+of its output and input devices times the ratio of their gm·UT/I, and the
+rest is listed as other. The rows multiply out to the measured gain at 10 Hz
+(tt):
+
+=================================================  =========  =========  =========  =========
+Term                                               10 nA/g,   10 nA/g,   10 nA,     10 nA,
+                                                   1/16       slope      1/16       slope
+=================================================  =========  =========  =========  =========
+compressor against 3·g_f                           +2.11      -0.12      +0.37      -0.15
+  M4 to M1 DC ratio against the loop's law         +1.53      -0.07      +0.13      -0.02
+  gm·UT/I of M4 over that of M1                    +0.71      -0.23      +0.38      -0.21
+  M3 over M2 (Ig_f over Iref at the X node)        -0.36      +0.23      -0.13      +0.10
+  other                                            +0.23      -0.05      -0.02      -0.03
+core, I2 over I*                                   -0.17      +0.03      +0.15      -0.19
+expander against (2/3)·x/g_f                       -3.13      +0.35      -0.85      +0.20
+  M4 to M1 DC ratio against the loop's law         -0.89      -0.02      -0.05      +0.02
+  gm·UT/I of M4 over that of M1                    -0.59      +0.23      -0.46      +0.23
+  M3 over M2 (x·Iref over 1.5·Ig_f at the E node)  -1.65      +0.14      +0.11      -0.10
+  other                                            -0.00      +0.01      -0.46      +0.05
+macro at 10 Hz                                     -1.20      +0.26      -0.33      -0.14
+=================================================  =========  =========  =========  =========
+
+Values are in dB against g = 1, and slopes in dB per unit of ln g from the
+runs at 0.7 and 0.9. The same runs at the three corners give these slopes at
+0.8:
+
+=====================  ==========  =====  ========  =====
+Corner and bias        Compressor  Core   Expander  Macro
+=====================  ==========  =====  ========  =====
+tt, 10 nA/g            -0.12       +0.03  +0.35     +0.25
+ss_cold, 10 nA/g       -0.17       +0.03  +0.39     +0.25
+ff_hot, 10 nA/g        -0.10       +0.03  +0.31     +0.23
+tt, 10 nA              -0.15       -0.19  +0.20     -0.14
+ss_cold, 10 nA         -0.18       -0.19  +0.25     -0.11
+ff_hot, 10 nA          -0.09       -0.20  +0.26     -0.03
+=====================  ==========  =====  ========  =====
+
+The terms have four causes.
+
+* The gain DAC's sink at the E node. With the following bias the core's
+  states no longer scale with g, so E sits n·UT·ln(I2/1.5·Ig_f) above VLE
+  and rises from 0.196 to 0.354 V between g = 1 and 1/16 (tt). The sink
+  (w=4 l=8, 2·x·Iref) then takes 0.38 nA more than its source gives, a VA of
+  about 8 V, and all of it flows in M2, which should carry 3·Ig_f = 2.3 nA.
+  The expander divides by a g_f 16 % too high. With that sink replaced by an
+  ideal copy of its diode's current on a copy of the circuits, the 1 kHz
+  gain at g = 1/16 is +0.19 dB instead of -1.21 dB against g = 1, and the
+  slope at 0.8 is +0.16 instead of +0.25 dB. The compressor's X node sees
+  the same effect through its four Iref sinks, weaker because M2 there
+  carries 4·Iref.
+* The input and output devices leave weak inversion. The compressor's M1
+  carries the pin current alone, 160 nA at g = 1/16 on w=8 l=4, where its
+  gm·UT/I is 0.601 against 0.659 at 10 nA, so I* reaches 46 nA where g_f
+  asks for 39 nA. The expander's M4 at 140 nA errs the other way, and the two
+  leave +0.76 dB between them. A w=8 cascode on M1, which gives it more than
+  the 80 mV of VDS that the w=2 cascode leaves, made the gain at 1/16 worse
+  (-1.95 dB), because that VDS offsets part of the error.
+* The drains of the core's output devices. M4 of integrator 1 and M5 of
+  integrator 2 sit one cascode VGS under XB2 while their diodes M1 sit one
+  VGS above ground, so their VDS part by about 2·n·UT per unit of ln of the
+  state current, and the nfet's VA of 5 V turns that into 1.5 to 2.7 % of
+  ratio. With the fixed bias the states follow g: at g = 1/16 M4 of
+  integrator 1 sees 0.508 V against 0.320 V on its diode and carries 6.5 %
+  more. Holding both drains at their A nodes with ideal sources on a copy
+  takes the core's slope at 0.8 from -0.19 to -0.05 dB and the macro's from
+  -0.14 to 0.00 dB.
+* n that differs between devices. gm·UT/I of the compressor's M4 rises from
+  0.656 at 10 nA to 0.686 at 0.84 nA, so the compressor's slope term is
+  -0.21 dB, but the expander's M1 and M4 run at nearly the currents of the
+  compressor's M4 and M1 and cancel it within 0.03 dB under either bias.
+
+The generator's own output runs 30 % above g at g = 1/16 (g_f 0.080 at tt),
+because its A sink, whose drain is the IG pin at 0.30 V instead of 0.40 V,
+takes 0.18 nA less. That error scales the compressor and the expander alike
+and leaves the macro's gain alone, but the compressor's gain stands 2.8 dB
+above 3·g at g = 1/16, against 0.2 dB at g = 1 (10 nA bias, tt).
+
+One practical change was tried on a copy: the gain DAC's sinks and their
+diode each as two w=4 l=8 devices in series. The gain at g = 1/16 is then
+-0.65 dB (tt, following bias), the slope at 0.8 +0.21 dB, and the gain at
+g = 1 moves +0.02 dB, which the gain trim absorbs. The imd benches were not
+run on it, and circuits/ is unchanged.
+
+With g moving as on the imd bench, ln g swings by ±0.2 at 5.12 kHz, and a
+block whose gain has slope S modulates the 5.6 kHz tone by m = 0.2·S·ln10/20.
+Each product is m/2 of the carrier where the error sits after the filter,
+in the expander. In the compressor, before the filter, the sum product is
+weighted by the filter's response at 10.72 kHz over that at 5.6 kHz, 0.54
+(-5.3 dB, -50 degrees), and the difference product by its response at
+480 Hz over that at 5.6 kHz, 1.11 (+0.9 dB, +58 degrees). With the 10 nA
+bias of the imd bench, the slopes of the table above give a sum product of
+-61 dBc and a difference product of -55 dBc at tt, -61 and -54 dBc at
+ss_cold and -66 and -60 dBc at ff_hot, with the core's share counted at its
+output. Counted at its input, the core's share raises them to -53 to
+-55 dBc and -48 to -50 dBc over the corners. With the following bias the
+expander's +0.35 dB dominates and sits after the filter, so the sum product
+is not attenuated and both products are about -48 dBc at tt, -47 dBc at
+ss_cold and -49 dBc at ff_hot. These lie 6 to 13 dB under the products that
+the imd and imd_bias benches measure (-41.95 dBc at tt and -37.09 dBc at
+ff_hot, earlier entries). At 5.6 kHz itself the gain's slope is -0.33 dB at
+tt with 10 nA, more than twice the static slope, and that part belongs to
+the poles that move with g.

@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -10,6 +11,13 @@ from quotl import DataError, check_finite, check_increasing, print_figures, read
 
 HALF_POWER_DB = 10 * math.log10(2)
 MIN_POINTS = 5
+
+# table over g that the ac bench writes beside its sweep
+OVER_G_FILE = "ac_g.txt"
+OVER_G_COLUMNS = ("g", "g at the pins", "C1P", "output bias", "re", "im")
+GAIN_TABLE_FILE = "ac_gain.txt"
+SLOPE_G = 0.8
+MATCH_DB = 1e-3
 
 
 def read_response(path):
@@ -81,15 +89,92 @@ def measure_file(path):
     return analyse(*read_response(path))
 
 
+def read_gain_over_g(path):
+    table = read_table(path, min_rows=2)
+    if table.shape[1] != len(OVER_G_COLUMNS):
+        raise DataError(f"{path}: {table.shape[1]} columns, expected {len(OVER_G_COLUMNS)} "
+                        f"({', '.join(OVER_G_COLUMNS)})")
+    g, g_pin, _, _, real, imaginary = table.T
+
+    if np.any(g <= 0) or np.any(g > 1) or np.any(g_pin <= 0):
+        raise DataError(f"{path}: g must lie above 0 and at most 1")
+    if len(np.unique(g)) != len(g):
+        raise DataError(f"{path}: a value of g appears twice")
+    if not np.any(g == 1):
+        raise DataError(f"{path}: no row at g = 1")
+    magnitude = np.hypot(real, imaginary)
+    if np.any(magnitude <= 0):
+        raise DataError(f"{path}: zero gain")
+
+    order = np.argsort(g)
+    return g[order], g_pin[order], 20 * np.log10(magnitude[order])
+
+
+def g_tag(g):
+    inverse = 1 / g
+    if abs(inverse - round(inverse)) < 1e-9 and round(inverse) > 1:
+        return f"g{round(inverse)}"
+    return "g" + f"{g:g}".replace(".", "p")
+
+
+def slope_at(log_g, gain_db, target):
+    # derivative of the parabola through the three points nearest the target
+    if len(log_g) < 3:
+        raise DataError("a slope needs gains at three values of g")
+    nearest = np.sort(np.argsort(np.abs(log_g - target))[:3])
+    x, y = log_g[nearest], gain_db[nearest]
+    if not x[0] <= target <= x[2]:
+        raise DataError(f"g = {math.exp(target):g} lies outside the three points {np.exp(x)}")
+    a, b, _ = np.polyfit(x, y, 2)
+    return float(2 * a * target + b)
+
+
+def analyse_over_g(g, gain_db, sweep_gain_db=None):
+    if sweep_gain_db is not None:
+        at_one = float(gain_db[g == 1][0])
+        if abs(at_one - sweep_gain_db) > MATCH_DB:
+            raise DataError(f"the table's gain at g = 1 ({at_one:.6g} dB) differs from the sweep's "
+                            f"({sweep_gain_db:.6g} dB), so the two files come from different runs")
+
+    figures = {f"gain_1k_{g_tag(value)}_db": float(gain) for value, gain in zip(g, gain_db) if value != 1}
+    if np.any(np.isclose(g, SLOPE_G)):
+        figures[f"gain_slope_{g_tag(SLOPE_G)}_db"] = slope_at(np.log(g), gain_db, math.log(SLOPE_G))
+    return figures
+
+
+def write_gain_table(path, g, gain_db):
+    with open(path, "w") as handle:
+        handle.write("# g gain_1k_db\n")
+        for value, gain in zip(g, gain_db):
+            handle.write(f"{value:.6g} {gain:.6f}\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quotl.acsweep",
-                                     description="gain and cutoff from an ngspice wrdata .ac sweep")
+                                     description="gain and cutoff from an ngspice wrdata .ac sweep, "
+                                                 "and the 1 kHz gain over g from the table beside it")
     parser.add_argument("file", metavar="FILE")
+    parser.add_argument("--over-g", metavar="TABLE",
+                        help=f"1 kHz gain over g, as the ac bench writes it (default: {OVER_G_FILE} beside FILE)")
+    parser.add_argument("--write", metavar="TABLE",
+                        help=f"g and gain in dB for plots (default: {GAIN_TABLE_FILE} beside FILE)")
     arguments = parser.parse_args(argv)
+    folder = Path(arguments.file).parent
+    over_g = Path(arguments.over_g) if arguments.over_g else folder / OVER_G_FILE
+    table = Path(arguments.write) if arguments.write else folder / GAIN_TABLE_FILE
 
     try:
         print(f"acsweep: reading {arguments.file}", flush=True)
-        print_figures(measure_file(arguments.file))
+        figures = measure_file(arguments.file)
+        print(f"acsweep: reading {over_g}", flush=True)
+        g, g_pin, gain_db = read_gain_over_g(over_g)
+        figures.update(analyse_over_g(g, gain_db, figures["gain_1k_db"]))
+
+        # the plotted point at g = 1 is the row's own figure, not its rounded copy
+        gain_db[g == 1] = figures["gain_1k_db"]
+        write_gain_table(table, g_pin, gain_db)
+        print(f"acsweep: wrote {table}", flush=True)
+        print_figures(figures)
     except (OSError, DataError) as error:
         print(f"acsweep: error: {error}", file=sys.stderr)
         return 1

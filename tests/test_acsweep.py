@@ -1,12 +1,16 @@
 # AC sweep measurement tests
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from quotl import DataError
 from quotl import acsweep
+
+CASES = Path(__file__).parent / "cases"
+G_VALUES = (0.0625, 0.125, 0.25, 0.5, 0.8, 1.0)
 
 
 def log_grid(start=12.0, stop=100e3, per_decade=40):
@@ -128,10 +132,133 @@ def test_missing_file(tmp_path):
         acsweep.measure_file(tmp_path / "absent.txt")
 
 
+# Gain over g
+
+def gain_law_db(g):
+    return 0.01 + 0.3 * math.log(g) + 0.05 * math.log(g) ** 2
+
+
+def write_over_g(path, gain_at_one, g_values=G_VALUES, law=gain_law_db):
+    # columns as the ac bench writes them: g, g at the pins, C1P, output bias, re, im
+    with open(path, "w") as handle:
+        for g in g_values:
+            magnitude = gain_at_one if g == 1 else 10 ** (law(g) / 20)
+            phase = -0.2 - 0.01 / g
+            handle.write(f"{g:g} {0.97 * g:.6g} 0.42 {10 / g:.6g} "
+                         f"{magnitude * math.cos(phase):.6g} {magnitude * math.sin(phase):.6g}\n")
+    return path
+
+
+def bench_folder(tmp_path):
+    frequency = log_grid(start=10.0)
+    response = second_order(frequency, 8000.0, 10 ** (gain_law_db(1.0) / 20))
+    sweep = write_complex(tmp_path / "ac.txt", frequency, response)
+    write_over_g(tmp_path / "ac_g.txt", abs(response[80]))
+    return sweep
+
+
+def test_gains_over_g(tmp_path):
+    path = write_over_g(tmp_path / "ac_g.txt", 10 ** (gain_law_db(1.0) / 20))
+    g, g_pin, gain_db = acsweep.read_gain_over_g(path)
+    assert list(g) == sorted(G_VALUES)
+    assert g_pin == pytest.approx(0.97 * g, rel=1e-5)
+    figures = acsweep.analyse_over_g(g, gain_db)
+
+    assert figures["gain_1k_g16_db"] == pytest.approx(gain_law_db(1 / 16), abs=1e-4)
+    assert figures["gain_1k_g4_db"] == pytest.approx(gain_law_db(0.25), abs=1e-4)
+    assert figures["gain_1k_g0p8_db"] == pytest.approx(gain_law_db(0.8), abs=1e-4)
+    assert "gain_1k_g1_db" not in figures
+
+    # the parabola through 0.5, 0.8 and 1 is exact for a law quadratic in ln g
+    exact_slope = 0.3 + 2 * 0.05 * math.log(0.8)
+    assert figures["gain_slope_g0p8_db"] == pytest.approx(exact_slope, abs=1e-3)
+
+
+def test_g_tags():
+    assert [acsweep.g_tag(g) for g in G_VALUES[:-1]] == ["g16", "g8", "g4", "g2", "g0p8"]
+
+
+def test_recorded_table_over_g():
+    g, _, gain_db = acsweep.read_gain_over_g(CASES / "ac_over_g_tt.txt")
+    figures = acsweep.analyse_over_g(g, gain_db)
+    assert len(g) == 6
+    assert figures["gain_1k_g16_db"] < figures["gain_1k_g4_db"] < figures["gain_1k_g0p8_db"]
+
+
 def test_command_line(tmp_path, capsys):
-    frequency = log_grid()
-    path = write_complex(tmp_path / "ac.txt", frequency, second_order(frequency, 8000.0, 1.0))
-    assert acsweep.main([str(path)]) == 0
+    sweep = bench_folder(tmp_path)
+    assert acsweep.main([str(sweep)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["fc_khz"]) == pytest.approx(8.0, rel=0.002)
+    assert float(printed["gain_1k_g16_db"]) == pytest.approx(gain_law_db(1 / 16), abs=1e-4)
+
+    # the table for plots, one row a g with g at the pins and the g = 1 row from the sweep
+    lines = (tmp_path / "ac_gain.txt").read_text().splitlines()
+    assert lines[0] == "# g gain_1k_db"
+    rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    assert rows.shape == (6, 2)
+    assert rows[:, 0] == pytest.approx(0.97 * np.array(G_VALUES), rel=1e-5)
+    assert rows[-1, 1] == pytest.approx(float(printed["gain_1k_db"]), abs=1e-6)
+
     assert acsweep.main([str(tmp_path / "absent.txt")]) != 0
+
+
+# Tables over g that must fail
+
+def test_missing_table_over_g(tmp_path):
+    sweep = bench_folder(tmp_path)
+    (tmp_path / "ac_g.txt").unlink()
+    assert acsweep.main([str(sweep)]) != 0
+    assert not (tmp_path / "ac_gain.txt").exists()
+    with pytest.raises(FileNotFoundError):
+        acsweep.read_gain_over_g(tmp_path / "ac_g.txt")
+
+
+def test_garbled_table_over_g():
+    with pytest.raises(DataError, match=":4:"):
+        acsweep.read_gain_over_g(CASES / "ac_over_g_garbled.txt")
+
+
+def test_truncated_table_over_g():
+    with pytest.raises(DataError, match="columns"):
+        acsweep.read_gain_over_g(CASES / "ac_over_g_truncated.txt")
+
+
+def test_garbled_table_fails_the_command(tmp_path, capsys):
+    sweep = bench_folder(tmp_path)
+    (tmp_path / "ac_g.txt").write_text((CASES / "ac_over_g_garbled.txt").read_text())
+    assert acsweep.main([str(sweep)]) != 0
+    assert "ac_g.txt:4:" in capsys.readouterr().err
+
+
+def test_table_without_g_one(tmp_path):
+    path = write_over_g(tmp_path / "ac_g.txt", 1.0, g_values=G_VALUES[:-1])
+    with pytest.raises(DataError, match="no row at g = 1"):
+        acsweep.read_gain_over_g(path)
+
+
+def test_repeated_g(tmp_path):
+    path = write_over_g(tmp_path / "ac_g.txt", 1.0, g_values=(0.25, 0.25, 1.0))
+    with pytest.raises(DataError, match="twice"):
+        acsweep.read_gain_over_g(path)
+
+
+def test_g_out_of_range(tmp_path):
+    path = write_over_g(tmp_path / "ac_g.txt", 1.0, g_values=(0.5, 1.0, 2.0))
+    with pytest.raises(DataError, match="at most 1"):
+        acsweep.read_gain_over_g(path)
+
+
+def test_table_from_another_run(tmp_path):
+    sweep = bench_folder(tmp_path)
+    write_over_g(tmp_path / "ac_g.txt", 0.9)
+    assert acsweep.main([str(sweep)]) != 0
+    g, _, gain_db = acsweep.read_gain_over_g(tmp_path / "ac_g.txt")
+    with pytest.raises(DataError, match="different runs"):
+        acsweep.analyse_over_g(g, gain_db, sweep_gain_db=gain_law_db(1.0))
+
+
+def test_slope_needs_bracketing_points():
+    log_g = np.log(np.array([0.0625, 0.125, 0.25, 1.0]))
+    with pytest.raises(DataError, match="outside"):
+        acsweep.slope_at(log_g[:3], np.zeros(3), math.log(0.8))
