@@ -6,7 +6,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout layout-png core-load signoff tables reference plots gstep sensitivity crossings clean
+.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep sensitivity crossings clean
 
 # imd bench at tt, figures printed
 sim: layout
@@ -65,11 +65,14 @@ crossings: layout
 		--samples 0 -j 2 --out build/crossings_gain 2>&1 | tee build/crossings_gain.log || status=1; \
 	exit $$status
 
-# README curves from the ac and imd benches at tt
-plots: layout
-	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt
-	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt
-	$(PYTHON) scripts/plots.py
+# datasheet curves from the ac, imd and noise benches at tt, and the layout picture
+datasheet-plots: layout-png
+	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt --samples 0 --at trim_code=0,8,16,24,31 \
+		-j 2 --out build/plots/ac
+	$(SIGNOFF) sim signoff/quotl.toml imd noise --corner tt --samples 0 -j 2 --out build/plots/tt
+	$(PYTHON) scripts/plots.py --runs build/plots --out doc
+
+plots: datasheet-plots
 
 clean:
 	rm -rf build .pytest_cache
