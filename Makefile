@@ -70,6 +70,7 @@ datasheet-plots: layout-png
 	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt --samples 0 --at trim_code=0,8,16,24,31 \
 		-j 2 --out build/plots/ac
 	$(SIGNOFF) sim signoff/quotl.toml imd noise --corner tt --samples 0 -j 2 --out build/plots/tt
+	$(SIGNOFF) sim signoff/quotl.toml model --corner tt --samples 0 --out build/plots/model
 	$(PYTHON) scripts/plots.py --runs build/plots --out doc
 
 plots: datasheet-plots

@@ -748,3 +748,72 @@ the imd and imd_bias benches measure (-41.95 dBc at tt and -37.09 dBc at
 ff_hot, earlier entries). At 5.6 kHz itself the gain's slope is -0.33 dB at
 tt with 10 nA, more than twice the static slope, and that part belongs to
 the poles that move with g.
+
+Behavioural model and its parameters
+------------------------------------
+
+quotl/model.py integrates the companded state equations of both sides: the
+generator's pole on g, the compressor, both lossy integrators with their
+compensation term, the loop mirror and the expander, each g path as a gain
+and a delay against V(C_G), and every diode node whose lag the block runs
+can see as a charge Q = Cx·n·UT whose pole I/Q follows its current. The
+model bench takes the parameters from ngspice block runs at the corner being
+judged and runs the transistor imd bench beside them.
+
+The products at the output are what is left of two modulations of about
+-23 dBc, the one that the compressor and the core put on the tone and the
+one that the expander takes off again. A 1 % or 1 degree error in either
+moves the residue by 1 to 2 dB, so the way the g paths are measured decides
+the agreement. Four ways were tried at tt on the circuits of 2ccd025, each
+against the transistor imd bench (-41.95 dBc at 480 Hz, -49.65 dBc at
+10.72 kHz) and against the sidebands of a transient of the same bench with
+current probes at A1, L1, A2 and X2 (side P, outside CI):
+
+=============================================================  =========  =========
+Parameters                                                     480 Hz     10.72 kHz
+=============================================================  =========  =========
+g paths per side at the 10 nA bias, no nodes                   -41.8 dBc  -41.0 dBc
+the same with the input, compressor, A1, loop, A2 and          -40.1 dBc  -53.0 dBc
+expander nodes
+g paths on a differential offset of ±0.5 nA, with nodes        -52.2 dBc  -44.2 dBc
+g paths at 5, 10 and 15 nA per side, split into a part that    -46.9 dBc  -58.6 dBc
+scales with the signal and one that does not, no nodes
+=============================================================  =========  =========
+
+Without nodes the compressor's sidebands at A1 came out symmetric (+55.3 and
+-55.3 degrees against the tone), where the transistors give +54.7 and -51.5
+degrees. The output node of the compressor and the node of the expander's
+input mirror, whose poles follow g, make that asymmetry, and with them the
+sidebands at A1, L1, A2 and X2 agree with the probed transient within 0.4 dB
+and 1.5 degrees. The differential offset measures what a small differential
+signal sees, and a transient with ±2.5 nA of differential DC and g moving
+confirmed its figure at the output (0.0233 against 0.0231 of the modulation,
+-122.4 against -123.5 degrees from V(C_G)), yet it puts the worse product on
+the wrong side, since the tone swings each side from 5 to 15 nA, where the
+g paths of the compressor and the core change by 2 to 4 %. The model keeps
+the second row: g paths per side at the bias, and the six nodes. Its
+products stay 1.6 to 2.1 dB above the transistors' on the difference
+product at the three corners (model bench, --samples 0, on this commit's
+circuits), so it errs on the pessimistic side.
+
+Two of the nodes are split by g: the signal .ac at g = 0.8 and 0.4 gives
+each block's lag at 5.6 kHz, and the part that grows as atan(2x) from
+atan(x) belongs to a node on a g-scaled current, the rest to a fixed pole.
+At tt the compressor's 2.62 degrees beyond its input node split into 1.47
+degrees that follow g and 1.15 that do not, and the expander's 3.27 degrees
+into 1.84 and 1.43. The A nodes come from their admittance at 100 to
+300 kHz, about 115 fF on A1 and 167 fF on A2 with the D nodes that follow
+them.
+
+The static gain against g enters the model as the integrators' losses
+static1 and static2 and the DC exponents of the compressor and the expander,
+and is printed as static_gain_db_per_octave from a differential .ac at
+10 Hz. Its causes are those of the entry above (the gain DAC's sink at the
+E node, the input and output devices leaving weak inversion, the drains of
+the core's output devices). The model does not hold the generator's own
+offset at g = 1/16, which scales the compressor and the expander alike.
+
+The model fault ties two of C_G's four units to VSS in the schematic and the
+drawing. On a copy of the project the model bench at tt then gave IC gains
+of 0.48 and 0.50 against 0.94 and 0.95, and the model's worse product moved
+from -40.2 to -25.7 dBc, with the transistors at -26.0 dBc.

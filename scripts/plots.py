@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from quotl import DataError, acsweep, check_finite, imd, noise  # noqa: E402
+from quotl import DataError, acsweep, check_finite, imd, model, noise  # noqa: E402
 
 CORNER = "tt"
 TRIM_CODES = (0, 8, 16, 24, 31)
@@ -262,6 +262,73 @@ def gain_figure(path, folder):
     return finish(figure, "ac", folder)
 
 
+def model_parameters(runs):
+    return model.read_parameters(Path(runs) / "model/spec/model" / CORNER / "parameters.json")
+
+
+def model_note(figure):
+    note = f"made by scripts/plots.py ({COMMAND}) from the behavioural model, its parameters from the model bench at {CORNER}"
+    figure.text(0.01, 0.01, note, fontsize=7, color="gray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return figure
+
+
+def model_products(parameters, drive):
+    print(f"plots: model at g {drive.g_mean:g}, depth {drive.depth:g}, {drive.modulation_hz:g} Hz", flush=True)
+    figures = model.intermodulation(parameters, drive)
+    return figures["imd_diff_dbc"], figures["imd_sum_dbc"]
+
+
+def draw_model_modulation(runs):
+    parameters = model_parameters(runs)
+
+    # modulation frequencies on the 160 Hz grid of the imd window
+    frequencies = [640, 1280, 2560, 3840, 5120, 6400, 7680]
+    by_frequency = [model_products(parameters, model.imd_drive(modulation_hz=f)) for f in frequencies]
+    depths = [0.05, 0.1, 0.2, 0.3, 0.4]
+    by_depth = [model_products(parameters, model.imd_drive(depth=d)) for d in depths]
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    for axis, x, products, label in ((left, np.array(frequencies) / 1e3, by_frequency, "modulation frequency (kHz)"),
+                                     (right, np.array(depths) * 100, by_depth, "modulation depth (%)")):
+        difference, upper = np.array(products).T
+        axis.plot(x, difference, "o-", color="tab:red", markersize=4, label="difference product")
+        axis.plot(x, upper, "s-", color="tab:orange", markersize=4, label="sum product")
+        axis.axhline(-36, color="gray", linestyle=":")
+        axis.set_xlabel(label)
+        axis.grid(True, alpha=0.3)
+    left.set_ylabel("level re tone (dBc)")
+    left.set_title("depth 20 %", fontsize=9)
+    right.set_title("at 5.12 kHz", fontsize=9)
+    right.legend(fontsize=8, loc="lower right")
+    figure.suptitle("Model IMD, 5.6 kHz tone, g = 0.8 (1 + depth sin)", fontsize=10)
+    return model_note(figure)
+
+
+def draw_model_g(runs):
+    parameters = model_parameters(runs)
+    means = [1 / 16, 1 / 8, 1 / 4, 1 / 2, 0.8, 1.0]
+
+    # bias and tone follow 10 nA/g and 5 nA/g, as the pin table prescribes
+    products = [model_products(parameters, model.Drive(bias_a=10e-9 / g, tone_a=5e-9 / g, tone_hz=model.TONE_HZ,
+                                                       g_mean=g, depth=0.2)) for g in means]
+    difference, upper = np.array(products).T
+
+    figure, axis = new_figure()
+    axis.plot(means, difference, "o-", color="tab:red", markersize=4, label="difference product")
+    axis.plot(means, upper, "s-", color="tab:orange", markersize=4, label="sum product")
+    axis.axhline(-36, color="gray", linestyle=":")
+    axis.set_xscale("log", base=2)
+    axis.set_xticks(means, [g_label(value) for value in means])
+    axis.minorticks_off()
+    axis.set_xlabel("mean of g (log scale)")
+    axis.set_ylabel("level re tone (dBc)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.set_title("Model IMD against the mean of g, depth 20 % at 5.12 kHz, input 10 nA/g", fontsize=10)
+    return model_note(figure)
+
+
 # one entry a picture, drawn in this order
 PLOTS = [
     ("ac_response.png", draw_response),
@@ -269,6 +336,8 @@ PLOTS = [
     ("imd_spectrum.png", draw_imd),
     ("noise_spectrum.png", draw_noise),
     ("gain_g.png", draw_gain),
+    ("imd_model_modulation.png", draw_model_modulation),
+    ("imd_model_g.png", draw_model_g),
 ]
 
 

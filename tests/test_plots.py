@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quotl import DataError
+from quotl import DataError, model
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -47,7 +47,18 @@ def fill_runs(root, gain=True, codes=plots.TRIM_CODES):
         shutil.copy(cells, plots.bench_folder(root, bench) / "cells.spice")
     imd_transient(plots.bench_folder(root, "imd") / "imd.txt")
     shutil.copy(CASES / "plots_noise.txt", plots.bench_folder(root, "noise") / "noise.txt")
+    folder = root / "model/spec/model" / plots.CORNER
+    folder.mkdir(parents=True)
+    model.write_parameters(model.ideal(), folder / "parameters.json")
     return root
+
+
+@pytest.fixture(autouse=True)
+def quick_model(monkeypatch):
+    # stand the model's products in with a fixed pair, since each run of the state equations takes seconds
+    def products(parameters, drive):
+        return {"imd_diff_dbc": -40.0 - drive.depth, "imd_sum_dbc": -50.0, "imd_worst_dbc": -40.0}
+    monkeypatch.setattr(plots.model, "intermodulation", products)
 
 
 # Trim runs
@@ -238,3 +249,13 @@ def test_missing_gain_fails_after_the_others(tmp_path, capsys):
     assert drawn == sorted(name for name, _ in plots.PLOTS if name != "gain_g.png")
     error = capsys.readouterr().err
     assert "gain_g.png not drawn" in error and "ac_gain.txt" in error
+
+
+def test_model_curves_need_the_parameters(tmp_path, capsys):
+    runs = fill_runs(tmp_path / "runs")
+    (runs / "model/spec/model" / plots.CORNER / "parameters.json").unlink()
+    out = tmp_path / "doc"
+    out.mkdir()
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "imd_model_modulation.png not drawn" in error and "parameters.json" in error
