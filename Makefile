@@ -6,7 +6,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep sensitivity crossings clean
+.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep overload sensitivity crossings clean
 
 # imd bench at tt, figures printed
 sim: layout
@@ -54,6 +54,10 @@ gstep: layout
 # change of the worse IMD product with 50 fF at each node, over an hour (83 nodes, two at a time)
 sensitivity:
 	$(PYTHON) scripts/imd_sensitivity.py --jobs 2
+
+# input overload above its bias at the three corners, recorded outside CI
+overload: layout
+	$(SIGNOFF) sim signoff/quotl.toml overload --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/overload
 
 # ac, noise and imd at the crossings of process, supply and temperature, and imd at both
 # ends of the gain code, recorded outside CI

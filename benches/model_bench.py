@@ -2,8 +2,6 @@
 # Model bench
 
 import json
-import math
-import os
 import re
 import subprocess
 import sys
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from quotl import DataError, acsweep, imd, model, noise, print_figures, read_table  # noqa: E402
+from quotl.bench import BenchError, environment, top_subcircuit  # noqa: E402
 
 IREF_27C = 10e-9
 G_MEAN = 0.8
@@ -167,26 +166,8 @@ let t_expander = i(vop)/i(v.xdut.vprobe_x2)
 let z_input = v(inp)"""
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def progress(text):
     print(f"model bench: {text}", flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def top_subcircuit(path):
-    match = re.search(r"(?ms)^\.subckt quotl .*?^\.ends quotl\b", path.read_text())
-    if not match:
-        raise BenchError(f"{path} holds no .subckt quotl")
-    return match[0] + "\n"
 
 
 def probed_top(top):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from quotl import DataError, acsweep, print_figures, trim  # noqa: E402
+from quotl.bench import BenchError, environment, top_subcircuit  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -109,10 +110,6 @@ rgtrim0 gdrive0 GTRIM0 1k
 .options abstol=1e-15 reltol=1e-4
 .end
 """
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def progress(text):
@@ -237,21 +234,6 @@ class TrimBench:
         progress(f"ac sweep at code {code}, gain code {gain_code}, {vdd:g} V, {temperature:g} C")
         self.set_point(code, gain_code, vdd, temperature)
         return acsweep.measure_file(self.sweep(name))["gain_1k_db"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def top_subcircuit(path):
-    text = path.read_text()
-    match = re.search(r"(?ms)^\.subckt quotl .*?^\.ends quotl\b", text)
-    if not match:
-        raise BenchError(f"{path} holds no .subckt quotl")
-    return match[0] + "\n"
 
 
 def main(argv=None):

@@ -111,8 +111,10 @@ Plan review
      - g reaches the core through the generator's pole, 74 % and -42 degrees,
        so the uncompensated products are near -23 dBc.
      - minor
-     - imd prints the g_f modulation depth.
-     - imd (gf_depth_pct at tt), datasheet later
+     - imd prints the g_f modulation depth, and the datasheet states the
+       generator's pole from the model bench.
+     - imd (gf_depth_pct 14.6 % at tt), model bench (generator pole 4.89 to
+       6.30 kHz), datasheet (The g path)
    * - M3
      - The supply-drift line read "≥ 1 %".
      - minor
@@ -123,7 +125,7 @@ Plan review
      - minor
      - The generator slews at ω0 and the fold limits IC to Ib = Io/3.
        Nothing latches, but integrator 1 is starved during the rise (S1).
-     - gstep bench, ``make gstep`` outside CI (gstep at tt, ss_cold and ff_hot, --samples 0: A1P falls to 30, 25 and 40 mV on the rise, the output swing settles 1.7 to 1.8 dB above its level at g = 1/16, a static difference that stays open, and returns to that level within 0.01 dB after the fall; the run ends normally at every corner)
+     - gstep bench, ``make gstep`` outside CI (gstep at tt, ss_cold and ff_hot, --samples 0: A1P falls to 30, 25 and 40 mV on the rise, the output swing settles 1.7 to 1.8 dB above its level at g = 1/16, about 1.2 dB of it the static gain against g (design notes, Gain against g), and returns to that level within 0.01 dB after the fall; the run ends normally at every corner)
    * - M5
      - A failed operating point silently becomes a transient one.
      - minor
@@ -138,8 +140,10 @@ Plan review
    * - M7
      - An input below its bias pulls INP under VSS.
      - minor
-     - Not built yet.
-     - later an overload make target
+     - The overload bench drives 20 nA peak on 10 nA of bias for 2 ms, and
+       the datasheet states what it records.
+     - overload bench, ``make overload`` outside CI (datasheet, Behaviour
+       outside the linear range)
    * - S1
      - Users are told to supply 10 nA/g, but no bench uses that bias. With
        10 nA/g that follows g at once, integrator 1's trough falls from 1.6

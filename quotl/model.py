@@ -384,10 +384,7 @@ def thd(p, amplitude_a, g, tone_hz=1000.0, cycles=5):
     points = 64 * cycles
     grid = settle + np.arange(points) * (period / points)
 
-    # hold the model's operating point at this g and bias
-    values = asdict(p)
-    values["bias_a"] = drive.bias_a
-    macro = Macro(Parameters(**values), drive)
+    macro = Macro(p, drive)
     _, _, output = macro.outputs(macro.run(grid[-1], grid, max_step=5e-6))
     harmonics = lines(output, [tone_hz * order for order in range(1, 11)], period, points)
     fundamental = abs(harmonics[0])

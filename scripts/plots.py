@@ -230,10 +230,11 @@ def draw_noise(runs):
 
 
 def g_label(g):
-    inverse = 1 / g
-    if g < 1 and math.isclose(inverse, round(inverse)):
-        return f"1/{round(inverse)}"
-    return f"{g:g}"
+    # name a g measured at the pins by the nominal value that it lies within 5 % of
+    for nominal, name in ((1 / 16, "1/16"), (1 / 8, "1/8"), (1 / 4, "1/4"), (1 / 2, "1/2"), (0.8, "0.8"), (1.0, "1")):
+        if abs(g / nominal - 1) < 0.05:
+            return name
+    return f"{g:.3g}"
 
 
 def draw_gain(runs):
@@ -267,7 +268,7 @@ def model_parameters(runs):
 
 
 def model_note(figure):
-    note = f"made by scripts/plots.py ({COMMAND}) from the behavioural model, its parameters from the model bench at {CORNER}"
+    note = f"made by scripts/plots.py ({COMMAND}) from the model, parameters from the model bench at {CORNER}"
     figure.text(0.01, 0.01, note, fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return figure
@@ -324,7 +325,7 @@ def draw_model_g(runs):
     axis.set_xlabel("mean of g (log scale)")
     axis.set_ylabel("level re tone (dBc)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=8, loc="center right")
     axis.set_title("Model IMD against the mean of g, depth 20 % at 5.12 kHz, input 10 nA/g", fontsize=10)
     return model_note(figure)
 

@@ -54,7 +54,8 @@ signoff/pending. The other targets record what CI does not run:
 | `make sensitivity` | the imd bench at tt once per internal node with 50 fF added, tables/imd_sensitivity.csv (over an hour) |
 | `make crossings` | ac, noise and imd at ss_cold and ff_hot with 1.5 and 1.98 V and 0 and 70 C, then imd at gain codes 0 and 127 |
 | `make gstep` | a step of g from 1/16 to 1 and back at the three corners |
-| `make plots` | the two curves below |
+| `make overload` | a 1 kHz input four times the usual level, above its bias, for 2 ms at the three corners |
+| `make datasheet-plots` | the datasheet's curves in doc/, from the ac, imd, noise and model benches at tt (`make plots` is the same) |
 | `make tables` | the gm/ID tables |
 | `make reference` | the uncompensated bench netlist for imd_compare |
 
@@ -95,14 +96,17 @@ The trim bench (benches/trim_bench.py, with the search in quotl/trim.py)
 runs two sweeps, one at cutoff code 8 and gain code 24 and one at codes 24
 and 72, predicts the cutoff code from the two fc readings and the gain code
 on the line through the two gains at 1 kHz, measures both codes in one
-sweep, and steps each code that misses by one, at most twice. It then holds both codes at the corner's supply and temperature and
-prints the untrimmed gain at 27 C beside the corner's.
+sweep, and steps each code that misses by one, at most twice. It then
+holds both codes at the corner's supply and temperature and prints the
+untrimmed gain at 27 C beside the corner's, and the output offset. The same
+code reads sweep files in production (`python3 -m quotl.trim`), and
+doc/trim_procedure.rst is the written procedure.
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/quotl.toml` on the
-circuits of this commit, which ended SIGNOFF OPEN: 9 of 11 items met, the
-noise and the model's agreement open in signoff/pending. The core is the
+circuits of this commit, which ended SIGNOFF OPEN: 11 of 12 spec items met,
+the noise open in signoff/pending, and both planted faults caught. The core is the
 extracted netlist of the drawn cell in every bench; the rows marked
 "extracted core" are those whose configuration names the core as the cell
 that they judge, and the others run the same macro, with the bias, the DACs,
@@ -120,19 +124,28 @@ and 27 C, ss_cold 1.5 V and 0 C with high wire capacitance, ff_hot 1.98 V and
 | Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 30 of 30 | | trim | schematic, extracted core inside | met |
 | Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 39.4 | 41.0 | 38.5 | noise | schematic, extracted core inside | pending |
 | Supply current, g = 1 | ≤ 1000 nA | 772.8 | | | idd | schematic, extracted core inside | met |
-| Model against transistors on IMD | ≤ 3 dB | | | | model | | not built |
-| Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | | | | model | | not built |
+| Model against transistors on IMD | ≤ 3 dB | 1.80 | 1.65 | 2.09 | model | model and extracted core | met |
+| Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | 74.7 | 74.3 | 74.8 | model | model | met |
 | IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 19.7 | 21.7 | 17.7 | imd_compare | schematic, extracted core inside | met |
 | Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -38.4 | -39.2 | -37.1 | imd_bias | schematic, extracted core inside | met |
 | Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -39.1 to -43.5 | | imd | schematic, extracted core inside | met |
+| Worse product of the behavioural model (own row) | ≤ -36 dBc | -40.2 | -41.4 | -38.4 | model | model | met |
 
 The trim bench at ss_cold chose cutoff codes 15 to 31 and gain codes 6 to 66
 over the 30 seeds. Their trimmed gain at 1 kHz at the corner is -0.02 dB on
 average with σ 0.06 dB (-0.15 to +0.07 dB), against an untrimmed spread of
 -1.99 to +3.07 dB (σ 1.25 dB); the untrimmed gain moves by -0.06 dB on
-average from 27 C and 1.8 V to the corner. The planted core fault, which
-ties one fold copy to the Io line, fails imd_typical at -29.0 dBc in the
-same run, as planned.
+average from 27 C and 1.8 V to the corner. The output offset, untrimmed, is
++0.28 nA on average with σ 1.82 nA (-3.09 to +3.13 nA). The planted core
+fault, which ties one fold copy to the Io line, fails imd_typical at
+-29.0 dBc in the same run, and the model fault, two of C_G's four units tied
+to VSS, fails imd_model at -26.6 to -24.8 dBc, as planned.
+
+The model bench (benches/model_bench.py) measures the model's parameters in
+block runs at each corner, runs the model and the transistor imd bench, and
+compares them: the model's difference product lies 1.65 to 2.09 dB above the
+transistors' at the three corners. doc/datasheet.md gives every figure with
+its run, and doc/trim_procedure.rst is the production trim procedure.
 
 `signoff run signoff/quotl_core.toml` ends SIGNOFF PASS: DRC with no
 violation, LVS with 110 devices and 26 ports matched, extraction with 2177
@@ -145,7 +158,8 @@ one C1P unit capacitor on the C1N plate, caught by LVS.
 ![Output spectrum with g moving](doc/imd_spectrum.png)
 
 Both pictures are drawn by `scripts/plots.py` from the ac and imd benches at
-tt on the extracted core (`make plots`, signoff sim, this commit's circuits).
+tt on the extracted core (`make datasheet-plots`, signoff sim, this commit's
+circuits), with the datasheet's other curves.
 
 ## Crossings
 
@@ -255,13 +269,11 @@ and best figure. At this commit they are:
   The core, expander and compressor give 37, 27 and 24 % of the power and
   no device more than 4.3 %; nineteen attempts are in the design notes, and
   those that went further cost more IMD than imd_following_bias has left.
-- the model's agreement with the transistors on IMD, its stretch row
-  dynamic_range and its planted fault (C_G halved): the Python model is not
-  built yet.
 - the step of g from 1/16 to 1, which still starves integrator 1's A node
   (25 to 40 mV), and after which the output settles 1.7 to 1.8 dB above its
-  level at g = 1/16: a static difference between the gains at g = 1/16 and
-  g = 1 whose cause is not found yet (gstep bench, outside CI).
+  level at g = 1/16. About 1.2 dB of that is the static gain against g and
+  0.4 dB the roll-off of nodes whose pole follows g (design notes, Gain
+  against g; gstep bench, outside CI).
 
 Also seen and not changed: the headroom table at ss, 1.5 V, 0 C leaves the
 core's integrator 2 cascodes xk_2p and xk_2n only 8 mV above the 0.12 V
@@ -273,9 +285,9 @@ cascodes 3 to 60 mV short of the 80 mV of spare that the plan asks.
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a cell, with the reasons for the sizes beside the devices |
-| benches/ | ngspice decks, the trim and core-load command benches and the uncompensated reference |
+| benches/ | ngspice decks, the trim, model and core-load command benches and the uncompensated reference |
 | layout/ | the gdstk script of the drawn core |
-| quotl/ | measurement code: IMD from a transient, gain and cutoff from .ac, noise on Ip − In, the trim search |
+| quotl/ | measurement code (IMD from a transient, gain and cutoff from .ac, noise on Ip − In), the trim search and the behavioural model |
 | scripts/ | the gm/ID sweep and lookup, the budget tables, the IMD sensitivity run, the plots and the layout picture |
 | tables/ | gm/ID and mismatch tables, the extracted C-node loads and the IMD sensitivity table, each generated by the script that it names |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |

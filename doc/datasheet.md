@@ -1,0 +1,216 @@
+# QUOTL datasheet
+
+QUOTL is a hard macro for a hearing-aid chip on SKY130: a differential
+second-order log-domain Butterworth low-pass at 8 kHz with syllabic
+companding. The input current is compressed by the gain g = IG/IREF, filtered
+by a translinear core in weak inversion and expanded by 1/g at the output, so
+the filter works on a signal whose level follows g. A generator built like a
+fifth half-integrator feeds each integrating capacitor the current
+IC = C·n·UT·ġ/g that it needs while g moves, which keeps the intermodulation
+between the signal and a moving g low. The macro draws under 1 µA and holds
+its cutoff and gain with two static trim codes set once in production.
+
+Every figure below names the run that made it. Unless a line says otherwise,
+the runs are one `signoff run signoff/quotl.toml` on the circuits of this
+release, with the core simulated as its extracted layout and the other cells
+as schematics, at gain code 39 and cutoff code 16. "Model" marks a figure of
+the behavioural model (quotl/model.py), whose parameters come from block
+runs at the same corner.
+
+## Block diagram
+
+```
+ IG ──► generator half, C_G = 10 pF ──► Ig_f copies ─────────────────┬──────────────────────┐
+          │ M3 current Io + IC                                       │                      │
+          └► fold: Ib − IC into each C node, beside Io − Ib          │                      │
+ INP,INN ─► compressor I* = 3·Iin·Ig_f/Iref ─► integrator 1 ─► loop mirror ─► integrator 2 ─► expander (2/3)·I2·x·Iref/Ig_f ─► OUTP,OUTN
+                                                   ▲                                  │                  ▲
+                                                   └────── copy of I2 sunk at A1 ─────┘                  │
+ IREF ─► bias: Iref lines, cascode gates     TRIM[4:0] ─► DAC: Io to every half    GTRIM[6:0] ─► gain DAC: x = (65 + code)/112
+```
+
+## Pins
+
+| Pin | Kind | Range | Note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.5 to 1.98 V | |
+| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side | pin near 0.68 V at ss, 1.5 V, 0 C |
+| OUTP, OUTN | current into the pin, sunk by the macro | pin held at 0.35 V to VDD | the figures below hold it at 0.6 V |
+| IREF | current into the pin | 10 nA at 27 C, proportional to absolute temperature | |
+| IG | current into the pin | g·IREF, g from 1/16 to 1 | |
+| TRIM[4:0] | static logic, cutoff code | 0 or VDD | fc rises with the code |
+| GTRIM[6:0] | static logic, gain code | 0 or VDD | code 39 reads 0 dB at tt |
+
+Drive every current pin from a source of 10 GΩ or more. A lower source
+resistance takes part of the current at the pin, most at small g.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.5 to 1.98 V |
+| Temperature | 0 to 70 C |
+| IREF | 10 nA at 27 C, PTAT |
+| g | 1/16 to 1 |
+| Input bias per side | 10 nA/g_f (see below) |
+| Signal per side | up to the bias; at most 5 nA peak on 10 nA for the IMD figures |
+
+### Input bias
+
+Set each input's bias to 10 nA/g_f, where g_f is g through a first-order
+low-pass at 5.65 kHz, the generator's own pole. The core then keeps its
+class-A bias at every g. A bias that jumps with g leaves integrator 1 without
+current after a fast rise of g. The imd bench holds the bias at 10 nA while g
+moves, as the specification's bench does, and the imd_bias bench runs the same
+stimulus with the 10 nA/g_f bias.
+
+## Performance
+
+tt is 1.8 V and 27 C, ss_cold 1.5 V and 0 C, ff_hot 1.98 V and 70 C, with the
+kit's matching resistor and capacitor corners. Min and max are taken over the
+three corners and, where a line says so, over mismatch samples.
+
+| Figure | Limit | Min | Typ (tt) | Max | Conditions | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| Cutoff | 7.6 to 8.4 kHz | 7.84 | 8.01 to 8.18 | 8.18 kHz | codes trimmed at 27 C, 1.8 V, then held at 0 and 70 C, 1.5 and 1.98 V | trim bench | extracted core |
+| Gain at 1 kHz | ±0.7 dB | −0.06 | +0.01 | +0.01 dB | g = 1, default codes | ac bench | schematic, extracted core inside |
+| Difference product (480 Hz) | ≤ −36 dBc | −43.0 | −42.0 | −40.5 dBc | 5.6 kHz tone at 5 nA on 10 nA, g = 0.8 (1 + 0.2 sin) at 5.12 kHz | imd bench | extracted core |
+| Sum product (10.72 kHz) | ≤ −36 dBc | −50.3 | −49.7 | −47.5 dBc | as above | imd bench | extracted core |
+| Worse product, 10 nA/g_f bias | ≤ −36 dBc | −39.2 | −38.4 | −37.1 dBc | as above, bias following g_f | imd_bias bench | schematic, extracted core inside |
+| Worse product, mismatch | ≤ −36 dBc | −43.5 | | −39.1 dBc | five seeded samples at ss_cold | imd bench | schematic, extracted core inside |
+| IMD improvement over no compensation (stretch) | ≥ 15 dB | 17.7 | 19.7 | 21.7 dB | against a netlist without IC | imd_compare bench | schematic, extracted core inside |
+| Input-referred noise on Ip − In | ≤ 40 pA rms | 38.5 | 39.4 | 41.0 pA | 10 Hz to 8 kHz, g = 1 | noise bench | schematic, extracted core inside |
+| Supply current | ≤ 1000 nA | | 772.8 nA | | g = 1 | idd bench | schematic, extracted core inside |
+| Trim yield | ≥ 29 of 30 | | | 30 of 30 | 30 seeded samples at ss_cold | trim bench | schematic, extracted core inside |
+| Model against transistors on IMD | ≤ 3 dB | 1.65 | 1.80 | 2.09 dB | worse product, same stimulus | model bench | model and extracted core |
+| Worse product, model | ≤ −36 dBc | −41.4 | −40.2 | −38.4 dBc | as the imd bench | model bench | model |
+| Dynamic range (stretch) | ≥ 60 dB | 74.3 | 74.7 | 74.8 dB | largest input at g = 1/16 with THD ≤ 1 % over the noise at g = 1 | model bench | model |
+
+The noise at ss_cold misses its limit by 1.0 pA; see Open items. The
+crossings of process with supply and temperature (`make crossings`, ss and
+ff at 1.5 and 1.98 V, 0 and 70 C, run on commit 2ccd025, whose circuits
+this release keeps unchanged) give a
+gain at 1 kHz of −0.17 to +0.10 dB, a difference product of −40.5 to
+−43.0 dBc, a sum product of −47.5 to −50.3 dBc and 38.5 to 41.0 pA of
+noise, the noise missing only at ss with 0 C.
+
+The dynamic range divides the largest differential input, 213 nA rms at tt
+(211 nA at ff_hot), by the noise at g = 1. The largest input is where the
+model's THD reaches 1 % for a 1 kHz tone on 160 nA of bias per side; it lies
+just above the bias, where the input current starts to clip at zero.
+
+## Gain and trim
+
+The cutoff and the gain are trimmed once per part at 27 C and 1.8 V, and
+both codes are held from then on. doc/trim_procedure.rst is the production
+procedure. Over the 30 seeded samples at ss_cold of the trim bench
+(`scripts/trim_summary.py` on the sign-off run):
+
+| Figure | Mean | σ | Min | Max |
+|---|---|---|---|---|
+| Gain at 1 kHz after trim, at the corner | −0.02 dB | 0.06 dB | −0.15 dB | +0.07 dB |
+| Gain at 1 kHz before trim (gain code 39), at the corner | +0.20 dB | 1.25 dB | −1.99 dB | +3.07 dB |
+| Output offset I(OUTP) − I(OUTN), untrimmed | +0.28 nA | 1.82 nA | −3.09 nA | +3.13 nA |
+
+The trim chose cutoff codes 15 to 31 and gain codes 6 to 66. One sample of
+the 30 ended outside the production trim window of ±1.5 % on fc at 27 C, as
+its step from cutoff code 15 to 16 is 5.4 %, but it met the cutoff and gain
+rows and counts in the yield. The output offset is not trimmed.
+
+![Response over the cutoff code](ac_trim.png)
+
+### Gain against g
+
+The gain at 1 kHz depends on g by a little more than a decibel over the whole
+range. With the input bias following 10 nA/g (ac bench):
+
+| g | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1/16 | −1.21 dB | −1.34 dB | −1.39 dB |
+| 1/8 | −0.90 dB | −0.96 dB | −1.07 dB |
+| 1/4 | −0.45 dB | −0.51 dB | −0.56 dB |
+| 1/2 | −0.18 dB | −0.23 dB | −0.24 dB |
+| 0.8 | −0.05 dB | −0.10 dB | −0.10 dB |
+| 1 | +0.01 dB | −0.05 dB | −0.06 dB |
+
+Most of it comes from the gain DAC's sink at the expander's E node, whose
+drain voltage rises at small g, and from the input and output devices that
+leave weak inversion at 160 nA. The design notes (Gain against g) split it
+block by block.
+
+![Gain against g](gain_g.png)
+
+## The g path
+
+The compressor and the expander take g_f, g through the generator's pole, and
+the compensation is exact for that g_f. The model bench measures the pole at
+5.53 kHz at tt, 4.89 kHz at ss_cold and 6.30 kHz at ff_hot, with 2.6 to
+2.8 µs of delay at the IG pin. On the imd bench at tt, g_f carries 14.6 % of
+modulation against the 20 % of g and lags it by 51.5 degrees. Each g path
+against V(C_G) at 5.12 kHz, from the gpath bench at tt on commit 2ccd025
+(same circuits): the compressor's g_f −1.22 degrees, the expander's −0.74
+degrees and IC −1.72 degrees.
+
+The compensation current is limited by the fold to Io/3, so g may rise at
+most at the generator's own rate. A faster step is followed at that rate.
+
+## Behaviour outside the linear range
+
+**Step of g.** A step of g from 1/16 to 1 and back (`make gstep`, gstep bench
+at tt, ss_cold and ff_hot, outside CI, run on commit 2ccd025 with the same
+circuits) latches nothing. During the rise, integrator 1's input node A1P falls to 30,
+25 and 40 mV, so integrator 1 has almost no current for about 40 µs. The
+output swing then settles 1.68 to 1.80 dB above its level at g = 1/16, which
+is the gain against g above plus the roll-off at 5.6 kHz of nodes whose pole
+follows g, and it returns to its level within 0.01 dB after the step down.
+This behaviour stands in the pending list.
+
+**Input overload.** A 1 kHz input of 20 nA peak on 10 nA of bias, for 2 ms at
+g = 1 (`make overload`, overload bench at the three corners, --samples 0,
+outside CI, on this release):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INP at its lowest, 5 nA drive before the overload | 0.563 V | 0.658 V | 0.427 V |
+| INP at its lowest, during the overload | −0.25 V | −0.28 V | −0.20 V |
+| INP back above 0.2 V, after the input current turns positive | 576 µs | 580 µs | 570 µs |
+| Output swing during the overload, against four times the swing before | −2.6 dB | −2.6 dB | −2.7 dB |
+| Output swing in the first ms after the overload, against before | +1.7 dB | +1.9 dB | +1.3 dB |
+| Output swing 2 to 3 ms after the overload, against before | 0.00 dB | 0.00 dB | 0.00 dB |
+
+While the input current is negative the input diode is off and the pin falls
+below VSS. Once the current turns positive, it recharges the pin for more
+than half a millisecond, so at 1 kHz the pin spends most of each overload
+cycle below its working range and the output is clipped. Nothing latches,
+and the output is back at its level within 2 ms of the end of the overload.
+
+## Curves
+
+![Output spectrum with g moving](imd_spectrum.png)
+
+![Input-referred noise](noise_spectrum.png)
+
+![Model IMD against the modulation](imd_model_modulation.png)
+
+![Model IMD against the mean of g](imd_model_g.png)
+
+The first two come from the imd and noise benches at tt, the last two from
+the model with its parameters from the model bench at tt. The model's curves
+keep the g paths measured at g = 0.8 and 5.12 kHz, so away from that point
+they extrapolate, and the model errs by 1.6 to 2.1 dB on the pessimistic side
+at the point itself.
+
+## Layout
+
+![Drawn core](layout.png)
+
+The drawn core measures 297 by 308 µm, 91657 µm² (`signoff run
+signoff/quotl_core.toml`: DRC clean, LVS matched, extraction with 2177 fF of
+wiring). The other cells are schematics and carry no layout yet.
+
+## Open items
+
+| Item | Best figure | Reason |
+|---|---|---|
+| Noise | 41.0 pA at ss_cold against 40 (39.4 at tt, 38.5 at ff_hot) | nineteen sizing and topology attempts are recorded in the design notes; those that lowered it further cost more IMD than imd_following_bias has left |
+| Step of g | A1P at 25 to 40 mV during a step from 1/16 to 1 | integrator 1 is starved while the compensation slews |
