@@ -96,8 +96,9 @@ noise, the noise missing only at ss with 0 C.
 
 The dynamic range divides the largest differential input, 213 nA rms at tt
 (211 nA at ff_hot), by the noise at g = 1. The largest input is where the
-model's THD reaches 1 % for a 1 kHz tone on 160 nA of bias per side; it lies
-just above the bias, where the input current starts to clip at zero.
+model's THD reaches 1 % for a 1 kHz tone on 160 nA of bias per side. That
+is 151 nA peak per side, just under the bias, where the trough of the input
+current nears zero.
 
 ## Gain and trim
 
@@ -145,21 +146,24 @@ block by block.
 The compressor and the expander take g_f, g through the generator's pole, and
 the compensation is exact for that g_f. The model bench measures the pole at
 5.53 kHz at tt, 4.89 kHz at ss_cold and 6.30 kHz at ff_hot, with 2.6 to
-2.8 µs of delay at the IG pin. On the imd bench at tt, g_f carries 14.6 % of
-modulation against the 20 % of g and lags it by 51.5 degrees. Each g path
+2.8 µs of delay at the IG pin, so that at 5.12 kHz g_f passes 73 %, 69 % and
+78 % of g with 47.8, 51.4 and 44.0 degrees of lag. On the imd bench at tt,
+g_f carries 14.6 % of modulation against the 20 % of g. Each g path
 against V(C_G) at 5.12 kHz, from the gpath bench at tt on commit 2ccd025
 (same circuits): the compressor's g_f −1.22 degrees, the expander's −0.74
 degrees and IC −1.72 degrees.
 
-The compensation current is limited by the fold to Io/3, so g may rise at
-most at the generator's own rate. A faster step is followed at that rate.
+On a rise of g, IC can reach only the fold's Ib = Io/3, so the compensation
+is exact while ln g_f rises no faster than ω0/3, about 12 krad/s at tt. A
+faster rise, such as a step, makes it slew at that rate.
 
 ## Behaviour outside the linear range
 
 **Step of g.** A step of g from 1/16 to 1 and back (`make gstep`, gstep bench
 at tt, ss_cold and ff_hot, outside CI, run on commit 2ccd025 with the same
-circuits) latches nothing. During the rise, integrator 1's input node A1P falls to 30,
-25 and 40 mV, so integrator 1 has almost no current for about 40 µs. The
+circuits) latches nothing. During the rise, integrator 1's input node A1P
+falls to 30, 25 and 40 mV, so integrator 1 has almost no current for about
+40 µs. The
 output swing then settles 1.68 to 1.80 dB above its level at g = 1/16, which
 is the gain against g above plus the roll-off at 5.6 kHz of nodes whose pole
 follows g, and it returns to its level within 0.01 dB after the step down.
