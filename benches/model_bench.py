@@ -121,6 +121,8 @@ ac lin 1 {tone:g} {tone:g}
 wrdata signal_full.txt t_compressor t_loop t_expander z_input
 alter iig dc = {ig_half:.6e}
 op
+let dc_half = i(v.xdut.vprobe_a1)
+print dc_half > dc_half.txt
 ac lin 1 {tone:g} {tone:g}
 {signal_lets}
 wrdata signal_half.txt t_compressor t_loop t_expander z_input
@@ -338,13 +340,22 @@ def main():
         signal_half = read_ac(folder / "signal_half.txt", signal_names)[1][0]
         diff_dc = read_printed(folder / "dc_diff.txt", ["dc_diff"])["dc_diff"]
         diff_ac = read_ac(folder / "g_diff.txt", ("out",))[1][0]["out"]
+
+        # refuse an alter that left its source as it was, since the runs would still complete
+        dc = read_dc(folder / "dc.txt")
+        half_ratio = abs(read_printed(folder / "dc_half.txt", ["dc_half"])["dc_half"]) / dc["a1"]
+        if not 0.35 < half_ratio < 0.65:
+            raise BenchError(f"I* at g = {G_MEAN / 2} is {half_ratio:.3f} of that at {G_MEAN}, not about half")
+        if not OFFSET < abs(diff_dc) < 4 * OFFSET:
+            raise BenchError(f"the differential offset gives {abs(diff_dc) * 1e9:.3f} nA at the output, "
+                             f"not about {2 * OFFSET * 1e9:.1f} nA")
         frequencies, a1_rows = read_ac(folder / "a1_admittance.txt", ("y",))
         _, a2_rows = read_ac(folder / "a2_admittance.txt", ("y",))
         cutoff = acsweep.measure_file(folder / "cutoff.txt")["fc_khz"] * 1e3
         runs = {
             "corner": corner, "g_mean": G_MEAN, "bias_a": BIAS,
             "modulation_hz": model.MODULATION_HZ, "tone_hz": model.TONE_HZ, "cutoff_hz": cutoff,
-            "dc": read_dc(folder / "dc.txt"),
+            "dc": dc,
             "g_dc": g_dc, "g_fm": g_fm,
             "g_diff_dc": {"out": [value / diff_dc for value in diff_ac]},
             "signal": {"full": signal_full, "half": signal_half},

@@ -793,8 +793,9 @@ the wrong side, since the tone swings each side from 5 to 15 nA, where the
 g paths of the compressor and the core change by 2 to 4 %. The model keeps
 the second row: g paths per side at the bias, and the six nodes. Its
 products stay 1.6 to 2.1 dB above the transistors' on the difference
-product at the three corners (model bench, --samples 0, on this commit's
-circuits), so it errs on the pessimistic side.
+product at the three corners (model bench in `signoff run
+signoff/quotl.toml` on the circuits of 2ccd025, which this commit keeps),
+so it errs on the pessimistic side.
 
 Two of the nodes are split by g: the signal .ac at g = 0.8 and 0.4 gives
 each block's lag at 5.6 kHz, and the part that grows as atan(2x) from
