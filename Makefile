@@ -6,7 +6,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep overload sensitivity crossings clean
+.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep overload sensitivity crossings low-g clean
 
 # imd bench at tt, figures printed
 sim: layout
@@ -67,6 +67,17 @@ crossings: layout
 		--samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log || status=1; \
 	$(SIGNOFF) sim signoff/quotl.toml imd --corner tt --at gain_code=0,127 \
 		--samples 0 -j 2 --out build/crossings_gain 2>&1 | tee build/crossings_gain.log || status=1; \
+	exit $$status
+
+# the response and IMD at the low end of g, and the headroom table over g, recorded outside CI
+low-g: layout
+	mkdir -p build/low_g
+	status=0; \
+	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+		--out build/low_g/ac 2>&1 | tee build/low_g/ac.log || status=1; \
+	$(SIGNOFF) sim signoff/quotl.toml imd_bias --corner tt,ss_cold,ff_hot --at g_mean=0.0625,0.25 \
+		--samples 0 -j 3 --out build/low_g/imd_bias 2>&1 | tee build/low_g/imd_bias.log || status=1; \
+	$(PYTHON) scripts/budgets.py --jobs 3 2>&1 | tee build/low_g/budgets.log || status=1; \
 	exit $$status
 
 # datasheet curves from the ac, imd and noise benches at tt, and the layout picture

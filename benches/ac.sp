@@ -80,7 +80,7 @@ xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GTRIM6 GTRI
 .control
 * each .ac keeps its own operating point, so no separate op run is needed
 option keepopinfo
-set g_values = ( 0.0625 0.125 0.25 0.5 0.8 )
+set g_values = ( 0.125 0.25 0.5 0.8 )
 
 * sweep the differential gain (Iop - Ion)/(Ip - In) at g = 1
 ac dec 40 10 100k
@@ -108,7 +108,30 @@ let out_na = -i(vop)*1e9
 echo g 1 at the pins $&g_pin: C1P $&op_c1p_v V and output $&out_na nA on 10 nA, sweep point at $f_text Hz
 echo 1 $&g_pin $&op_c1p_v $&out_na $h_text > ac_g.txt
 
-* 1 kHz gain at each g below 1, one operating point each
+* whole sweep at g = 1/16, whose 1 kHz point joins the table over g
+let ig_step = (0.0625 - 1)*@bref[i]
+let bias_step = (16 - 1)*10n*bias_follows
+alter ig_step dc = $&ig_step
+alter iinp_step dc = $&bias_step
+alter iinn_step dc = $&bias_step
+ac dec 40 10 100k
+let h = (i(von) - i(vop))/2
+wrdata ac_g16.txt h
+let h_re = real(h[80])
+let h_im = imag(h[80])
+set h_text = "$&h_re $&h_im"
+setplot previous
+let c1p_v = v(xdut.xcore.c1p)
+let g_pin = (@bg[i] + @ig_step[dc] - v(ig)/1e10)/(@bref[i] - v(iref)/1e10)
+let bias_na = (10n + @iinp_step[dc])*1e9
+let out_na = -i(vop)*1e9
+echo g 0.0625 at the pins $&g_pin: C1P $&c1p_v V and output $&out_na nA on $&bias_na nA
+if c1p_v < 0.15 or c1p_v > 0.7 or out_na < 0.5*bias_na or out_na > 2*bias_na
+  echo ERROR: the operating point at g = 0.0625 failed
+end
+echo 0.0625 $&g_pin $&c1p_v $&out_na $h_text >> ac_g.txt
+
+* 1 kHz gain at each other g below 1, one operating point each
 foreach g_now $g_values
   let ig_step = ($g_now - 1)*@bref[i]
   let bias_step = (1/$g_now - 1)*10n*bias_follows

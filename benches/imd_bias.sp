@@ -32,24 +32,29 @@ rgt2 GT2 GTRIM2 1k
 rgt1 GT1 GTRIM1 1k
 rgt0 GT0 GTRIM0 1k
 
+* mean of g as a parameter, so that a run can take it to the low end of g
+.param g_mean=0.8
+
 * g low-passed at 5.65 kHz, the generator's own pole at the trimmed code
-bgl GL 0 v = 0.8*(1+0.2*sin(2*3.14159265358979*5120*time))
+bgl GL 0 v = g_mean*(1+0.2*sin(2*3.14159265358979*5120*time))
 rgl GL GF 28.2k
 cgl GF 0 1n
 
-* input tone, 5.6 kHz at 5 nA peak on a bias of 10 nA/g_f per side
-binp 0 INP i = 10n/v(GF) + 5n*sin(2*3.14159265358979*5600*time)
+* input tone, 5.6 kHz on a bias of 10 nA/g_f per side
+* The tone is 4 nA/g_mean, 5 nA at the default mean, so that the core sees the
+* same states whatever the mean of g is.
+binp 0 INP i = 10n/v(GF) + 4n/g_mean*sin(2*3.14159265358979*5600*time)
 rinp INP 0 10g
 cinp INP 0 0.5p
-binn 0 INN i = 10n/v(GF) - 5n*sin(2*3.14159265358979*5600*time)
+binn 0 INN i = 10n/v(GF) - 4n/g_mean*sin(2*3.14159265358979*5600*time)
 rinn INN 0 10g
 cinn INN 0 0.5p
 
-* PTAT reference and g = 0.8·(1 + 0.2·sin) at 5.12 kHz
+* PTAT reference and g = g_mean·(1 + 0.2·sin) at 5.12 kHz
 bref 0 IREF i = 10n*(temper+273.15)/300.15
 rref IREF 0 10g
 cref IREF 0 0.5p
-bg 0 IG i = 10n*(temper+273.15)/300.15*0.8*(1+0.2*sin(2*3.14159265358979*5120*time))
+bg 0 IG i = 10n*(temper+273.15)/300.15*g_mean*(1+0.2*sin(2*3.14159265358979*5120*time))
 rg IG 0 10g
 cg IG 0 0.5p
 

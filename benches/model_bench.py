@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from quotl import DataError, acsweep, imd, model, noise, print_figures, read_table  # noqa: E402
-from quotl.bench import BenchError, environment, top_subcircuit  # noqa: E402
+from quotl.bench import BenchError, environment, split_pin, top_subcircuit  # noqa: E402
 
 IREF_27C = 10e-9
 G_MEAN = 0.8
@@ -179,17 +179,7 @@ def probed_top(top):
     body = lines[1:-1]
     added = []
     for name, instance, net in PROBES:
-        for index, line in enumerate(body):
-            words = line.split()
-            if words and words[0] == instance:
-                if words.count(net) != 1:
-                    raise BenchError(f"{instance} does not have exactly one pin on {net}")
-                words[words.index(net)] = f"{net}_{name}"
-                body[index] = " ".join(words)
-                added.append(f"vprobe_{name} {net}_{name} {net} 0")
-                break
-        else:
-            raise BenchError(f"the quotl top has no instance {instance}")
+        added.append(split_pin(body, instance, net, name))
     added += ["rinject_a1 PA1 A1P 1", "rinject_a2 PA2 A2P 1"]
     return "\n".join([header, *body, *added, ".ends quotl_probe", ""])
 

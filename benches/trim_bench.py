@@ -14,16 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from quotl import DataError, acsweep, print_figures, trim  # noqa: E402
-from quotl.bench import BenchError, environment, top_subcircuit  # noqa: E402
+from quotl.bench import BenchError, environment, split_pin, top_subcircuit  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 IREF_27C = 10e-9
 # the gain code at which every other bench runs
 DEFAULT_GAIN_CODE = 39
-# the cutoff and gain rows, which a sample must meet to count as trimmed
-FC_LIMITS_KHZ = (7.6, 8.4)
-GAIN_LIMIT_DB = 0.7
+# g held at its low end, with the input bias of 10 nA/g a side
+LOW_G = 1 / 16
+BIAS_G1 = 10e-9
+# the generator's output, probed where it enters the compressor's Ig_f mirror
+GF_PROBE = ("xcore", "GMC")
 REPLY_TIMEOUT = 600
 END_MARK = "@@quotl_trim_end@@"
 
@@ -43,7 +45,7 @@ DECK = """\
 
 .param bit4=0 bit3=1 bit2=0 bit1=0 bit0=0
 .param gbit6=0 gbit5=0 gbit4=0 gbit3=0 gbit2=0 gbit1=0 gbit0=0
-.param iref={iref:.6e}
+.param iref={iref:.6e} gfrac=1 bias={bias:.6e}
 
 xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
@@ -53,19 +55,19 @@ vvdd VDD VSS {{vdd}}
 vvss VSS 0 0
 
 * input bias and floating drive
-iinp VSS INP dc 10n
+iinp VSS INP dc {{bias}}
 rinp INP VSS 10g
 cinp INP VSS 0.5p
-iinn VSS INN dc 10n
+iinn VSS INN dc {{bias}}
 rinn INN VSS 10g
 cinn INN VSS 0.5p
 idrive INN INP dc 0 ac 1
 
-* reference and gain currents at g = 1
+* reference and gain currents, g = gfrac
 iiref VSS IREF dc {{iref}}
 riref IREF VSS 10g
 ciref IREF VSS 0.5p
-iig VSS IG dc {{iref}}
+iig VSS IG dc {{iref*gfrac}}
 rig IG VSS 10g
 cig IG VSS 0.5p
 
@@ -194,22 +196,27 @@ class TrimBench:
         self.folder = Path(folder)
         self.c_node = c_node
 
-    def set_point(self, code, gain_code, vdd, temperature):
+    def set_point(self, code, gain_code, vdd, temperature, g=1.0):
         commands = [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(5)]
         commands += [f"alterparam gbit{bit}={(gain_code >> bit) & 1}" for bit in range(7)]
-        commands += [f"alterparam vdd={vdd}", f"alterparam iref={ptat_iref(temperature):.6e}", "reset",
+        commands += [f"alterparam vdd={vdd}", f"alterparam iref={ptat_iref(temperature):.6e}",
+                     f"alterparam gfrac={g:.6g}", f"alterparam bias={BIAS_G1 / g:.6e}", "reset",
                      f"option temp={temperature}"]
         self.ngspice.run(commands)
 
     def operating_point(self):
+        # g at the pins, net of the 10 GOhm shunts, and g_f from the core's output into GMC
         reply = self.ngspice.run([
             "op",
             f"let op_c_node = v({self.c_node})",
             "let op_idd = -i(vvdd)",
             "let op_offset = i(vsensep) - i(vsensen)",
-            "print op_c_node op_idd op_offset",
+            "let op_iref = @iiref[dc] - v(iref)/1e10",
+            "let op_g = (@iig[dc] - v(ig)/1e10)/op_iref",
+            "let op_gf = -i(v.xdut.vprobe_gf)/op_iref",
+            "print op_c_node op_idd op_offset op_g op_gf",
         ])
-        return printed_values(reply, ["op_c_node", "op_idd", "op_offset"])
+        return printed_values(reply, ["op_c_node", "op_idd", "op_offset", "op_g", "op_gf"])
 
     def sweep(self, name):
         path = self.folder / name
@@ -234,6 +241,14 @@ class TrimBench:
         progress(f"ac sweep at code {code}, gain code {gain_code}, {vdd:g} V, {temperature:g} C")
         self.set_point(code, gain_code, vdd, temperature)
         return acsweep.measure_file(self.sweep(name))["gain_1k_db"]
+
+
+def probed_top(top):
+    """The quotl top with a current probe on the generator's Ig_f output."""
+    lines = top.replace("\n+", " ").splitlines()
+    body = lines[1:-1]
+    added = split_pin(body, *GF_PROBE, "gf")
+    return "\n".join([lines[0], *body, added, lines[-1], ""])
 
 
 def main(argv=None):
@@ -261,9 +276,10 @@ def main(argv=None):
 
         # write the deck, with the top level alone since the netlist holds its cells
         top_only = folder / "quotl_top.spice"
-        top_only.write_text(top_subcircuit(top))
+        top_only.write_text(probed_top(top_subcircuit(top)))
         deck = folder / "trim_bench.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, top=top_only, iref=ptat_iref(TRIM_TEMP)))
+        deck.write_text(DECK.format(header=header, netlist=netlist, top=top_only, iref=ptat_iref(TRIM_TEMP),
+                                    bias=BIAS_G1))
         progress(f"corner {corner}, seed {seed}, deck {deck}")
 
         # load the deck once, since the models take seconds to read
@@ -285,6 +301,13 @@ def main(argv=None):
         bench.set_point(result.code, result.gain_code, vdd, temperature)
         corner_point = bench.operating_point()
         figures = acsweep.measure_file(bench.sweep("corner.txt"))
+
+        # the same codes at g = 1/16, with 160 nA a side
+        progress(f"ac sweep at code {result.code}, gain code {result.gain_code}, {vdd:g} V, "
+                 f"{temperature:g} C, g = 1/16")
+        bench.set_point(result.code, result.gain_code, vdd, temperature, g=LOW_G)
+        low_point = bench.operating_point()
+        low_figures = acsweep.measure_file(bench.sweep("corner_g16.txt"))
         untrimmed_db = bench.gain_at(result.code, DEFAULT_GAIN_CODE, vdd, temperature, "untrimmed.txt")
 
         status = ngspice.close()
@@ -299,7 +322,8 @@ def main(argv=None):
 
     fc_khz = figures["fc_khz"]
     gain_db = figures["gain_1k_db"]
-    passed = FC_LIMITS_KHZ[0] <= fc_khz <= FC_LIMITS_KHZ[1] and abs(gain_db) <= GAIN_LIMIT_DB
+    pass_g1 = trim.meets_rows(fc_khz, gain_db)
+    pass_g16 = trim.meets_rows(low_figures["fc_khz"], low_figures["gain_1k_db"])
     print_figures({
         "trim_c_node_v": trim_point["op_c_node"],
         "trim_idd_na": trim_point["op_idd"] * 1e9,
@@ -314,7 +338,15 @@ def main(argv=None):
         "gain_1k_db": gain_db,
         "untrimmed_gain_1k_db": untrimmed_db,
         "offset_na": corner_point["op_offset"] * 1e9,
-        "pass": int(passed),
+        "gf_g1": corner_point["op_gf"],
+        "g16_pin": low_point["op_g"],
+        "gf_g16": low_point["op_gf"],
+        "c_node_g16_v": low_point["op_c_node"],
+        "fc_g16_khz": low_figures["fc_khz"],
+        "gain_1k_g16_db": low_figures["gain_1k_db"],
+        "pass_g1": int(pass_g1),
+        "pass_g16": int(pass_g16),
+        "pass": int(pass_g1 and pass_g16),
     })
     return 0
 

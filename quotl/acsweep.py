@@ -16,6 +16,9 @@ MIN_POINTS = 5
 OVER_G_FILE = "ac_g.txt"
 OVER_G_COLUMNS = ("g", "g at the pins", "C1P", "output bias", "re", "im")
 GAIN_TABLE_FILE = "ac_gain.txt"
+# whole sweep at g = 1/16 that the ac bench writes beside its sweep at g = 1
+LOW_G_FILE = "ac_g16.txt"
+LOW_G = 0.0625
 SLOPE_G = 0.8
 MATCH_DB = 1e-3
 
@@ -148,6 +151,20 @@ def analyse_over_g(g, gain_db, sweep_gain_db=None):
     return figures
 
 
+def analyse_low_g(frequency, magnitude, g, gain_db):
+    figures = analyse(frequency, magnitude)
+
+    # the sweep's 1 kHz point must be the table's row at g = 1/16
+    rows = np.isclose(g, LOW_G)
+    if not np.any(rows):
+        raise DataError(f"the table over g has no row at g = {LOW_G:g}")
+    at_low = float(gain_db[rows][0])
+    if abs(at_low - figures["gain_1k_db"]) > MATCH_DB:
+        raise DataError(f"the table's gain at g = {LOW_G:g} ({at_low:.6g} dB) differs from the "
+                        f"sweep's ({figures['gain_1k_db']:.6g} dB), so the two files come from different runs")
+    return {"fc_g16_khz": figures["fc_khz"], "peaking_g16_db": figures["peaking_db"]}
+
+
 def write_gain_table(path, g, gain_db):
     with open(path, "w") as handle:
         handle.write("# g gain_1k_db\n")
@@ -162,12 +179,15 @@ def main(argv=None):
     parser.add_argument("file", metavar="FILE")
     parser.add_argument("--over-g", metavar="TABLE",
                         help=f"1 kHz gain over g, as the ac bench writes it (default: {OVER_G_FILE} beside FILE)")
+    parser.add_argument("--low-g", metavar="SWEEP",
+                        help=f"whole sweep at g = 1/16 (default: {LOW_G_FILE} beside FILE)")
     parser.add_argument("--write", metavar="TABLE",
                         help=f"g and gain in dB for plots (default: {GAIN_TABLE_FILE} beside FILE)")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.file).parent
     over_g = Path(arguments.over_g) if arguments.over_g else folder / OVER_G_FILE
     table = Path(arguments.write) if arguments.write else folder / GAIN_TABLE_FILE
+    low_g = Path(arguments.low_g) if arguments.low_g else folder / LOW_G_FILE
 
     try:
         print(f"acsweep: reading {arguments.file}", flush=True)
@@ -175,6 +195,12 @@ def main(argv=None):
         print(f"acsweep: reading {over_g}", flush=True)
         g, g_pin, gain_db = read_gain_over_g(over_g)
         figures.update(analyse_over_g(g, gain_db, figures["gain_1k_db"]))
+        print(f"acsweep: reading {low_g}", flush=True)
+        low_frequency, low_magnitude = read_response(low_g)
+        try:
+            figures.update(analyse_low_g(low_frequency, low_magnitude, g, gain_db))
+        except DataError as error:
+            raise DataError(f"{low_g}: {error}") from None
 
         # the plotted point at g = 1 is the row's own figure, not its rounded copy
         gain_db[g == 1] = figures["gain_1k_db"]

@@ -22,6 +22,10 @@ GAIN_CODE_MIN = 0
 GAIN_CODE_MAX = 127
 GAIN_FIRST_CODES = (24, 72)
 
+# the cutoff and gain rows that a trimmed sample must meet
+FC_LIMITS_KHZ = (7.6, 8.4)
+GAIN_LIMIT_DB = 0.7
+
 
 @dataclass
 class TrimResult:
@@ -64,6 +68,14 @@ def predict_code(code_a, fc_a, code_b, fc_b, target=TARGET_HZ):
 
     exact = code_a + (target - fc_a) / slope
     return clamp(math.floor(exact + 0.5))
+
+
+def meets_rows(fc_khz, gain_db):
+    """Whether one held point meets the cutoff and the 1 kHz gain rows."""
+    for name, value in (("fc", fc_khz), ("gain", gain_db)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DataError(f"{name} {value!r} is not a finite number")
+    return FC_LIMITS_KHZ[0] <= fc_khz <= FC_LIMITS_KHZ[1] and abs(gain_db) <= GAIN_LIMIT_DB
 
 
 def inside(fc, target=TARGET_HZ, tolerance=TOLERANCE):

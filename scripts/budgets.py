@@ -316,19 +316,19 @@ rgt2 GT2 GTRIM2 1k
 rgt1 GT1 GTRIM1 1k
 rgt0 GT0 GTRIM0 1k
 
-* input bias 10 nA per side
-iinp 0 INP 10n
+* input bias 10 nA/g per side, the differential peak added on P and taken from N
+iinp 0 INP {bias*(1 + peak)}
 rinp INP 0 10g
 cinp INP 0 0.5p
-iinn 0 INN 10n
+iinn 0 INN {bias*(1 - peak)}
 rinn INN 0 10g
 cinn INN 0 0.5p
 
-* PTAT reference, g = 1
+* PTAT reference, and g = gfrac
 bref 0 IREF i = 10n*(temper+273.15)/300.15
 rref IREF 0 10g
 cref IREF 0 0.5p
-bg 0 IG i = 10n*(temper+273.15)/300.15
+bg 0 IG i = gfrac*10n*(temper+273.15)/300.15
 rg IG 0 10g
 cg IG 0 0.5p
 
@@ -344,6 +344,23 @@ xdut VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 quotl
 """
 TRIM_NETS = {f"trim{bit}" for bit in range(5)} | {f"gtrim{bit}" for bit in range(7)}
+INPUT_BIAS = 10e-9
+
+# Headroom over g: the extreme corners at both ends of g, at rest and with the input at the
+# peak of the dynamic-range point (151 nA on 160 nA at g = 1/16, 9.45 nA on 10 nA at g = 1).
+HEADROOM_CORNERS = (("ss_cold", "ss", 1.5, 0.0), ("ff_hot", "ff", 1.98, 70.0))
+HEADROOM_G = (1.0, 1 / 16)
+PEAK = 0.945
+
+# Devices that must stay in weak inversion at the largest input, 320 nA at g = 1/16: the
+# compressor's input diodes and the expander's output devices. Inversion coefficient 0.1 is
+# the usual edge of weak inversion, where gm·UT/ID has fallen to 2/(1 + sqrt(1.4)) of its
+# weak-inversion value.
+WEAK_INVERSION = (("compressor input", re.compile(r"xdut\.xcomp\.xm1[a-z]?_[pn]")),
+                  ("expander output", re.compile(r"xdut\.xexp\.xm4[a-z]?_[pn]")))
+WEAK_INVERSION_CURRENT = 320e-9
+WEAK_INVERSION_REFERENCE = 1e-9
+IC_WEAK = 0.1
 TOP_NETS = ("VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
             "GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0").split()
 
@@ -353,14 +370,25 @@ class Run:
     section: str
     vdd: float
     temp: float
+    g: float = 1.0
+    # differential input as a share of the bias, added on side P and taken from side N
+    peak: float = 0.0
 
     @property
     def name(self):
-        return f"{self.section}_{self.vdd:g}v_{self.temp:g}c"
+        state = f"_peak{self.peak:g}" if self.peak else ""
+        return f"{self.section}_{self.vdd:g}v_{self.temp:g}c_g{self.g:g}{state}"
+
+    @property
+    def g_text(self):
+        return "1" if self.g == 1 else f"1/{round(1 / self.g)}"
 
     @property
     def caption(self):
-        return f"ngspice .op at {self.section}, {self.vdd:g} V, {self.temp:g} C, g = 1"
+        text = f"ngspice .op at {self.section}, {self.vdd:g} V, {self.temp:g} C, g = {self.g_text}"
+        if self.peak:
+            text += f", input at ±{100 * self.peak:g} % of its bias"
+        return text
 
 
 def vector(device: Device, param: str) -> str:
@@ -372,6 +400,7 @@ def make_deck(run: Run, devices: list[Device], library: Path) -> str:
     lines = [f"QUOTL budgets, {run.caption}",
              f".lib {library} {run.section}",
              f".param vdd={run.vdd:g}",
+             f".param gfrac={run.g:.6g} bias={INPUT_BIAS / run.g:.6e} peak={run.peak:.6g}",
              f".temp {run.temp:g}",
              f".include {TOP_DECK}",
              "", BENCH,
@@ -737,11 +766,31 @@ def below_vds(result, devices, upper):
     return result["ops"][lowers[0].path]["vds"] if lowers else 0.0
 
 
-def headroom_part(result, devices) -> tuple[list[str], dict]:
-    rows = [r for r in headroom_rows(result, devices) if not r["dummy"]]
-    dummies = len(devices) - len(rows)
-    low = sorted((r for r in rows if r["margin"] < SPARE), key=lambda r: r["margin"])
-    run = result["run"]
+def merged_headroom_rows(results, devices):
+    """Each device's least margin over several states of one corner and g, with its state."""
+    merged = {}
+    for result in results:
+        state = "peak" if result["run"].peak else "rest"
+        for row in headroom_rows(result, devices):
+            row = dict(row, state=state)
+            path = row["device"].path
+            if path not in merged:
+                merged[path] = row
+                continue
+            # a device off in one state is judged where it conducts
+            kept = merged[path]
+            if kept["off"] and not row["off"]:
+                merged[path] = row
+            elif row["off"] == kept["off"] and row["margin"] < kept["margin"]:
+                merged[path] = row
+    return [merged[d.path] for d in devices]
+
+
+def headroom_part(all_rows, caption) -> tuple[list[str], dict]:
+    rows = [r for r in all_rows if not r["dummy"]]
+    dummies = len(all_rows) - len(rows)
+    low = sorted((r for r in rows if r["margin"] < SPARE and not r["off"] and not r["switch"]),
+                 key=lambda r: r["margin"])
 
     def note(r):
         parts = ["trim switch"] if r["switch"] else []
@@ -753,7 +802,7 @@ def headroom_part(result, devices) -> tuple[list[str], dict]:
 
     low_rows = [[BLOCK_NAMES[r["device"].block], short(r["device"].path), r["device"].kind,
                  fmt(r["id"] * 1e9, 2), fmt(r["vgs"], 3), fmt(r["vds"], 3), fmt(r["margin"], 3),
-                 note(r)] for r in low]
+                 r.get("state", "rest"), note(r)] for r in low]
     blocks = {}
     for r in rows:
         if r["off"] or r["switch"]:
@@ -773,45 +822,152 @@ def headroom_part(result, devices) -> tuple[list[str], dict]:
     # state the linear region plainly
     if linear:
         names = ", ".join(short(r["device"].path) for r in linear)
-        verdict = (f"At this corner {len(linear)} conducting signal or bias device(s) are in the "
+        verdict = (f"{len(linear)} conducting signal or bias device(s) are in the "
                    f"linear region (VDS below the model's vdsat): {names}.")
     else:
-        verdict = "At this corner no conducting signal or bias device is in the linear region."
+        verdict = "No conducting signal or bias device is in the linear region."
     knee = [r for r in rows if r["margin"] < 0 and not r["off"] and not r["switch"]]
     if knee:
         verdict += (f" {len(knee)} conducting device(s) sit below the {VDS_KNEE:.2f} V knee: "
                     + ", ".join(short(r["device"].path) for r in knee) + ".")
-    for r in switches:
-        verdict += (f" The closed trim switch {short(r['device'].path)} conducts in the linear "
-                    "region, as a switch must.")
+    if switches:
+        verdict += (" The closed trim switches conduct in the linear region, as a switch must.")
     if off_linear:
         verdict += (" The unit devices of the open trim bits ("
                     + ", ".join(short(r["device"].path) for r in off_linear)
                     + ") carry no current and sit at VDS near zero.")
+    if low:
+        short_of = f"{len(low)} conducting device(s) keep less than {SPARE * 1e3:.0f} mV of margin."
+    else:
+        short_of = f"Every conducting device keeps {SPARE * 1e3:.0f} mV of margin or more."
     lines = [
-        f"Devices under {SPARE * 1e3:.0f} mV of margin, {run.caption}, made by scripts/budgets.py.",
+        f"Devices under {SPARE * 1e3:.0f} mV of margin, {caption}, made by scripts/budgets.py. "
+        "The state is the one that gave the least margin.",
         "",
-        *table(["Block", "Device", "Type", "I (nA)", "VGS (V)", "VDS (V)", "Margin (V)", "Region"],
+        *table(["Block", "Device", "Type", "I (nA)", "VGS (V)", "VDS (V)", "Margin (V)", "State", "Region"],
                low_rows),
         "",
-        f"Least margin by block, {run.caption}, made by scripts/budgets.py (conducting devices).",
+        f"Least margin by block, {caption}, made by scripts/budgets.py (conducting devices).",
         "",
         *table(["Block", "Device", "VGS (V)", "VDS (V)", "Margin (V)"], block_rows),
         "",
-        verdict + f" The {dummies} dummy gates (drain, source and body on one net) and lower halves "
-        "of series pairs are left out; the upper half of a pair shows the pair's VDS. "
+        short_of + " " + verdict + f" The {dummies} dummy gates (drain, source and body on one net) and lower "
+        "halves of series pairs are left out; the upper half of a pair shows the pair's VDS. "
         f"Outside the switches, the largest VGS is {vgs_max['nfet']['vgs']:.3f} V (nfet, "
         f"{short(vgs_max['nfet']['device'].path)}) and the largest VSG is "
         f"{vgs_max['pfet']['vgs']:.3f} V (pfet, {short(vgs_max['pfet']['device'].path)}).",
         "",
     ]
-    return lines, {"low": len(low), "linear": linear, "knee": knee, "blocks": blocks, "off_linear": off_linear,
+    return lines, {"low": low, "linear": linear, "knee": knee, "blocks": blocks, "off_linear": off_linear,
                    "vgs_max": vgs_max}
 
 
-def headroom_section(ss, tt, devices):
-    ss_lines, ss_info = headroom_part(ss, devices)
-    tt_lines, tt_info = headroom_part(tt, devices)
+def inversion_coefficient(ratio):
+    """Inversion coefficient from gm·UT/ID over its weak-inversion value, 2/(1 + sqrt(1 + 4·IC))."""
+    if not 0 < ratio <= 1.0 + 1e-6:
+        raise BudgetError(f"gm·UT/ID ratio {ratio:.4g} lies outside (0, 1]")
+    return max(0.0, ((2 / min(ratio, 1.0) - 1) ** 2 - 1) / 4)
+
+
+def weak_inversion_groups(devices):
+    """Parallel devices matched by WEAK_INVERSION, each group with its fingers' sizes."""
+    groups = {}
+    for label, pattern in WEAK_INVERSION:
+        for device in devices:
+            if not pattern.fullmatch(device.path):
+                continue
+            key = (label, device.block, tuple(device.nets[t] for t in "dgsb"))
+            groups.setdefault(key, []).append(device)
+    for label, _ in WEAK_INVERSION:
+        if not any(key[0] == label for key in groups):
+            raise BudgetError(f"no {label} device found for the weak-inversion check")
+    for key, fingers in groups.items():
+        if len({(d.kind, d.l) for d in fingers}) != 1:
+            raise BudgetError(f"the {key[0]} fingers {[short(d.path) for d in fingers]} differ in type or length")
+    return groups
+
+
+def weak_inversion_deck(section, vdd, temp, groups, library):
+    lines = [f"QUOTL weak inversion of the input and output devices, {section}, {temp:g} C",
+             f".lib {library} {section}", f".temp {temp:g}", f"vdd vdd 0 {vdd:g}"]
+    saves = []
+    for index, fingers in enumerate(groups.values()):
+        for level, current in (("ref", WEAK_INVERSION_REFERENCE), ("top", WEAK_INVERSION_CURRENT)):
+            node = f"d{index}_{level}"
+            lines.append(f"i{index}_{level} 0 {node} {current:.6e}")
+            for number, device in enumerate(fingers):
+                name = f"x{index}_{level}_{number}"
+                lines.append(f"{name} {node} {node} 0 0 {MODEL[device.kind]} w={device.w:g} l={device.l:g}")
+                saves += [f"@m.{name}.m{MODEL[device.kind]}[{param}]" for param in ("gm", "id")]
+    lines += [".options abstol=1e-15 reltol=1e-5"] + [f".save {s}" for s in saves]
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "op", "write op.raw", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def weak_inversion_section(devices, work, library):
+    groups = weak_inversion_groups(devices)
+    rows, failing = [], []
+    for corner, section, vdd, temp in HEADROOM_CORNERS:
+        folder = work / f"weak_inversion_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.cir").write_text(weak_inversion_deck(section, vdd, temp, groups, library))
+        with open(folder / "ngspice.log", "w") as log:
+            try:
+                proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            except FileNotFoundError:
+                raise BudgetError("ngspice not found on PATH") from None
+            except subprocess.TimeoutExpired:
+                raise BudgetError(f"{corner}: the weak-inversion deck timed out") from None
+        if proc.returncode != 0:
+            raise BudgetError(f"{corner}: the weak-inversion deck failed; see {folder}/ngspice.log")
+        raw = read_raw(folder / "op.raw")
+        ut = thermal_voltage(temp)
+        for index, ((label, _, _), fingers) in enumerate(groups.items()):
+            figures = {}
+            for level in ("ref", "top"):
+                gm = current = 0.0
+                for number, device in enumerate(fingers):
+                    name = f"x{index}_{level}_{number}"
+                    for param in ("gm", "id"):
+                        key = f"@m.{name}.m{MODEL[device.kind]}[{param}]".lower()
+                        if key not in raw:
+                            raise BudgetError(f"{corner}: {key} missing from the weak-inversion .op")
+                    gm += raw[f"@m.{name}.m{MODEL[device.kind]}[gm]".lower()]
+                    current += raw[f"@m.{name}.m{MODEL[device.kind]}[id]".lower()]
+                if current <= 0 or gm <= 0:
+                    raise BudgetError(f"{corner}: {label} carries no current in the weak-inversion deck")
+                figures[level] = gm * ut / current
+            ratio = figures["top"] / figures["ref"]
+            ic = inversion_coefficient(ratio)
+            size = " + ".join(f"w={d.w:g} l={d.l:g}" for d in fingers)
+            names = ", ".join(short(d.path) for d in fingers)
+            rows.append([corner, label, names, size, fmt(figures["ref"], 3), fmt(figures["top"], 3),
+                         fmt(ratio, 3), fmt(ic, 3), "yes" if ic <= IC_WEAK else "no"])
+            if ic > IC_WEAK:
+                failing.append(f"{names} at {corner} (inversion coefficient {ic:.2f})")
+    verdict = ("Every listed device stays in weak inversion at 320 nA." if not failing else
+               "Short of weak inversion at 320 nA: " + "; ".join(failing) + ".")
+    lines = [
+        "### Weak inversion at the largest input",
+        "",
+        "The compressor's input devices carry the pin current and the expander's output devices "
+        "the output current, up to 320 nA at g = 1/16. Each is simulated alone as a diode at "
+        f"{WEAK_INVERSION_REFERENCE * 1e9:g} nA and at {WEAK_INVERSION_CURRENT * 1e9:g} nA, with its "
+        "fingers in parallel, and the inversion coefficient IC follows from the fall of gm·UT/ID, "
+        f"which is 2/(1 + sqrt(1 + 4·IC)) of its weak-inversion value. IC must stay at or under {IC_WEAK:g}.",
+        "",
+        *table(["Corner", "Devices", "Instances", "Size", "gm·UT/ID at 1 nA", "at 320 nA", "Ratio", "IC",
+                "Weak"], rows),
+        "",
+        verdict,
+        "",
+    ]
+    return lines, {"failing": failing}
+
+
+def headroom_section(over_g, ss, tt, devices, weak):
     lines = [
         "## Headroom",
         "",
@@ -820,14 +976,22 @@ def headroom_section(ss, tt, devices):
         "is VDS − 0.12 V. VGS and VDS are the model's own values from the .op (vgs, vds), so a "
         "pfet shows VSG and VSD. A device is called linear when VDS is below the model's vdsat. "
         "Devices that carry under 1 pA are marked off, and they and the trim switches are left "
-        "out of the block summary.",
+        "out of the tables. The rule holds at ss_cold and ff_hot, at g = 1 with 10 nA a side and "
+        "at g = 1/16 with 160 nA a side, both at rest and with the input at its peak, "
+        f"±{100 * PEAK:g} % of the bias on the two sides (the dynamic-range point), and each "
+        "device is judged in the state that leaves it least.",
         "",
-        "### Slow corner",
-        "",
-        *ss_lines,
-        "### Typical corner",
-        "",
-        *tt_lines,
+    ]
+    info = {}
+    for (corner, g), results in over_g.items():
+        run = results[0]["run"]
+        caption = (f"ngspice .op at {run.section}, {run.vdd:g} V, {run.temp:g} C, g = {run.g_text}, "
+                   f"at rest and at ±{100 * PEAK:g} %")
+        part_lines, part_info = headroom_part(merged_headroom_rows(results, devices), caption)
+        lines += [f"### {corner}, g = {run.g_text}", "", *part_lines]
+        info[(corner, g)] = part_info
+    lines += weak
+    lines += [
         "### Drain rail XS",
         "",
         "The follower xh holds XS at two VGS of the core's unit, so that every M3 sees about the "
@@ -841,7 +1005,7 @@ def headroom_section(ss, tt, devices):
                   "scripts/budgets.py.", "",
                   *table(["M3", "M2", "VDS3 (V)", "VDS2 (V)", "Difference (mV)"],
                          holder_rows(result, devices)), ""]
-    return lines, {"ss": ss_info, "tt": tt_info}
+    return lines, info
 
 
 def sigma_section(ss, devices, avt) -> tuple[list[str], dict]:
@@ -992,6 +1156,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Write doc/budgets.md from ngspice operating points.")
     parser.add_argument("--work", type=Path, default=None, help="run folder (default: a new one under /tmp)")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: %(default)s)")
     args = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -1018,16 +1183,27 @@ def main(argv=None) -> int:
         # simulate both corners
         work = args.work or Path(tempfile.mkdtemp(prefix="quotl_budgets_"))
         runs = [Run("tt", 1.8, 27.0), Run("ss", 1.5, 0.0)]
-        print(f"budgets: ngspice .op at {', '.join(r.name for r in runs)} in {work}", flush=True)
-        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        keys = [None, None]
+        for corner, section, vdd, temp in HEADROOM_CORNERS:
+            for g in HEADROOM_G:
+                for peak in (0.0, PEAK):
+                    runs.append(Run(section, vdd, temp, g, peak))
+                    keys.append((corner, g))
+        print(f"budgets: ngspice .op at {len(runs)} points in {work}", flush=True)
+        with ThreadPoolExecutor(max_workers=min(len(runs), args.jobs)) as pool:
             futures = [pool.submit(simulate, run, devices, work, library) for run in runs]
             results = [f.result() for f in futures]
-        tt, ss = results
-        if args.work is None:
-            shutil.rmtree(work)
+        tt, ss = results[:2]
+        over_g = {}
+        for key, result in zip(keys[2:], results[2:]):
+            over_g.setdefault(key, []).append(result)
         for result in results:
             print(f"budgets: {result['run'].name} done in {result['seconds']:.1f} s, "
                   f"C1P {result['c1p']:.3f} V, I(VDD) {result['idd'] * 1e9:.1f} nA", flush=True)
+        print("budgets: weak inversion of the input and output devices", flush=True)
+        weak, weak_info = weak_inversion_section(devices, work, library)
+        if args.work is None:
+            shutil.rmtree(work)
 
         # build the tables
         print("budgets: supply current", flush=True)
@@ -1037,7 +1213,7 @@ def main(argv=None) -> int:
         print("budgets: moving poles", flush=True)
         poles, pole_info = pole_section(tt, devices, capacitors, lookup_module)
         print("budgets: headroom", flush=True)
-        headroom, headroom_info = headroom_section(ss, tt, devices)
+        headroom, headroom_info = headroom_section(over_g, ss, tt, devices, weak)
         print("budgets: gain mismatch", flush=True)
         sigma, tally = sigma_section(ss, devices, avt)
     except BudgetError as error:
@@ -1071,15 +1247,16 @@ def main(argv=None) -> int:
     temporary.replace(args.output)
 
     # report the figures
-    ss_linear = headroom_info["ss"]["linear"]
     print(f"budgets: I(VDD) {tt['idd'] * 1e9:.1f} nA at tt", flush=True)
     print(f"budgets: C-node load, largest difference from CG {gate_info['worst'] * 1e15:.1f} fF "
           f"({100 * gate_info['worst'] / C_UNIT:.2f} % of C)", flush=True)
     print(f"budgets: moving poles {pole_info['power']:.1f} dBc power, "
           f"{pole_info['amplitude']:.1f} dBc amplitude", flush=True)
-    print(f"budgets: headroom at ss, {headroom_info['ss']['low']} devices under {SPARE:.2f} V margin, "
-          f"{len(headroom_info['ss']['knee'])} below the knee, "
-          f"{len(ss_linear)} conducting in the linear region", flush=True)
+    for (corner, g), info in headroom_info.items():
+        print(f"budgets: headroom at {corner}, g = {g:g}, {len(info['low'])} devices under {SPARE:.2f} V margin, "
+              f"{len(info['knee'])} below the knee, {len(info['linear'])} conducting in the linear region",
+              flush=True)
+    print(f"budgets: weak inversion at 320 nA, {len(weak_info['failing'])} device groups short of it", flush=True)
     print(f"budgets: gain sigma {100 * tally['differential']:.2f} % "
           f"(target {100 * SIGMA_TARGET:.1f} %)", flush=True)
     print(f"budgets: wrote {args.output} in {time.monotonic() - started:.0f} s", flush=True)

@@ -18,7 +18,7 @@ from quotl import DataError, print_figures, trim  # noqa: E402
 DEFAULT_SPEC = REPO / "build" / "signoff" / "quotl" / "spec"
 YIELD_ROW = "trim_yield"
 FIGURES = ("pass", "code", "gain_code", "trim_fc_khz", "trim_gain_1k_db", "gain_1k_db",
-           "untrimmed_gain_1k_db", "offset_na")
+           "untrimmed_gain_1k_db", "offset_na", "g16_pin", "gf_g16")
 WHERE = re.compile(r"(?P<corner>\w+), mean of (?P<count>\d+) samples")
 FIGURE_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 
@@ -110,6 +110,13 @@ def summarise(spec):
     figures.update(spread("gain_1k_db", "trimmed_gain", "db"))
     figures.update(spread("untrimmed_gain_1k_db", "untrimmed_gain", "db"))
     figures.update(spread("offset_na", "offset", "na"))
+
+    # the generator's g_f at g = 1/16, as a ratio and as its error against g at the pins
+    if np.any(column["g16_pin"] <= 0):
+        raise DataError("a sample gives g at the pins of zero or less at g = 1/16")
+    column["gf_error_g16"] = 100 * (column["gf_g16"] / column["g16_pin"] - 1)
+    figures.update(spread("gf_g16", "gf_g16", "ratio"))
+    figures.update(spread("gf_error_g16", "gf_error_g16", "pct"))
     figures.update({"code_min": int(column["code"].min()), "code_max": int(column["code"].max()),
                     "gain_code_min": int(column["gain_code"].min()),
                     "gain_code_max": int(column["gain_code"].max())})

@@ -149,11 +149,22 @@ def write_over_g(path, gain_at_one, g_values=G_VALUES, law=gain_law_db):
     return path
 
 
+def low_g_law_db(g):
+    # the sweep at g = 1/16 sets the table's row there, as the ac bench does
+    return 20 * math.log10(abs(second_order(np.array([1000.0]), LOW_G_FC, LOW_G_GAIN)[0])) \
+        if g == 1 / 16 else gain_law_db(g)
+
+
+LOW_G_FC = 7300.0
+LOW_G_GAIN = 0.87
+
+
 def bench_folder(tmp_path):
     frequency = log_grid(start=10.0)
     response = second_order(frequency, 8000.0, 10 ** (gain_law_db(1.0) / 20))
     sweep = write_complex(tmp_path / "ac.txt", frequency, response)
-    write_over_g(tmp_path / "ac_g.txt", abs(response[80]))
+    write_over_g(tmp_path / "ac_g.txt", abs(response[80]), law=low_g_law_db)
+    write_complex(tmp_path / "ac_g16.txt", frequency, second_order(frequency, LOW_G_FC, LOW_G_GAIN))
     return sweep
 
 
@@ -190,7 +201,8 @@ def test_command_line(tmp_path, capsys):
     assert acsweep.main([str(sweep)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["fc_khz"]) == pytest.approx(8.0, rel=0.002)
-    assert float(printed["gain_1k_g16_db"]) == pytest.approx(gain_law_db(1 / 16), abs=1e-4)
+    assert float(printed["gain_1k_g16_db"]) == pytest.approx(low_g_law_db(1 / 16), abs=1e-4)
+    assert float(printed["fc_g16_khz"]) == pytest.approx(LOW_G_FC / 1000, rel=0.002)
 
     # the table for plots, one row a g with g at the pins and the g = 1 row from the sweep
     lines = (tmp_path / "ac_gain.txt").read_text().splitlines()
@@ -262,3 +274,37 @@ def test_slope_needs_bracketing_points():
     log_g = np.log(np.array([0.0625, 0.125, 0.25, 1.0]))
     with pytest.raises(DataError, match="outside"):
         acsweep.slope_at(log_g[:3], np.zeros(3), math.log(0.8))
+
+
+# Sweep at g = 1/16
+
+def test_low_g_sweep_missing(tmp_path, capsys):
+    sweep = bench_folder(tmp_path)
+    (tmp_path / "ac_g16.txt").unlink()
+    assert acsweep.main([str(sweep)]) != 0
+    assert "ac_g16.txt" in capsys.readouterr().err
+
+
+def test_low_g_sweep_from_another_run(tmp_path, capsys):
+    sweep = bench_folder(tmp_path)
+    frequency = log_grid(start=10.0)
+    write_complex(tmp_path / "ac_g16.txt", frequency, second_order(frequency, LOW_G_FC, 0.5))
+    assert acsweep.main([str(sweep)]) != 0
+    assert "different runs" in capsys.readouterr().err
+
+
+def test_low_g_cutoff_both_ways(tmp_path):
+    # a lower and a higher cutoff at g = 1/16 are each read as they are
+    frequency = log_grid(start=10.0)
+    g = np.array([1 / 16, 1.0])
+    for fc in (6500.0, 9100.0):
+        response = second_order(frequency, fc, 1.0)
+        gain_db = np.array([20 * math.log10(abs(response[80])), 0.0])
+        figures = acsweep.analyse_low_g(frequency, np.abs(response), g, gain_db)
+        assert figures["fc_g16_khz"] == pytest.approx(fc / 1000, rel=0.002)
+
+
+def test_garbled_low_g_sweep(tmp_path):
+    sweep = bench_folder(tmp_path)
+    (tmp_path / "ac_g16.txt").write_text((CASES / "trim_sweep_garbled.txt").read_text())
+    assert acsweep.main([str(sweep)]) != 0

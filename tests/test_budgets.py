@@ -242,3 +242,54 @@ def test_extracted_table_needs_cg(tmp_path):
     path.write_text("| Node | Total (fF) |\n|---|---|\n| C1P | 644.4 |\n")
     with pytest.raises(budgets.BudgetError, match="CG"):
         budgets.extracted_load_section(path)
+
+
+# Headroom over g and weak inversion
+
+def test_inversion_coefficient_known_points():
+    # gm·UT/ID at 2/(1 + sqrt(1 + 4·IC)) of its weak-inversion value
+    for ic in (0.0, 0.1, 0.3, 2.0):
+        ratio = 2 / (1 + math.sqrt(1 + 4 * ic))
+        assert budgets.inversion_coefficient(ratio) == pytest.approx(ic, abs=1e-9)
+    # half the weak-inversion slope is IC = 2, not 1 or 4
+    assert budgets.inversion_coefficient(0.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.3, 1.2, math.nan])
+def test_inversion_coefficient_refuses(ratio):
+    with pytest.raises(budgets.BudgetError):
+        budgets.inversion_coefficient(ratio)
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.15), (0.15, 0.30)])
+def test_merged_headroom_takes_the_worse_state(order):
+    device = nfet("xdut.xcomp.xm1_p", "xdut.xcomp.n1p", "inp", "xdut.xcomp.vlc")
+    results = []
+    for peak, vds in zip((0.0, 0.945), order):
+        run = budgets.Run("ss", 1.5, 0.0, 1 / 16, peak)
+        results.append({"run": run, "ops": {device.path: op(20e-9, vds=vds)}})
+    rows = budgets.merged_headroom_rows(results, [device])
+    print("merged:", rows[0]["state"], rows[0]["vds"])
+    assert rows[0]["vds"] == pytest.approx(0.15)
+    assert rows[0]["state"] == ("peak" if order[1] < order[0] else "rest")
+
+
+def test_merged_headroom_skips_a_state_where_the_device_is_off():
+    device = nfet("xdut.xexp.xm4_n", "outn", "xdut.xexp.den", "xdut.xexp.vle")
+    rest = {"run": budgets.Run("ff", 1.98, 70.0), "ops": {device.path: op(10e-9, vds=0.35)}}
+    peak = {"run": budgets.Run("ff", 1.98, 70.0, 1.0, 0.945), "ops": {device.path: op(1e-13, vds=0.01)}}
+    for results in ([rest, peak], [peak, rest]):
+        row = budgets.merged_headroom_rows(results, [device])[0]
+        assert (row["state"], row["off"]) == ("rest", False)
+        assert row["vds"] == pytest.approx(0.35)
+
+
+def test_weak_inversion_groups_parallel_fingers():
+    fingers = [nfet(f"xdut.xcomp.xm1{f}_p", "xdut.xcomp.n1p", "inp", "xdut.xcomp.vlc", w=8.0, l=4.0)
+               for f in "ab"]
+    output = nfet("xdut.xexp.xm4_p", "outp", "xdut.xexp.dep", "xdut.xexp.vle", w=8.0, l=4.0)
+    groups = budgets.weak_inversion_groups(fingers + [output])
+    sizes = sorted(len(group) for group in groups.values())
+    assert sizes == [1, 2]
+    with pytest.raises(budgets.BudgetError, match="expander output"):
+        budgets.weak_inversion_groups(fingers)

@@ -242,3 +242,28 @@ def test_command_line_over_both_codes(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert (printed["code"], printed["gain_code"], printed["pass"]) == ("12", "50", "1")
     assert float(printed["gain_1k_db"]) == pytest.approx(linear_gain_db(50), abs=0.005)
+
+
+# Rows that a held point must meet
+
+def test_meets_rows_inside_and_at_the_edges():
+    assert trim.meets_rows(8.0, 0.0)
+    assert trim.meets_rows(7.6, -0.7)
+    assert trim.meets_rows(8.4, 0.7)
+
+
+def test_meets_rows_each_limit_alone():
+    # each figure out alone fails, on either side, whichever figure it is
+    assert not trim.meets_rows(7.59, 0.0)
+    assert not trim.meets_rows(8.41, 0.0)
+    assert not trim.meets_rows(8.0, 0.71)
+    assert not trim.meets_rows(8.0, -0.71)
+    # a cutoff written in Hz, a factor of 1000, fails
+    assert not trim.meets_rows(8000.0, 0.0)
+
+
+def test_meets_rows_refuses_nan():
+    with pytest.raises(DataError):
+        trim.meets_rows(math.nan, 0.0)
+    with pytest.raises(DataError):
+        trim.meets_rows(8.0, None)

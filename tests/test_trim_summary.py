@@ -20,6 +20,8 @@ spec.loader.exec_module(trim_summary)
 TRIMMED_DB = [-0.0931772, 0.254117, 0.0602174]
 UNTRIMMED_DB = [-1.98922, 3.0734, 0.498871]
 OFFSET_NA = [-2.10589, 3.12553, 0.448834]
+GF_G16 = [0.0612, 0.0831, 0.0475]
+GF_ERROR_PCT = [100 * (gf / 0.0590 - 1) for gf in GF_G16]
 
 
 def run(spec_dir, capsys):
@@ -44,7 +46,8 @@ def test_summary_of_case(capsys):
 
     # spreads over the samples, none from the held corner points
     for label, unit, values in [("trimmed_gain", "db", TRIMMED_DB), ("untrimmed_gain", "db", UNTRIMMED_DB),
-                                ("offset", "na", OFFSET_NA)]:
+                                ("offset", "na", OFFSET_NA), ("gf_g16", "ratio", GF_G16),
+                                ("gf_error_g16", "pct", GF_ERROR_PCT)]:
         assert float(figures[f"{label}_mean_{unit}"]) == pytest.approx(statistics.mean(values), rel=1e-5)
         assert float(figures[f"{label}_sigma_{unit}"]) == pytest.approx(statistics.stdev(values), rel=1e-5)
         assert float(figures[f"{label}_min_{unit}"]) == pytest.approx(min(values), rel=1e-5)
@@ -61,7 +64,8 @@ def test_missing_file_is_named(tmp_path, capsys, name):
     assert f"{spec_dir / name}: no such file" in error
 
 
-@pytest.mark.parametrize("figure", ["offset_na", "untrimmed_gain_1k_db", "gain_1k_db", "pass", "gain_code"])
+@pytest.mark.parametrize("figure", ["offset_na", "untrimmed_gain_1k_db", "gain_1k_db", "pass", "gain_code",
+                                    "gf_g16", "g16_pin"])
 def test_missing_figure_is_named(tmp_path, capsys, figure):
     spec_dir = copy_case(tmp_path)
     log = spec_dir / "trim" / "ss_cold_sample_3" / "command.log"
