@@ -359,6 +359,9 @@ PEAK = 0.945
 WEAK_INVERSION = (("compressor input", re.compile(r"xdut\.xcomp\.xm1[a-z]?_[pn]")),
                   ("expander output", re.compile(r"xdut\.xexp\.xm4[a-z]?_[pn]")))
 WEAK_INVERSION_CURRENT = 320e-9
+# pins whose voltage the pin table gives over g, and the corner that adds tt to the headroom runs
+PIN_NAMES = ("INP", "INN", "IREF", "IG")
+PIN_CORNER = ("tt", "tt", 1.8, 27.0)
 WEAK_INVERSION_REFERENCE = 1e-9
 IC_WEAK = 0.1
 TOP_NETS = ("VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
@@ -461,7 +464,13 @@ def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict
     c1p = raw["v(xdut.xcore.c1p)"]
     if not 0.25 < c1p < 0.7:
         raise BudgetError(f"{run.name}: C1P at {c1p:.3f} V, the operating point is off its bias")
-    return {"run": run, "ops": ops, "idd": -raw["i(vdd)"], "c1p": c1p, "seconds": seconds}
+    pins = {}
+    for pin in PIN_NAMES:
+        key = f"v({pin.lower()})"
+        if key not in raw:
+            raise BudgetError(f"{run.name}: {key} missing from the .op output")
+        pins[pin] = raw[key]
+    return {"run": run, "ops": ops, "idd": -raw["i(vdd)"], "c1p": c1p, "pins": pins, "seconds": seconds}
 
 
 # budget arithmetic
@@ -967,6 +976,24 @@ def weak_inversion_section(devices, work, library):
     return lines, {"failing": failing}
 
 
+def pin_section(pin_runs) -> list[str]:
+    rows = []
+    order = [PIN_CORNER[0]] + [corner for corner, *_ in HEADROOM_CORNERS]
+    for (corner, g), result in sorted(pin_runs.items(), key=lambda item: (order.index(item[0][0]), -item[0][1])):
+        run = result["run"]
+        rows.append([corner, run.g_text, fmt(INPUT_BIAS / g * 1e9, 0)]
+                    + [fmt(result["pins"][pin], 3) for pin in PIN_NAMES])
+    return [
+        "## Pin voltages over g",
+        "",
+        "Pin voltages at rest, with the input bias at 10 nA/g a side and IG = g·IREF, ngspice .op of "
+        "the whole macro, made by scripts/budgets.py. The outputs are held at 0.6 V.",
+        "",
+        *table(["Corner", "g", "Bias (nA)"] + [f"{pin} (V)" for pin in PIN_NAMES], rows),
+        "",
+    ]
+
+
 def headroom_section(over_g, ss, tt, devices, weak):
     lines = [
         "## Headroom",
@@ -1189,14 +1216,23 @@ def main(argv=None) -> int:
                 for peak in (0.0, PEAK):
                     runs.append(Run(section, vdd, temp, g, peak))
                     keys.append((corner, g))
+        corner, section, vdd, temp = PIN_CORNER
+        runs.append(Run(section, vdd, temp, 1 / 16))
+        keys.append((corner, 1 / 16))
         print(f"budgets: ngspice .op at {len(runs)} points in {work}", flush=True)
         with ThreadPoolExecutor(max_workers=min(len(runs), args.jobs)) as pool:
             futures = [pool.submit(simulate, run, devices, work, library) for run in runs]
             results = [f.result() for f in futures]
         tt, ss = results[:2]
         over_g = {}
+        pin_runs = {(PIN_CORNER[0], 1.0): tt}
         for key, result in zip(keys[2:], results[2:]):
+            if key[0] == PIN_CORNER[0]:
+                pin_runs[key] = result
+                continue
             over_g.setdefault(key, []).append(result)
+            if not result["run"].peak:
+                pin_runs[key] = result
         for result in results:
             print(f"budgets: {result['run'].name} done in {result['seconds']:.1f} s, "
                   f"C1P {result['c1p']:.3f} V, I(VDD) {result['idd'] * 1e9:.1f} nA", flush=True)
@@ -1240,7 +1276,7 @@ def main(argv=None) -> int:
         "through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with "
         f"`{COMMAND}`, which takes about ten seconds.",
         "",
-        *supply, *gate, *extracted, *poles, *sensitivity, *headroom, *sigma,
+        *supply, *gate, *extracted, *poles, *sensitivity, *headroom, *pin_section(pin_runs), *sigma,
     ]).rstrip() + "\n"
     temporary = args.output.with_suffix(".md.tmp")
     temporary.write_text(text)
