@@ -6,7 +6,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep overload sensitivity crossings low-g clean
+.PHONY: sim check test layout layout-png core-load signoff tables reference datasheet-plots plots gstep overload sensitivity crossings low-g code-sweep clean
 
 # imd bench at tt, figures printed
 sim: layout
@@ -78,6 +78,16 @@ low-g: layout
 	$(SIGNOFF) sim signoff/quotl.toml imd_bias --corner tt,ss_cold,ff_hot --at g_mean=0.0625,0.25 \
 		--samples 0 -j 3 --out build/low_g/imd_bias 2>&1 | tee build/low_g/imd_bias.log || status=1; \
 	$(PYTHON) scripts/budgets.py --jobs 3 2>&1 | tee build/low_g/budgets.log || status=1; \
+	exit $$status
+
+# cutoff at every trim code at tt and ss_cold and the step between adjacent codes, recorded outside CI
+TRIM_CODES := $(shell seq -s, 0 31)
+code-sweep: layout
+	mkdir -p build/code_sweep_log
+	status=0; \
+	$(SIGNOFF) sim signoff/quotl.toml ac --corner tt,ss_cold --samples 0 --at trim_code=$(TRIM_CODES) \
+		-j 2 --out build/code_sweep 2>&1 | tee build/code_sweep_log/ac.log || status=1; \
+	$(PYTHON) scripts/code_steps.py build/code_sweep --write build/code_sweep_log/steps.md || status=1; \
 	exit $$status
 
 # datasheet curves from the ac, imd and noise benches at tt, and the layout picture

@@ -10,7 +10,7 @@
 .subckt quotl VDD VSS INP INN OUTP OUTN IREF IG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0
 xbias VDD VSS IREF PREF PCAS VCN quotl_bias
-xdac VDD VSS PREF VCN PCAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1P D1N D2P D2N DG A1P A1N A2P A2N IG F XG NIO quotl_dac
+xdac VDD VSS PREF VCN PCAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1P D1N D2P D2N DG A1P A1N A2P A2N F XG NIO quotl_dac
 xcomp VDD VSS INP INN IREF GMC GAP GAN A1P A1N XS VCN PCAS quotl_compressor
 xcore VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC GAP GAN GEP GEN XS XG NIO quotl_core
 xloop VDD VSS PCAS L1P L1N A2P A2N quotl_loop_mirror

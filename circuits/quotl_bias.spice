@@ -10,8 +10,10 @@
 xir IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pfet Iref line, its copy cascoded so that PREF does not follow VDD
+* The cascode is l=2, whose larger VGS keeps KP 10 mV lower than l=1 did
+* and leaves it 0.2 V of VDS at ss, 1.5 V, 0 C.
 xnp KP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkp PREF VCN KP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp PREF VCN KP VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpp PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nfet cascode gate at two VGS

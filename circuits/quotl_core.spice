@@ -18,7 +18,8 @@
 * unit (design notes).
 *
 * Matched groups, each drawn together:
-*   - each half's loop: M1 to M5 and the half's cascode
+*   - each half's loop: M1 to M5 and the half's cascode, in the generator
+*     also xc_g and the follower xfg
 *   - the Ig_f copies xm4_g to xm14_g with the dummy gates of every C node
 *   - the Io sinks on NIO: xs_1p to xs_2n and xs_g
 *   - the fold mirror: xnf and xf_1p to xf_2n
@@ -139,13 +140,37 @@ xc_2nc C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc_2nd C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * generator half, input IG, eleven Ig_f outputs on CG
+* M1 carries the IG pin current alone. Its gate sits on the A node AG, which
+* the follower xfg holds below the pin, so the D source's Io and the A
+* sink's Io + Io/3 meet in xfg and their mismatch never reaches g_f. Until
+* then M1 was a diode on the pin that also took the D source less the A
+* sink, sigma 0.34 nA against 0.57 nA of IG at g = 1/16 (design review).
 * Three copies sink 3·Ig_f at each expander E node, so that node's pole
 * moves three times higher and the expander's diode can be a single unit.
-xm1_g IG IG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2_g DG DG IG IG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_g JG AG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2_g DG DG AG AG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode of M1 on DG, the size of M2
+* It holds JG at AG + n·UT·ln(Io/IG), 17 mV over AG at g = 1 and 0.13 V
+* at g = 1/16, so M1 keeps about the VDS of a diode. With M1's drain on the
+* pin, 0.3 V higher, its VA of 5 V took g_f 8 % low at g = 1 (trim bench),
+* which cost 0.5 pA of noise at ss_cold and 1.2 dB of IMD at tt.
+xc_g IG DG JG JG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower of the IG pin onto AG, at the Io/3 left over by the A sink
+* w=1 l=2 at 5 nA: VGS 0.43 V at tt and 0.37 V at ff, 70 C (tables, l=2),
+* which leaves the cascode 0.2 V of VDS at g = 1/16 at ff_hot. The pin
+* then sits near 0.7 V at g = 1/16 at tt.
+xfg VDD IG AG AG sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A sink, Io + Io/3 on NIO: the unit's bin at l=8 follows W less 0.21 um
+xa_g AG NIO VSS VSS sky130_fd_pr__nfet_01v8 w=21.26 l=8 ad=6.165 as=6.165 pd=43.1 ps=43.1
 xm3_g F DG CG CG sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4_g KG CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk_g GMC XB2 KG KG sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode of M4 on DG, so KG follows JG 6 to 9 mV above it and the copy
+* into GMC keeps M1's VDS at every g. On XB2, KG rose from 0.43 to 0.54 V
+* between g = 1 and 1/16 while JG stayed at 0.42 V (.op, tt). At l=2 KG
+* sits on JG, which lowers the compressor's copy against the expander's,
+* whose E nodes sit near 0.2 V, and the noise bench at ss_cold read 41.00
+* pA against 40.985 pA at l=1 (design notes).
+xk_g GMC DG KG KG sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_g GAP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6_g GAN CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7_g GEP CG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -170,8 +195,11 @@ xc_gd CG VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * the common-gate pfet into the NF diode. Its gate sits at VSS, which puts F
 * one VSG above ground (0.66 to 0.83 V), clear of CG + vds_sat and of
 * VDD - 0.12 V. Its n-well sits on F, so body effect does not tie F to VDD.
-* w=1 l=1 keeps F's capacitance low, because F and NF set IC's lag.
-xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* F and NF set IC's lag, so the device stays narrow. l=2 puts F 57 to 60 mV
+* higher than l=1 (tables, 5 nA), near DG, so xm3_g keeps the VDS of xm2_g
+* as each half's M3 does on XS. At l=1 xm3_g had 58 mV less at tt and took
+* g_f 1.3 % low (.op at g = 1).
+xcg NF VSS F F sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NF diode and the four copies are one size, so each copy is 1:1. w=1 l=2
 * at Ib = 5 nA (VGS 0.43 V, gm/ID 24.7, tables, tt) puts NF's pole near
 * 410 kHz. Their sigma of 7.4 % (ss, 0 C) enters each sink at a third.
@@ -182,12 +210,15 @@ xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * the unit, so every M3 sees the VDS of its diode M2 at every corner and
 * supply. Its gate XG sits one replica VGS above XB2, where two diodes at
 * the unit's density (xha, xhb, 2.7 nA from the DAC) stand in for M1 and M2.
-* xh and xhr run at about the same density, 1.9 nA a square, so their VGS
-* cancel and XS stays within 11 mV of D over the three corners.
-* XG reaches 1.36 V at ss, 1.5 V, 0 C, which leaves the DAC's pfet feed
-* 0.14 V of VSD.
-xh VDD XG XS XS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xhr XG XG XB2 XB2 sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* xh and xhr run near one density (0.43 and 0.32 nA a micron of width at
+* tt), so their VGS nearly cancel and XS sits 14 to 25 mV below D over the
+* three corners (.op at g = 1).
+* xh is wide so that XG stays low: at w=75 XG reached 1.36 V at ss, 1.5 V,
+* 0 C and left the DAC's feed 0.14 V of VSD. Six times the width takes
+* about n·UT·ln 6 off its VGS, and XG sits at 1.29 V, which leaves the feed
+* 0.21 V.
+xh VDD XG XS XS sky130_fd_pr__nfet_01v8 w=450 l=1 ad=130.5 as=130.5 pd=900.58 ps=900.58
+xhr XG XG XB2 XB2 sky130_fd_pr__nfet_01v8 w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xhb XB2 XB2 XB1 XB1 sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xha XB1 XB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 

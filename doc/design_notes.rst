@@ -818,3 +818,194 @@ The model fault ties two of C_G's four units to VSS in the schematic and the
 drawing. On a copy of the project the model bench at tt then gave IC gains
 of 0.48 and 0.50 against 0.94 and 0.95, and the model's worse product moved
 from -40.2 to -25.7 dBc, with the transistors at -26.0 dBc.
+
+Generator input without a remainder
+-----------------------------------
+
+The generator's M1 was a diode on the IG pin, and the pin also took the
+generator's D source and returned its A sink, so M1 carried IG plus the
+difference of two copies of Io. At g = 1/16 that difference has a sigma of
+0.34 nA against 0.57 nA of IG (design review, W3). Even without mismatch the
+trim bench at tt read g_f = 0.0785 against g = 0.0590 at the pins, and 0.988
+at g = 1 (signoff sim, trim, --samples 0, extracted core, the point held at
+0 C and 1.5 V, circuits of 734dae0).
+
+M1's drain is now the pin and its gate the generator's A node AG. A follower
+xfg, gate on the pin and source on AG, holds AG below the pin, and the A
+sink xa_g takes Io + Io/3 from AG. The D source's Io and the sink meet in
+the follower, which carries Io/3 and their mismatch, and M1 carries the
+current that reaches the pin and nothing else. The A sink sits in the core
+on NIO, so the DAC lost its IG port and xna_g. The generator's loop is still
+VGS1(IG) + VGS2(Io) = VGS3(I3) + VGS4(Ig_f) with C_G's four units, so IC
+keeps its form.
+
+M1's drain on the pin sits a follower VGS above its gate, and the nfet's VA
+of 5 V turned that into g_f. Each attempt below was measured with the ac
+bench at the three corners, the trim bench and the imd bench at tt, the
+imd_bias bench at tt and ff_hot, the noise bench at ss_cold, the idd bench
+and the gpath bench at the three corners, all `signoff sim` with
+--samples 0 on the extracted core unless marked schematic. g_f is the trim
+bench's at its point held at 0 C and 1.5 V. The figures before the change
+are those of the first paragraph and of the previous entries (-41.95 dBc on
+imd at tt, -38.4 and -37.1 dBc on imd_bias, 40.99 pA, 772.8 nA).
+
+=====================================================  ==========  ==============  =========  =========  =======
+Generator                                              g_f, g = 1  g_f and g at    imd at tt  imd_bias   noise
+                                                                   the pins, 1/16  (dBc)      ff_hot     ss_cold
+=====================================================  ==========  ==============  =========  =========  =======
+M1 diode on the pin (before)                           0.988       0.0785, 0.0590  -41.95     -37.1      40.99
+follower only, w=16 l=1 (1, schematic core)            0.921       0.0553, 0.0554  not run    not run    not run
+the same with the DAC and headroom changes below (3)   0.922       0.0553, 0.0554  -40.80     -36.93     41.53
+cascode xc_g of M1 on DG, follower w=1 l=2, xk_g on    0.979       0.0553, 0.0542  -41.91     -37.26     41.08
+DG at l=2 (5)
+and xcg at l=2 (6)                                     not run     not run         not run    -37.27     41.00
+the same with xk_g back on XB2 (6)                     0.994       0.0573, 0.0542  -41.16     -36.99     40.97
+xk_g on DG at l=1 (7, kept)                            0.993       0.0560, 0.0542  -42.28     -37.38     40.985
+=====================================================  ==========  ==============  =========  =========  =======
+
+The number in brackets counts the design attempts of this revision, the
+cutoff DAC and the headroom work below included. In attempt 1 M1 kept its
+drain on the pin, 0.71 V at g = 1 against its gate at 0.40 V (.op at tt),
+and g_f fell 8 % at g = 1, which cost 1.2 dB of IMD at tt and 0.5 pA of
+noise at ss_cold (attempt 3). A cascode xc_g of M1, the size of M2 with its
+gate on DG, now holds M1's drain JG at AG + n·UT·ln(Io/IG): 17 mV above AG
+at g = 1 and 0.13 V at g = 1/16, about the VDS of the diode it replaces. The
+follower became w=1 l=2 so that xc_g keeps 0.2 V of VDS at g = 1/16 at ff_hot
+(0.213 V, .op), which puts the pin at 0.71 V at g = 1/16 and 0.83 V at
+g = 1 at tt (0.57 and 0.70 V at ff_hot, 0.82 and 0.93 V at ss_cold). The
+bench's 10 GOhm shunt then takes 11.5 % of the source's current at g = 1/16
+at tt, where the diode's pin took 4.6 %, and the trim bench reads g = 0.0542
+at the pins for 0.0625 at the source (0 C).
+
+Two more errors of the generator's loop showed once the remainder was gone.
+Its M3 drains into the fold node F, one pfet VSG above ground, while each
+half's M3 drains into XS at about its D node. At l=1 the common-gate pfet
+xcg left xm3_g 58 mV less VDS than xm2_g at tt and g_f 1.3 % low (.op at
+g = 1); at l=2 F sits within 3 mV of DG at tt, 30 mV below at ss_cold and
+30 mV above at ff_hot. IC's lag grew from 1.78 to 1.89 degrees at tt with it
+(gpath). The cascode xk_g of the copy into GMC had its gate on XB2, so KG
+rose from 0.43 to 0.54 V between g = 1 and 1/16 while JG stays at 0.42 V,
+and that copy ran 5 % above M1 at g = 1/16 (.op at tt). On DG, KG follows JG
+6 to 9 mV above it at w=4 l=1, and sits on it at l=2 (.op at tt). Two runs of
+the noise bench on the schematic at ss_cold gave 40.84 pA with xk_g on DG at
+l=2 and 40.81 pA with it on XB2, and the ac bench at ss_cold -0.114 and
+-0.065 dB at 1 kHz: KG lower by 15 mV at g = 1 lowers the compressor's copy
+against the expander's, whose E nodes sit near 0.2 V, and the noise bench
+refers the output to the lower gain. xk_g on DG also puts a small lead on the
+copy into GMC through the drain of xm4_g, since DG moves with IG ahead of
+CG: the compressor's g_f lags V(C_G) by 0.39, -0.07 and 0.99 degrees at tt,
+ss_cold and ff_hot at 5.12 kHz against 1.41, 0.98 and 2.01 degrees with xk_g
+on XB2 (gpath, attempts 7 and 6).
+
+The kept generator, attempt 7, gave these figures. The cutoff at g = 1 and
+the IC lag move with the DAC and xcg; the rest of the table is the whole
+macro.
+
+==========================================  ==================  ==================  ==================
+Figure                                      tt                  ss_cold             ff_hot
+==========================================  ==================  ==================  ==================
+gain at 1 kHz, g = 1 (ac)                   -0.019 dB           -0.093 dB           -0.062 dB
+cutoff, g = 1 (ac)                          7.986 kHz           7.070 kHz           9.052 kHz
+gain at 1 kHz, g = 1/16 (ac)                -1.867 dB           -2.017 dB           -2.141 dB
+cutoff, g = 1/16 (ac)                       7.032 kHz           6.316 kHz           7.783 kHz
+difference and sum products (imd)           -42.28, -49.93 dBc
+worse product, 10 nA/g_f bias (imd_bias)    -38.67 dBc                              -37.38 dBc
+the same at g_mean = 1/16 (imd_bias)        -36.58 dBc
+noise (noise)                                                   40.985 pA
+supply (idd)                                779.4 nA
+compressor's g_f against V(C_G) (gpath)     -0.39 deg           +0.07 deg           -0.99 deg
+expander's g_f against V(C_G) (gpath)       -0.74 deg           -0.68 deg           -1.01 deg
+IC against its 90-degree lead (gpath)       -1.89 deg           -1.93 deg           -1.79 deg
+==========================================  ==================  ==================  ==================
+
+The trim bench at tt chose cutoff code 16 and gain code 40 and held the
+cutoff at 7.90 to 8.06 kHz over the four points. g_f is 0.993 to 1.000 at
+g = 1, and at g = 1/16 it reads 0.0560 against 0.0542 at the pins at 0 C and
+0.0598 against 0.0574 at 70 C, 3 to 4 % high: at g = 1/16 CG falls 0.11 V
+and xm3_g, whose drain F stays put, gains that much VDS over xm2_g, as each
+half's M3 does on XS when its states fall.
+
+The gain and cutoff at g = 1/16 are worse than before (-1.21 dB and
+7.33 kHz at tt). The remainder had raised g_f by a third at g = 1/16, and
+with it every pole of the compressor and the expander that follows Ig_f
+(design review, W1). With the remainder gone those poles sit where g puts
+them, and the rows at g = 1/16 wait for the compressor and expander.
+
+The follower, xc_g and the pin form a local loop: M1's gate current flows
+back into the pin through xfg and xc_g. A step of 10 % of IG, with 1 us
+edges, on the schematic macro (deck under build/, outside CI) gave an
+overshoot of 8.1, 8.9 and 7.4 % at the IG pin and 5.2, 5.6 and 4.8 % at AG
+and DG at g = 1 at tt, ss_cold and ff_hot, and none at g = 1/16, where the
+pin's own pole at gm1/C (0.5 pF of the bench) dominates. JG moves by
+0.03 mV on the step and overshoots by under 0.15 mV. CG settles without
+overshoot at g = 1 and 1/16.
+
+Cutoff DAC of unit copies
+-------------------------
+
+The cutoff DAC's bits were scaled widths from w=0.534 to w=8.548 at l=8,
+most of them outside the bin of the base and the reference diode, so the
+step from code 15 to 16 was 4.72 % at tt and 6.23 % at ss_cold (design
+review, W9). Every device of the DAC's current now is one unit, nfet w=2
+l=8, each its own instance: 37 in the reference diode, 42 in the base and 1,
+2, 4, 8 and 16 in the bits. Io(code) = Io_mid·(42 + code)/58, so code 16 is
+Io_mid, the largest step is 1/42 = 2.4 % from code 0 to 1, and the range is
+0.72 to 1.26 times Io_mid. A base of 46 units would put code 16 on Io_mid
+with the old range, but 42 is the smallest base that keeps the step under
+2.5 % and leaves the most room above code 16 for the slow corner. The
+width of the reference copy xpr now centres code 16: w=7.40 gives
+7.986 kHz at tt on the extracted core (attempt 7, ac). The switches are
+w=0.42 l=4, which leak under 1 pA at ff_hot, below the 1 pA that
+scripts/budgets.py counts as off.
+
+On the schematic core the ac bench at tt gave 5.990, 8.110, 8.250 and
+10.351 kHz at codes 0, 15, 16 and 31 (attempt 2, signoff sim --schematic),
+1.73 % from 15 to 16 against 1/57 = 1.75 %. `make code-sweep` runs the ac
+bench at all 32 codes at tt and ss_cold and writes the steps with
+scripts/code_steps.py.
+
+Headroom of the DAC, the bias and the holder
+--------------------------------------------
+
+scripts/budgets.py at ss_cold left the D sources, the NIO feed and the fold
+source 0.187 to 0.199 V of VSD, the holder's feed xpxa 0.142 V and the bias
+cascode xkp 0.197 V, against 0.12 V and 80 mV of spare (circuits of
+734dae0). Attempt 3 changed three things:
+
+* Every pfet cascode of the Io line (xcd_*, xcf, xcn) is w=8 l=1 instead of
+  w=4 l=1. Its lower VSG takes each source's drain 34 mV lower at the same
+  PCAS, and the least VSD is now 0.203 V (xpf), with every cascode above
+  0.2 V.
+* The holder xh is w=450 instead of w=75, as 36 fingers of w=12.5, whose
+  bottom stays within the 15 um latch-up reach of the tap above them (30
+  fingers of w=15 gave 21 errors of Magic's LU.2.1). XG falls to 1.29 V at
+  ss, 1.5 V, 0 C and leaves the feed 0.21 V. Its replica xhr is w=8.4, at
+  0.32 nA a micron against 0.43 nA in xh at tt, and XS sits 19, 14 and
+  25 mV below D1P at tt, ss_cold and ff_hot (.op at g = 1). The VDS of
+  each half's M3 now lies 11 to 19 mV under its M2's, against 5 to 15 mV
+  before (scripts/budgets.py, tt and ss_cold). The holder moved into the
+  generator's slice, where its row had room, so XG joined the shared
+  tracks of the first row.
+* The PREF cascode xkp is l=2 and keeps 0.207 V.
+
+VCN and PCAS did not move. Over the four headroom tables (ss_cold and
+ff_hot, g = 1 and 1/16, at rest and at the peak) the least VDS is now
+0.203 V in the DAC and 0.207 V in the bias (scripts/budgets.py,
+attempt 7). In the core the output cascodes xk_1p to xk_2n keep 0.114 to
+0.160 V at ss_cold, because their drains are the pfet diodes of the loop
+mirror and the expander, one VSG under VDD, and their sources sit near the
+A nodes, one nfet VGS over VSS: 1.5 V less 0.95 V less 0.47 V at a 29 nA
+peak. The Ig_f copies xm5_g to xm14_g keep 0.149 V at ss_cold and 0.033 to
+0.138 V at ff_hot at g = 1, where their drains are the compressor's X and the
+expander's E nodes. Neither can be mended inside the core. xk_g keeps
+0.179 V at ss_cold, 9 mV more than on XB2, for the same reason.
+
+Output cascodes on the D nodes
+------------------------------
+
+Attempt 4 put the gates of xk_1p to xk_2n on their halves' D nodes, w=4
+l=2, so that each K node follows its A node as the states move. The imd
+bench at tt gave -41.30 dBc against -41.51 dBc with the gates on XB2 (both
+signoff sim --schematic on a copy of the circuits of attempt 3). It adds
+gate load on the D nodes, the most sensitive nodes of the core, and leaves
+the cascodes' room at rest unchanged, so it was not kept.

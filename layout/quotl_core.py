@@ -36,13 +36,17 @@ W_SINK = 10.74      # NIO part of each integrator's sink
 W_SINK_G = 16       # C_G sink
 W_FOLD = 1          # fold mirror xnf, xf_*, and the common-gate pfet xcg
 L_FOLD = 2
-L_FOLD_PFET = 1
-W_HOLD = 75         # XS follower xh, drawn as fingers in the kit's bin of w >= 7
-HOLD_FINGERS = 5
+L_FOLD_PFET = 2
+W_HOLD = 450        # XS follower xh, fingers of 12.5 in the kit's bin of w >= 7 and in reach of their tap
+HOLD_FINGERS = 36
 L_HOLD = 1
-W_REPLICA = 1.4     # its bias stack xhr, xhb, xha
+W_REPLICA = 8.4     # its replica xhr
 L_REPLICA = 1
+W_REPLICA_BASE = 1.4    # the two diodes under the replica, xhb and xha
 L_REPLICA_BASE = 4
+W_FOLLOWER = 1      # follower xfg of the IG pin onto AG
+L_FOLLOWER = 2
+W_SINK_A = 21.26    # A sink xa_g of the generator, drawn as two fingers
 
 
 @dataclass
@@ -122,13 +126,16 @@ def first_design():
 
 
 def second_design():
-    """Split sinks on NIO and the Ib fold, an nfet follower holding XS, cascodes on XB2 in their own wells."""
+    """Split sinks on NIO and the Ib fold, an nfet follower holding XS, cascodes in their own wells,
+    and a generator whose M1 carries the IG pin current alone."""
 
-    def half(name, a, d, c, m3_drain, k, out, loop_row, extra=None, links=None):
+    def half(name, a, d, c, m3_drain, k, out, loop_row, extra=None, links=None, extra_top=(),
+             cascode_gate="XB2"):
         levels = {
             1: [Group([[a, (d, L_LOOP), d]], a, well="island"),            # M2
                 Group([[c, (d, L_LOOP), m3_drain]], c, well="island"),     # M3
-                Group([[out, ("XB2", L_CASCODE), k]], k, well="island")],  # cascode
+                Group([[out, (cascode_gate, L_CASCODE), k]], k, well="island"),    # cascode
+                *extra_top],
             2: [Group(loop_row, "VSS")],                                    # M1, M4, M5
         }
         return Slice(name, levels | (extra or {}), links or {})
@@ -152,6 +159,10 @@ def second_design():
               ["GAN", ("CG", L_LOOP), "VSS"],
               dummies("C1N", "C1P", 8)]
     sink_g = Group([["CG", ("NIO", L_SINK), "VSS"]], "VSS", w=W_SINK_G)
+    sink_a = Group([["AG", ("NIO", L_SINK), "VSS", ("NIO", L_SINK), "AG"]], "VSS", w=W_SINK_A / 2)
+    follower = Group([["VDD", ("IG", L_FOLLOWER), "AG"]], "AG", well="island", w=W_FOLLOWER)
+    input_cascode = Group([["IG", ("DG", L_LOOP), "JG"]], "JG", well="island")
+    holder = Group([fingers("VDD", "XG", "XS", HOLD_FINGERS, L_HOLD)], "XS", well="island", w=W_HOLD / HOLD_FINGERS)
     fold = Group([["C1P", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C2P"], ["NF", ("NF", L_FOLD), "VSS"],
                   ["C2N", ("NF", L_FOLD), "VSS", ("NF", L_FOLD), "C1N"]], "VSS", w=W_FOLD)
     slices = [
@@ -162,21 +173,21 @@ def second_design():
              [composite("A2P", "A2P", "S1_2P"), composite("A1P", "C2P", "S4_2P"), composite("K2P", "C2P", "S5_2P")],
              {3: [fold, Group([["NF", ("VSS", L_FOLD_PFET), "F"]], "F", "p", "nwell", W_FOLD),
                   Group([fingers("VSS", "C2P", "VSS", 2, L_LOOP)], "VSS")]}, {"F": 1}),
-        half("G", "IG", "DG", "CG", "F", "KG", "GMC", [["IG", ("IG", L_LOOP), "VSS"]],
-             {3: [Group(copies, "VSS")]}),                                  # M4 to M12 and the dummies
+        half("G", "AG", "DG", "CG", "F", "KG", "GMC", [["JG", ("AG", L_LOOP), "VSS"]],
+             {3: [Group(copies, "VSS"), sink_a]},                           # M4 to M14 and the dummies
+             extra_top=[input_cascode, follower, holder], cascode_gate="DG"),
         half("2N", "A2N", "D2N", "C2N", "XS", "K2N", "X2N",
              [composite("A2N", "A2N", "S1_2N"), composite("A1N", "C2N", "S4_2N"), composite("K2N", "C2N", "S5_2N")],
              {3: [Group([fingers("VSS", "C2N", "VSS", 2, L_LOOP)], "VSS")]}),
         half("1N", "A1N", "D1N", "C1N", "XS", "K1N", "L1N", [["A1N", ("A1N", L_LOOP), "VSS", ("C1N", L_LOOP), "K1N"]]),
         Slice("holder", {
-            1: [Group([fingers("VDD", "XG", "XS", HOLD_FINGERS, L_HOLD)], "XS", well="island", w=W_HOLD / HOLD_FINGERS),
-                Group([["XG", ("XG", L_REPLICA), "XB2"]], "XB2", well="island", w=W_REPLICA),
-                Group([["XB2", ("XB2", L_REPLICA_BASE), "XB1"]], "XB1", well="island", w=W_REPLICA)],
-            2: [Group([["XB1", ("XB1", L_REPLICA_BASE), "VSS"]], "VSS", w=W_REPLICA)]}),
+            1: [Group([["XG", ("XG", L_REPLICA), "XB2"]], "XB2", well="island", w=W_REPLICA),
+                Group([["XB2", ("XB2", L_REPLICA_BASE), "XB1"]], "XB1", well="island", w=W_REPLICA_BASE)],
+            2: [Group([["XB1", ("XB1", L_REPLICA_BASE), "VSS"]], "VSS", w=W_REPLICA_BASE)]}),
     ]
     ports = ("VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC "
              "GAP GAN GEP GEN XS XG NIO").split()
-    shared = {1: [("XS",), ("F",), ("XB2",), ("VDD",)], 2: [("VSS",), ("A1P", "A1N")], 3: [("VSS",)]}
+    shared = {1: [("XS",), ("F",), ("XB2",), ("VDD",), ("XG",)], 2: [("VSS",), ("A1P", "A1N")], 3: [("VSS",), ("NIO",)]}
     return Design(ports, slices, shared)
 
 
