@@ -80,7 +80,8 @@ low-g: layout
 	$(PYTHON) scripts/budgets.py --jobs 3 2>&1 | tee build/low_g/budgets.log || status=1; \
 	exit $$status
 
-# cutoff at every trim code at tt and ss_cold and the step between adjacent codes, recorded outside CI
+# cutoff at every trim code at tt and ss_cold and the step between adjacent codes, recorded outside CI;
+# it fails while a step reaches 2.5 % or falls, and while a row of the ac bench misses
 TRIM_CODES := $(shell seq -s, 0 31)
 code-sweep: layout
 	mkdir -p build/code_sweep_log

@@ -928,8 +928,40 @@ half's M3 does on XS when its states fall.
 The gain and cutoff at g = 1/16 are worse than before (-1.21 dB and
 7.33 kHz at tt). The remainder had raised g_f by a third at g = 1/16, and
 with it every pole of the compressor and the expander that follows Ig_f
-(design review, W1). With the remainder gone those poles sit where g puts
-them, and the rows at g = 1/16 wait for the compressor and expander.
+(design review, W1). The ac bench at tt on a copy whose IG source gave 1.4
+times the current at g = 1/16 (0.0806 at the pins, as the old g_f) read
+-1.31 dB and 7.35 kHz there. With the remainder gone those poles sit where
+g puts them, and the rows at g = 1/16 wait for the compressor and expander.
+For the same reason g_f's modulation at g_mean = 1/16 reaches the core in
+full: the imd_bias bench at tt with g_mean = 0.0625 gave -36.58 dBc and a
+depth of 11.1 %, against -37.10 dBc and 8.6 % on the circuits of 734dae0.
+
+Thirty seeded samples of the trim bench at ss_cold (signoff sim,
+--samples 30, attempt 7) give g_f at g = 1/16 3.6 % above g at the pins on
+average with a sigma of 7.1 %, against 59 % before (design review, W3), and
+6.5 % at g = 1. That sigma is the mismatch of the generator's four loop
+devices, and it scales g_f at every g, so the compressor and the expander
+cancel it. What depends on g, the ratio of g_f/g at g = 1/16 to g_f at
+g = 1, has a sigma of 0.30 % over the samples (1.035 to 1.050), under the
+1.5 % that the rules over g allow. Every sample met the cutoff and gain rows
+at g = 1, with the trimmed gain at -0.04 dB on average (sigma 0.09 dB) and
+every sample inside the ±1.5 % window at 27 C. None met them at g = 1/16:
+the 1 kHz gain changes by -1.34 dB on average from g = 1 to 1/16 with a
+sigma of 2.02 dB (-4.24 to +5.33 dB), the expander's E-node remainder of
+the design review's W2.
+
+The cutoff codes ran from 14 to 31 over the same samples, with three at 30,
+30 and 31, outside the 2 to 29 that the yield should leave free. The codes'
+sigma of 4.9 steps is about 8 % of fc; a Monte Carlo .op of the macro at
+ss_cold on 30 seeds (deck under build/, outside CI) gave Io a sigma of
+3.75 % at the D sources, of which 2.4 % is PREF against IREF, 2.2 % the DAC's
+copy xpr against PREF, 0.5 % the unit DAC and 2.4 % the IOS diode against
+the D sources, and the C-node sinks carry 4.2 %. Code 29 gives 71/58 =
+1.22 times the current of code 16, and a linear 5-bit DAC whose first step
+stays under 2.5 % cannot give more than 70/57. The slow corner alone needs
+about 1.13 at 27 C, and two sigma of 8 % above it ask for 1.31, so the range
+is met only when the mismatch of the reference chain and of the C-node
+sinks falls.
 
 The follower, xc_g and the pin form a local loop: M1's gate current flows
 back into the pin through xfg and xc_g. A step of 10 % of IG, with 1 us
@@ -962,7 +994,12 @@ On the schematic core the ac bench at tt gave 5.990, 8.110, 8.250 and
 10.351 kHz at codes 0, 15, 16 and 31 (attempt 2, signoff sim --schematic),
 1.73 % from 15 to 16 against 1/57 = 1.75 %. `make code-sweep` runs the ac
 bench at all 32 codes at tt and ss_cold and writes the steps with
-scripts/code_steps.py.
+scripts/code_steps.py. On the circuits of attempt 7 (extracted core,
+--samples 0) every step rises, from 2.44 % (code 0 to 1) down to 1.38 % at
+tt and from 2.40 % to 1.38 % at ss_cold, and the step from 15 to 16 is
+1.76 and 1.79 %. fc runs from 5.787 to 10.033 kHz at tt and from 5.128 to
+8.875 kHz at ss_cold, with 7.986 and 7.070 kHz at code 16. The target ends
+with an error while the ac bench misses gain_1k_low_g, as `make low-g` does.
 
 Headroom of the DAC, the bias and the holder
 --------------------------------------------
@@ -1009,3 +1046,13 @@ bench at tt gave -41.30 dBc against -41.51 dBc with the gates on XB2 (both
 signoff sim --schematic on a copy of the circuits of attempt 3). It adds
 gate load on the D nodes, the most sensitive nodes of the core, and leaves
 the cascodes' room at rest unchanged, so it was not kept.
+
+The planted core fault still ties the fold copy xf_1p to NIO in the
+schematic and the drawing; on a copy of the project with the patch applied
+the drawing still matched its schematic (signoff extract) and the imd bench
+at tt gave -28.83 dBc, which fails imd_typical. `signoff run
+signoff/quotl_core.toml` ends SIGNOFF PASS on attempt 7: DRC and LVS clean,
+95239 um², 2353 fF of wiring, c_load_spread 0.154 % of C, and the layout
+fault caught. The model bench, the crossings, the gstep and overload
+targets, imd_compare, imd_mismatch on five seeds and a whole `signoff run
+signoff/quotl.toml` were not run on these circuits.
