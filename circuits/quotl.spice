@@ -14,6 +14,6 @@ xdac VDD VSS PREF VCN PCAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1P D1N D2P D2N DG A1P 
 xcomp VDD VSS INP INN IREF GMC GAP GAN A1P A1N XS VCN PCAS quotl_compressor
 xcore VDD VSS A1P A1N A2P A2N IG D1P D1N D2P D2N DG CG F L1P L1N X2P X2N GMC GAP GAN GEP GEN XS XG NIO quotl_core
 xloop VDD VSS PCAS L1P L1N A2P A2N quotl_loop_mirror
-xexp VDD VSS X2P X2N GEP GEN DEP DEN OUTP OUTN XS VCN PCAS quotl_expander
-xgdac VDD VSS PREF VCN GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DEP DEN GEP GEN quotl_gain_dac
+xexp VDD VSS X2P X2N GEP GEN EP EN DEP DEN OUTP OUTN VCN PCAS NGD quotl_expander
+xgdac VDD VSS PREF VCN GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DEP DEN NGD quotl_gain_dac
 .ends quotl

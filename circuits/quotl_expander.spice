@@ -1,64 +1,85 @@
 * QUOTL output expander
-*
-* Per side an alternating translinear divider, Iout = (2/3)·I2·x·Iref/Ig_f.
-* A pfet mirror lays the core's copy of I2 into the diode M1, the follower
-* M2 carries the three Ig_f copies that the core sinks at the E node, and the
-* diode M3 carries 2·x·Iref from the gain DAC, whose equal sink at the E node
-* returns it. M1 and the output device M4 have their sources and their p-well
-* on the level VLE, which cancels around the loop. M1 (15 nA) pairs with M2
-* (30 nA on two units) on AE, and M3 (2·x·Iref on two units) with M4 (10 nA)
-* on DE, so each pair runs at one density and n cancels. The loop devices
-* are w=8 l=4, four times the core's unit, for flicker noise: the expander's
-* nodes took 50 fF each for under 0.3 dB of IMD (IMD sensitivity table).
-* M1 to M3 have nfet cascodes on VCN, as in the compressor. M4 drives the
-* pin directly, since a cascode would not fit under the 0.6 V of the bench.
-.subckt quotl_expander VDD VSS X2P X2N GEP GEN DEP DEN OUTP OUTN XS VCN PCAS
+.subckt quotl_expander VDD VSS X2P X2N GEP GEN EP EN DEP DEN OUTP OUTN VCN PCAS NG
 
 * loop level VLE, as the compressor's VLC
 xvl VLE VLE VSS VLE sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 cj_vl VLE VDD 1p
 
-* side P input mirror, cascoded, w/l 4 for VSG 0.91 V at 15 nA (ss, 0 C)
+* side P input mirror, cascoded
+* w=24 cascodes keep 0.205 V of VSD on the mirror at ss, 1.5 V, 0 C and
+* g = 1/16, where w=8 left 0.164 V (.op, scripts/budgets.py)
 xpi_p SIP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpia_p X2P PCAS SIP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpia_p X2P PCAS SIP VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpic_p SCP X2P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpib_p AEP PCAS SCP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpib_p AEP PCAS SCP VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* side P Ig_f mirror
+* KG holds the core's copies at 0.26 to 0.41 V over the corners and g, off
+* the signal, and keeps 0.22 V under the diode at ss, 0 C (.op). The pfets
+* are w=8 l=2 for flicker noise (w=4 l=1 gave 1.2 % of the noise power
+* each, 87 % flicker, noise bench at ss_cold); the w=16 cascodes keep 0.2 V
+* on them at ss, 0 C.
+xkg_p KGP VCN GEP VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg_p SGP KGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpgc_p KGP PCAS SGP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf_p SFP KGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfc_p N2P PCAS SFP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * side P divider
-xm1_p N1P AEP VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc1_p AEP VCN N1P N1P sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cj_n1p N1P VDD 11f
-xm2a_p N2P AEP GEP GEP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b_p N2P AEP GEP GEP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc2_p XS VCN N2P N2P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_n2p N2P VDD 11f
-xm3a_p N3P DEP GEP GEP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3b_p N3P DEP GEP GEP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc3_p DEP VCN N3P N3P sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_n3p N3P VDD 11f
-cj_gep GEP VDD 100f
+* Loop units w=8 l=4 as before (design notes). M1 and M3 are plain diodes,
+* which keep VGS, 0.24 V or more, as VDS; a cascode under either would
+* leave both devices under 0.2 V wherever VGS is below 0.4 V. M1 at w=7.91
+* sets the 1 kHz gain at gain code 39 near 0 dB at tt (ac bench).
+xm1_p AEP AEP VLE VLE sky130_fd_pr__nfet_01v8 w=7.91 l=4 ad=2.294 as=2.294 pd=16.4 ps=16.4
+xm2a_p N2P AEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_p N2P AEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3a_p DEP DEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3b_p DEP DEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cj_ep EP VDD 100f
 xm4_p OUTP DEP VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* side N input mirror
+* side P sink at the E node
+* MF takes what M2 and M3 bring to E, and its gate follows M2's drain N2,
+* so M2 carries the mirror's 3·Ig_f alone and no bias difference reaches
+* it. LS runs on one gain DAC unit (0.7 nA) in its own p-well and lifts N2 one
+* VGS above MF's gate, to 0.70 to 0.96 V, which leaves M2 0.3 V or more
+* with E at its highest (0.43 V at ss, g = 1/16, input at its peak, .op).
+* The 10 x 10 um MIM from N2 to E damps the loop; with N2 to ground instead,
+* the response at g = 1/16 peaked (ac bench, design notes).
+xls_p VDD N2P GFP GFP sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cj_gfp GFP VDD 11f
+xlb_p GFP NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf_p EP GFP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn_p N2P EP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* side N input mirror, cascoded
 xpi_n SIN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpia_n X2N PCAS SIN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpia_n X2N PCAS SIN VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpic_n SCN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpib_n AEN PCAS SCN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpib_n AEN PCAS SCN VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* side N Ig_f mirror
+xkg_n KGN VCN GEN VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg_n SGN KGN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpgc_n KGN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf_n SFN KGN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfc_n N2N PCAS SFN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * side N divider
-xm1_n N1N AEN VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc1_n AEN VCN N1N N1N sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cj_n1n N1N VDD 11f
-xm2a_n N2N AEN GEN GEN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b_n N2N AEN GEN GEN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc2_n XS VCN N2N N2N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_n2n N2N VDD 11f
-xm3a_n N3N DEN GEN GEN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3b_n N3N DEN GEN GEN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc3_n DEN VCN N3N N3N sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cj_n3n N3N VDD 11f
-cj_gen GEN VDD 100f
+xm1_n AEN AEN VLE VLE sky130_fd_pr__nfet_01v8 w=7.91 l=4 ad=2.294 as=2.294 pd=16.4 ps=16.4
+xm2a_n N2N AEN EN EN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_n N2N AEN EN EN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3a_n DEN DEN EN EN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3b_n DEN DEN EN EN sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cj_en EN VDD 100f
 xm4_n OUTN DEN VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* side N sink at the E node
+xls_n VDD N2N GFN GFN sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cj_gfn GFN VDD 11f
+xlb_n GFN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf_n EN GFN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn_n N2N EN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
 cw_vle VLE VSS 10f
@@ -72,6 +93,18 @@ cw_aep AEP VSS 5f
 cw_aen AEN VSS 5f
 cw_dep DEP VSS 5f
 cw_den DEN VSS 5f
-cw_eep GEP VSS 5f
-cw_een GEN VSS 5f
+cw_ep EP VSS 5f
+cw_en EN VSS 5f
+cw_gep GEP VSS 5f
+cw_gen GEN VSS 5f
+cw_kgp KGP VSS 3f
+cw_kgn KGN VSS 3f
+cw_sgp SGP VSS 1f
+cw_sgn SGN VSS 1f
+cw_sfp SFP VSS 1f
+cw_sfn SFN VSS 1f
+cw_n2p N2P VSS 3f
+cw_n2n N2N VSS 3f
+cw_gfp GFP VSS 2f
+cw_gfn GFN VSS 2f
 .ends quotl_expander

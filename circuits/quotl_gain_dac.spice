@@ -1,20 +1,11 @@
 * QUOTL gain trim DAC
-*
-* Sets the Iref of the expander's loop on each side to 2·x·Iref, as a pfet
-* source into the diode node D and an equal nfet sink at the E node, with
-* x = (65 + code)/112 for code = GTRIM[6:0] from 0 to 127, 0.580 to 1.714.
-* One step is 2·Iref/112 (0.18 nA at 27 C), 0.13 dB of gain at code 0 and
-* 0.04 dB at code 127. The default code 39 sits nearest 0 dB at tt (ac
-* bench, +0.01 dB with the extracted core).
-* One binary DAC sums 2·x·Iref into the pfet diode PX, whose copies make
-* both sides' sources and, through the nfet diode NX, their sinks, so each
-* source and its sink pass the same DAC current. Every DAC device is the
-* unit nfet w=2 l=8: on NG it carries 2·Iref/28, four steps, and on NQ a
-* quarter of that (VGS 0.35 V at 0.71 nA, tables, tt).
 .subckt quotl_gain_dac VDD VSS PREF VCN GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0
-+ DEP DEN GEP GEN
++ DEP DEN NG
 
 * reference diodes, Iref into fourteen units and into fifty-six
+* x = (65 + code)/112 for code = GTRIM[6:0]. Every DAC device is the unit
+* nfet w=2 l=8: on NG it carries 2·Iref/28 and on NQ a quarter of that. NG
+* also biases the expander's level shifts, one unit each.
 * Each diode is one device of m units, so it stays in the unit's own bin.
 * The kit's mismatch model then draws once for the whole diode, with the
 * sigma of one unit rather than of fourteen or fifty-six, which overstates
@@ -90,36 +81,23 @@ xb6_15 B6 NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 xs6 B6 GTRIM6 SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode
-* Holds SUM near 0.45 V whatever VDD is, since the units' VA of 10 V (tables,
-* l=8) would otherwise move the gain with the supply.
-xks PX VCN SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Holds SUM near 0.35 V whatever VDD is, since the units' VA of 10 V (tables,
+* l=8) would otherwise move the gain with the supply. w=2 l=2 keeps 0.216 V
+* under PX at ss, 1.5 V, 0 C, where w=4 l=1 left 0.182 V (.op).
+xks PX VCN SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sources into DEP and DEN, and the copy that feeds the sinks
-* w=16 l=4 for VA 73 V at 14 nA (tables, tt); the bin of w >= 6 um at l = 8 um
-* has ten times the output conductance.
+* sources into DEP and DEN
+* The expander's own sink at its E node returns these currents, so the DAC
+* has no sinks and no sink can differ from its source.
 xpx PX PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsrc_p DEP PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsrc_n DEN PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpnx NX PX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* sinks at GEP and GEN
-* The diode's drain NR is held by a long cascode on VCN near the E nodes'
-* 0.13 to 0.24 V, because with an nfet VA of 10 V (tables, l=8) a diode at
-* its own VGS made the sinks 2.3 % short of the sources, and the imd_bias
-* bench lost 0.8 dB at tt.
-xnx NR NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnxca NX VCN NC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnxcb NC VCN NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnk_p GEP NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk_n GEN NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw_ng NG VSS 20f
 cw_nq NQ VSS 20f
 cw_sum SUM VSS 10f
 cw_px PX VSS 20f
-cw_nx NX VSS 5f
-cw_nr NR VSS 2f
 cw_b0 B0 VSS 1f
 cw_b1 B1 VSS 1f
 cw_b2 B2 VSS 1f
