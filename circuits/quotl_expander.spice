@@ -44,13 +44,15 @@ xm4_p OUTP DEP VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * it. LS runs on one gain DAC unit (0.7 nA) in its own p-well and lifts N2 one
 * VGS above MF's gate, to 0.70 to 0.96 V, which leaves M2 0.3 V or more
 * with E at its highest (0.43 V at ss, g = 1/16, input at its peak, .op).
-* The 10 x 10 um MIM from N2 to E damps the loop; with N2 to ground instead,
-* the response at g = 1/16 peaked (ac bench, design notes).
+* The 12.2 x 12.2 um MIM from N2 to E damps the loop. A larger one lowers
+* the cutoff at g = 1/16, a smaller one raises the products with the
+* following bias, and one from N2 to ground let the response at g = 1/16
+* peak (ac and imd_bias benches, design notes).
 xls_p VDD N2P GFP GFP sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cj_gfp GFP VDD 11f
 xlb_p GFP NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf_p EP GFP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn_p N2P EP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn_p N2P EP sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * side N input mirror, cascoded
 xpi_n SIN X2N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -79,7 +81,7 @@ xls_n VDD N2N GFN GFN sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 cj_gfn GFN VDD 11f
 xlb_n GFN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf_n EN GFN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn_n N2N EN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn_n N2N EN sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * estimated wire loads
 cw_vle VLE VSS 10f
