@@ -818,3 +818,202 @@ The model fault ties two of C_G's four units to VSS in the schematic and the
 drawing. On a copy of the project the model bench at tt then gave IC gains
 of 0.48 and 0.50 against 0.94 and 0.95, and the model's worse product moved
 from -40.2 to -25.7 dBc, with the transistors at -26.0 dBc.
+
+E node held by its own sink
+---------------------------
+
+The expander's follower M2 carried the core's 3·Ig_f plus the gain DAC's
+sink at the E node less its source. At g = 1/16 that difference, σ 0.47 nA
+by the review's draw, met 1.9 nA (the second review of the revision after
+the third landing, W2), and the sink left saturation where E fell to
+0.046 V (W7). M2 now takes its current from a pfet mirror of its own: the
+core's three copies at GEP reach the diode xpg through the cascode xkg on
+VCN, and the copy xpf lays 3·Ig_f into M2's drain N2. The sink MF at the E
+node returns what M2 and M3 bring there, and its gate follows N2 through the
+level shift LS (one gain DAC unit, 0.7 nA), so the loop sets MF's current
+and M2 carries the copy alone. The gain DAC lost its sinks: MF returns M3's
+2·x·Iref at any E voltage, and whatever the DAC's source differs from a
+sink would have ended in MF, which is no part of the translinear loop. M1
+and M3 became plain diodes, because a diode through a cascode cannot give
+both devices 0.2 V of VDS where VGS is under 0.4 V, which it is at ff_hot
+(0.24 V for M1 with the input at its peak). The cascodes xc1 to xc3 on VCN
+are gone, and with them the VDS of 3 to 54 mV that the headroom table gave
+xc1 and xc3 at ff_hot.
+
+The figures of each attempt name their runs. "signoff sim" means one run
+of the bench at the corner with --samples 0 on the extracted core. "Deck
+runs" are the bench decks, or short decks built from them, run with ngspice
+on the same corner header and extracted core outside signoff; they are
+named where they are used.
+
+==  ================================================  ========================================================
+#   Change                                            Figures and runs
+==  ================================================  ========================================================
+1   E-node sink with a replica follower at GEP, the   ac at tt before the lead (signoff sim): gain_1k
+    DAC's sinks kept at 0.9 of the sources, 600 fF    +0.12 dB, fc 8.02 kHz, gain_1k_g16 -0.47 dB, fc_g16
+    from N2 to ground, 288 fF lead on the mirror      7.98 kHz; imd at tt -43.1 dBc; noise at ss_cold
+                                                      41.42 pA; I(VDD) 830.7 nA (.op at tt); expander g_f
+                                                      -1.67°, -1.71°, -1.95° at tt, ss_cold, ff_hot (gpath
+                                                      deck with the phase taken at EP)
+2   M4 of three units with a cascode whose gate is    self-cascode w=24 l=1: M4 in triode, output 7.3 nA for
+    DE: self-cascodes and a cascode with its well on  10; w=96 l=1: floor_delta 0.027 dB at 0.45 V (ss_cold)
+    DE                                                but the gain at g = 1 spread from -0.11 to +0.11 dB over
+                                                      the corners and rose 0.18 dB more from g = 1 to 1/16;
+                                                      well on DE: 0.47 nA of junction current at ff_hot (floor
+                                                      and ac deck runs)
+3   M2 at 2·Ig_f to save 20 nA, M3 and M4 at three    ac at tt (signoff sim): gain_1k -0.55 dB, fc_g16
+    units, a cascode on VCN at GEP                    9.71 kHz with 0.07 dB of peaking at g = 1/16
+4   damping capacitor from N2 to E instead of to      fc_g16 7.92 kHz at tt, expander g_f -0.3° to -0.8° at
+    ground                                            the three corners (ac and gpath deck runs)
+5   M4 in weak inversion: 3, 6 and 12 units of w=8    inversion coefficient at 320 nA 0.16, 0.13 and 0.10 at
+    l=4, with M1 or M3 grown to keep the gain         ss_cold; the expander's own gain change from g = 1 to
+                                                      1/16 -0.85, -0.50 and -0.11 to -0.19 dB at tt; imd at
+                                                      tt -40.5 dBc with three units and -37.8 dBc with
+                                                      twelve and M2 at 2·Ig_f (deck runs)
+6   kept: M2 at 3·Ig_f on two units, no DAC sinks,    the table below
+    149 µm² from N2 to E, loop units as before
+==  ================================================  ========================================================
+
+Attempt 1 removed the remainder and the E-node lag at g = 1/16 (fc_g16
+7.98 kHz), but it added 58 nA at tt against 50 allowed. By hand, the sink
+loop's unity gain is gmF over the capacitance at N2 and its second pole is
+gm2 over the E node's capacitance, which includes DE's through M3, so the
+capacitor to ground must grow with gmF over gm2. The DAC's sinks at 0.9 kept
+MF near M2's current; without them MF would carry eleven times M2's current
+at g = 1/16.
+Attempt 3 saved the current but slowed the E node, and the loop peaked at
+g = 1/16. With the capacitor from N2 to E (attempt 4) MF's gate follows E at
+high frequency, which damps the loop at every ratio of gmF to gm2, so the
+DAC's sinks could go, which saves their 16.4 nA. That capacitor draws its
+current through M2, so it adds a lag of about ω·C/gm2 at the E node, and
+its size trades the cutoff at g = 1/16 against the products with the
+following bias. Deck runs of the ac and imd_bias benches (ff_hot) gave:
+
+=================  ========================  =====================================
+N2 to E            fc_g16 tt, ss, ff (kHz)   imd_bias worse product, ff_hot (dBc)
+=================  ========================  =====================================
+10 x 10 um         7.56, 6.71, 8.53          -36.89 (signoff sim)
+12.2 x 12.2 um     7.48, 6.62, 8.45          -37.17
+14 x 14 um         7.36, 6.51, 8.35          -37.46
+16 x 16 um         7.18, 6.34, 8.17          -37.83
+20 x 20 um         6.64, 5.82, 7.62          -38.78
+=================  ========================  =====================================
+
+12.2 um keeps both figures at or better than the landed macro's (fc_g16
+7.33, 6.54 and 8.24 kHz, imd_bias -37.09 dBc at ff_hot). 10 % steps of IG
+and of the differential input, at g = 1/16 and 1 and at the three corners
+(transient deck runs, a ramp of 1 µs), settle without ringing at N2, at
+MF's gate and in M2's current: after an IG step none of them overshoots,
+and after an input step N2 moves by at most 0.11 mV with one reversal. The
+output overshoots by 3.3 to 4.5 % on the input step, against 4.3 % for an
+ideal second-order Butterworth response.
+
+Attempt 5 showed that the expander's own gain against g follows M4's
+inversion level: with M4 at twelve units its gain moves by 0.1 to 0.2 dB
+from g = 1 to 1/16. The capacitance of DE, however, reaches the E node
+through M3, whose current does not follow the signal, and the E node's pole
+gm2 over that capacitance moves with g: twelve units cost 4 dB of IMD at tt,
+and three 1.6 dB. M4 therefore stays one unit, short of weak inversion
+(inversion coefficient 0.234 at ss_cold, 0.177 at ff_hot), and the
+expander's own gain falls 1.65 dB from g = 1 to 1/16 at tt (1.83 at ss_cold,
+1.48 at ff_hot), against 2.37, 2.63 and 2.42 dB before, each taken as
+Iout times the core's 3·Ig_f over I2 from the operating points at the two
+values of g (deck runs). Weak inversion for M4 needs the E node faster,
+which is more current in M2.
+
+Figures of the kept circuit, one `signoff sim` each (--samples 0, extracted
+core, gain code 39, cutoff code 16), against the same runs on the landed
+circuits:
+
+=========================================  ======================  ======================
+Figure                                     before                  after
+=========================================  ======================  ======================
+gain_1k, tt / ss_cold / ff_hot (ac)        +0.01 / -0.05 / -0.06   +0.00 / -0.09 / +0.06
+fc, tt / ss_cold / ff_hot (ac)             8.00 / 7.07 / 9.07 kHz  8.02 / 7.09 / 9.10 kHz
+gain_1k_g16 (ac)                           -1.21 / -1.34 / -1.39   -0.39 / -0.44 / -0.36
+fc_g16 (ac)                                7.33 / 6.54 / 8.24 kHz  7.49 / 6.63 / 8.46 kHz
+worse product, tt (imd)                    -41.95 dBc              -41.95 dBc
+worse product, 10 nA/g_f, tt (imd_bias)    -38.42 dBc (deck run)   -38.90 dBc
+the same, ff_hot                           -37.09 dBc              -37.18 dBc
+noise, ss_cold (noise)                     40.99 pA                40.65 pA
+supply current, tt (idd)                   772.8 nA                814.6 nA
+expander g_f phase, tt / ss / ff           -0.74 / -0.69 / -1.00°  -0.93 / -1.02 / -0.84°
+output floor at 0.55 V, tt / ss / ff       not measured            0.055 / 0.061 / 0.047 dB
+=========================================  ======================  ======================
+
+The expander's g_f phase is taken at the follower M2, from AEP to EP, in a
+copy of the gpath deck (deck runs); the gpath bench itself still takes
+AEP less GEP, which is now the core's copies under the cascode xkg and reads
+-5.1°, -4.5° and -5.8° with a gain of 2.1. The supply grew by 41.8 nA: the
+mirror's copy into M2 (2 × 28.8 nA at tt) and 1.4 nA for the two level
+shifts, less the 18.6 nA that fed the DAC's sinks. The
+noise contributor list at ss_cold gives the Ig_f mirror's four pfets 0.8 %
+of the summed device power each, and the DAC's former sinks had 1.1 % each;
+MF, LS and xkg give 0.2 % together.
+
+The noise bench at tt gives 39.06 pA. The trim bench at ss_cold
+(--samples 0) trimmed to cutoff code 24 and gain code 39, +0.08 dB at
+27 C, and held both within 7.87 to 8.11 kHz and -0.05 to +0.18 dB at the
+four points at g = 1. At g = 1/16 the gain stays within -0.41 to -0.21 dB,
+and fc_g16 reads 7.29 to 7.58 kHz, under the 7.6 kHz of cutoff_low_g at all
+four points.
+
+The same bench with 30 seeds at ss_cold (signoff sim --samples 30) passed
+every seed at g = 1, with the trimmed gain at 0 C and 1.5 V at -0.06 dB on
+average (σ 0.07 dB). At g = 1/16, with both codes held, 28 of the 30 seeds
+stay within ±0.7 dB (-2.16 to -0.02 dB, σ 0.36 dB), and the gain change
+from g = 1 to 1/16 has σ 0.39 dB, against 1.75 dB in the review's run on
+the landed macro. The seed at -2.16 dB is also the one whose g_f at g = 1/16
+reads 0.005 instead of 0.08, the generator's own offset (the review's W3),
+and that offset spreads fc_g16 from 1.15 to 7.61 kHz, so trim_yield, which
+now counts g = 1/16, reads 2 of 30. No seed lacked an operating point.
+
+A deck run of the operating points at g = 1 and 1/16 on the same 30 seeds
+at ss_cold (the corner's mismatch switched on, seeds 1 to 30) compares M2's
+current with the core's 3·Ig_f under xkg. Their ratio is 0.993 with σ
+3.4 % at g = 1, a gain factor that the trim takes out, and it changes by
+σ 0.81 % from g = 1 to 1/16. Read as a remainder, that is σ 0.016 nA
+against the 2.22 nA that M2 carries at g = 1/16, under the 1.5 % of the
+rule over g. The expander's own gain change from g = 1 to 1/16 on these
+seeds is -1.85 dB on average with σ 0.28 dB, the mean being M4's inversion
+level (below).
+
+Headroom over g
+---------------
+
+The headroom table of scripts/budgets.py (ss_cold and ff_hot, g = 1 and
+1/16, at rest and with the input at ±94.5 % of its bias) leaves two
+expander devices short of 0.12 V plus 80 mV, both set by the level VLE:
+
+* MF, with E at its lowest: 0.150 V at ss_cold and 0.030 V at ff_hot, g = 1,
+  on the side whose input is 5.5 % of its bias. E sits VLE plus
+  VGS1(I2) less VGS2(3·Ig_f), and the trough takes 84 to 88 mV off it. MF in
+  triode only raises its gate; M2's current stays the mirror's.
+* xvl, the VLE diode itself: 0.127 V at ff_hot, g = 1, as before.
+
+Every other expander and gain DAC device keeps 0.2 V or more, the input
+mirror and the Ig_f mirror with cascodes grown to w=24 and w=16 (0.205 V
+at ss_cold, g = 1/16, against 0.164 V), and the gain DAC's SUM cascode at
+w=2 l=2 (0.216 V against 0.182 V). The core's copies at GEP sit at 0.26 to
+0.41 V over the corners and g, off the signal; on the E node they used to
+share they fell to 0.043 V at ff_hot.
+
+A saturated sink at E needs VLE at 0.29 V or more at every corner, and the
+output device then sits on that level. With a cascode above it, M4 and the
+cascode would need VLE + 0.4 V under the 0.6 V pin of the benches, which no
+VLE allows once E is held; lowering VLE only moves MF further into triode.
+The level stays as it was.
+
+Output floor
+------------
+
+M4 stays without a cascode, and the floor bench (benches/floor.sp, own row
+output_floor) holds the pins at 0.55 V through 1 kΩ. The 1 kHz gain there
+differs from that at 0.6 V by 0.055, 0.061 and 0.047 dB at tt, ss_cold and
+ff_hot (signoff sim), the larger of g = 1 and g = 1/16 with 160 nA a side,
+against 0.1 dB. At 0.5 V the same deck gave 0.115, 0.129 and 0.099 dB at
+tt, ss_cold and ff_hot (deck runs), through M4's VA of about 6.6 V. A
+cascode whose gate follows DE cannot do better while VLE holds E: a
+self-cascode leaves M4 in triode (attempt 2), and a gate lifted by a diode
+above DE puts M4's drain 0.3 to 0.4 V over VLE, which moves the floor to
+0.7 V at ss_cold by hand.
