@@ -72,12 +72,12 @@ end
 
 * phases against V(CG) at 5.12 kHz
 * The compressor's loop sees g_f as VGS3 - VGS2, its diode node DCP less
-* INP, the expander's loop as VGS of its follower M2 (AEP to GEP). The compensation
+* INP, the expander's loop as VGS of its follower M2 (AEP to EP). The compensation
 * current IC leaves the fold as minus the small-signal part of v(NF) and
 * must lead V(CG) by 90 degrees.
 ac lin 1 5.12k 5.12k
 let comp_vgs = v(xdut.xcomp.dcp) - v(inp)
-let exp_vgs = v(xdut.xexp.aep) - v(xdut.gep)
+let exp_vgs = v(xdut.xexp.aep) - v(xdut.ep)
 let comp_gf_phase_deg = 180/pi*(ph(comp_vgs) - ph(v(xdut.cg)))
 let exp_gf_phase_deg = 180/pi*(ph(exp_vgs) - ph(v(xdut.cg)))
 let ic_phase_error_deg = 180/pi*(ph(-v(xdut.xcore.nf)) - ph(v(xdut.cg))) - 90

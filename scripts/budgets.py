@@ -69,7 +69,9 @@ POLE_NODES = [
     ("l1p", "xloop.xpm_p"), ("l1n", "xloop.xpm_n"),
     ("x2p", "xexp.xpi_p"), ("x2n", "xexp.xpi_n"),
     ("xexp.aep", "xexp.xm1_p"), ("xexp.aen", "xexp.xm1_n"),
-    ("gep", "xexp.xm2a_p"), ("gen", "xexp.xm2a_n"),
+    ("ep", "xexp.xm2a_p"), ("en", "xexp.xm2a_n"),
+    ("gep", "xexp.xkg_p"), ("gen", "xexp.xkg_n"),
+    ("xexp.kgp", "xexp.xpg_p"), ("xexp.kgn", "xexp.xpg_n"),
     ("gmc", "xcomp.xpg"),
     ("f", "xcore.xcg"), ("xcore.nf", "xcore.xnf"),
 ]
@@ -83,6 +85,7 @@ SENSITIVITY = [
     (r"xcomp\.xpg([ab]_[pn])?", 1.0),
     (r"xexp\.xm[1-4][ab]?_[pn]", 1.0),
     (r"xexp\.xpic?_[pn]", 1.0),
+    (r"xexp\.xp[gf]_[pn]", 1.0),
     (r"xcore\.xm([4-9]|1[0-4])_g", 1.0),
     (r"xcore\.xm5[a-d]?_2[pn]", 1.0),
     (r"xcore\.xm[1-4][a-d]?_[12][pn]", 0.5),
@@ -442,9 +445,13 @@ def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict
     text = (folder / "ngspice.log").read_text(errors="replace")
     if proc.returncode != 0:
         raise BudgetError(f"{run.name}: ngspice exit {proc.returncode}; see {folder}/ngspice.log")
-    trouble = re.search(r"^.*(error|failed|singular|too small|transient op).*$", text, re.I | re.M)
+    # gmin stepping may fail on the way to a good point; a failed source step or a transient
+    # operating point voids the run
+    trouble = next((line for line in text.splitlines()
+                    if re.search(r"error|failed|singular|too small|transient op", line, re.I)
+                    and not re.search(r"gmin stepping failed", line, re.I)), None)
     if trouble:
-        raise BudgetError(f"{run.name}: ngspice reported {trouble.group(0).strip()!r}; "
+        raise BudgetError(f"{run.name}: ngspice reported {trouble.strip()!r}; "
                           f"see {folder}/ngspice.log")
 
     # collect the operating point
