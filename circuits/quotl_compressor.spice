@@ -53,11 +53,14 @@ xpgd_n SGN GMC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xpgc_n DCN PCAS SGN VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * side P input
-* The follower lifts INP one VGS above the gate line G, 0.44 V at 2·Iref
-* (tables, l=2, w/l 1.5, tt; 0.38 V at ff, 70 C and 0.49 V at ss, 0 C), so
-* INP reaches 1.25 V at the 311 nA peak at g = 1/16 at ss, 0 C (.op). Two
-* Iref sinks keep G's pole clear of the input loop's crossing at g = 1;
-* with one, the step response of I* overshot by 28 % (block runs).
+* The follower lifts INP one VGS above the gate line G, 0.43 V at 2·Iref
+* (tables, l=4, w/l 1.5, tt; 0.37 V at ff, 70 C and 0.47 V at ss, 0 C), so
+* INP reaches 1.23 V at the 311 nA peak at g = 1/16 at ss, 0 C (.op). Its
+* two Iref sinks keep the input loop damped: a 10 % step of the input at
+* g = 1 overshoots by 23 to 27 % at G and X (transient of the macro, three
+* corners), and the input transfer peaks by 1.2 dB at 71 kHz (block runs).
+* w=3 l=2 gave the same VGS, but the operating point at ff, 70 C and
+* g = 1/16 then needed ngspice's true gmin stepping.
 xf_p VDD INP GP GP sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfa_p GP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfb_p GP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -118,7 +121,7 @@ xpfk_p HP PCAS SHP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * HP sits at VGS(sink) plus VGS(level shift), 0.92 V at tt and 1.00 V at ss,
 * 0 C (.op), which leaves M2's cascode 0.2 V at the 311 nA peak at g = 1/16
 * and the pfet feed 0.2 V each at 1.5 V. The level shift runs at half of
-* Iref from a w=4 l=16 sink, to stay inside the supply budget; two w=4 l=8
+* Iref from a w=4 l=18 sink, to stay inside the supply budget; two w=4 l=8
 * sinks in series did the same, but the operating point at ff, 70 C and
 * g = 1/16 then needed ngspice's true gmin stepping.
 * HP is the loop's dominant node: 2.6 pF (36 x 36 um) give 52 degrees of
@@ -130,7 +133,7 @@ xpfk_p HP PCAS SHP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * lead of about 4 degrees to the compressor's g_f at g = 1 (block runs).
 xch_p HP VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xb_p VDD HP BP BP sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbs_p BP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbs_p BP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_bp BP VDD 16f
 xs_p XCP BP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -146,8 +149,10 @@ xm4b_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 
 xm4c_p KCP DCP VLC VLC sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * side P output cascode and pfet mirror into A1P
-* w=24 for VSG 0.84 V at 30 nA (ss, 0 C), which leaves the cascode and M4
-* about 0.2 V each
+* The mirror is w=48 and the cascode w=8, twice the earlier widths, so that
+* M4 keeps 0.24 V of VDS at rest at ss, 0 C and the cascode 0.2 V. M4's VDS
+* still sits under M3's (its VGS), and the difference over VA lowers I* by
+* about 1 % at tt (block runs).
 xk_p OCP VCN KCP KCP sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cj_kcp KCP VDD 11f
 xpo_p SOP OCP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -206,7 +211,7 @@ xpfk_n HN PCAS SHN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * side N X-node sink
 xch_n HN VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xb_n VDD HN BN BN sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbs_n BN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbs_n BN NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cj_bn BN VDD 16f
 xs_n XCN BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -818,3 +818,150 @@ The model fault ties two of C_G's four units to VSS in the schematic and the
 drawing. On a copy of the project the model bench at tt then gave IC gains
 of 0.48 and 0.50 against 0.94 and 0.95, and the model's worse product moved
 from -40.2 to -25.7 dBc, with the transistors at -26.0 dBc.
+
+Compressor with its follower on a flipped follower
+--------------------------------------------------
+
+The follower M2 of each compressor loop carried 4·Iref plus the core's two
+Ig_f copies on X less the GMC mirror's copies into M3, so the mismatch of
+those copies, a current that scales with g, moved the gain between g = 1
+and g = 1/16. Its input diode M1 sat on VCN cascodes that left it in the
+linear region at the 311 nA peak at g = 1/16 and left its cascode with no
+VDS at the 0.55 nA trough at ff, 70 C, and M1 itself (w/l 2) reached an
+inversion coefficient of 0.23 at 320 nA (QUOTL budgets, weak-inversion
+table). The compressor now works as follows:
+
+* M2's drain is fed 3·Iref from a pfet Iref line, and the sink on X has its
+  gate one level shift below M2's drain node HP (a flipped follower), so M2
+  carries its feed alone. The core's two copies on X stay: they take M3's
+  current as g moves, so the follower loop only corrects their difference
+  from the GMC copies.
+* M1 (eight w=8 l=2 units, w/l 32) has its gate on a line G driven by a
+  follower from INP, and its drain on INP through a cascode whose gate is
+  INP. M2's cascode has its gate on INP too, and both cascodes have 1/25.6
+  of their device's w/l, so M1 and M2 share one VDS at every input current
+  and g.
+* M3 is a plain diode at 3·Ig_f (three GMC copies a side), paired with the
+  three M4 units. A cascode on M3 would have to share M3's own VGS, which is
+  0.22 V at g = 1/16 at ff, 70 C.
+
+The attempts, each with the runs that gave its figures (signoff sim,
+--samples 0, extracted core, gain code 39 unless stated; block runs are
+decks of the compressor alone under build/, with ideal Ig_f and Iref):
+
+=========================================================  =====================================================
+Attempt                                                    Figures and runs
+=========================================================  =====================================================
+1. flipped follower on X, input follower, M1 three w=8     noise 40.93 pA (noise, ss_cold); supply 811.0 nA
+   l=4 units, M2 nine units at 3·Iref, M3 at 2·Ig_f         (idd, tt); gain at 1 kHz -0.64, -0.80, -0.54 dB and
+                                                           at g = 1/16 -2.66, -2.99, -2.60 dB (ac, tt, ss_cold,
+                                                           ff_hot); compressor g_f -0.96, -0.66, -1.24 degrees
+                                                           (gpath); M1's inversion coefficient 0.16 at ss_cold,
+                                                           over the 0.1 allowed
+2. M1 eight w=8 l=2 units, M2 24 units                     inversion coefficient 0.091; noise 41.48 pA (noise,
+                                                           ss_cold); gain -0.74 dB and -3.58 dB at g = 1/16 (ac,
+                                                           tt)
+3. M3 at 3·Ig_f                                            noise 41.08 pA (noise, ss_cold); compressor g_f +0.26
+                                                           degrees (gpath, tt)
+4. level shift at half of Iref, output mirror w=48 and     noise 40.99 pA (noise, ss_cold); supply 822.4 nA
+   its cascode w=8                                         (idd, tt)
+5. HP capacitor 3.2 pF, then 2.6 pF                        noise 41.02 pA, then 41.00 pA (noise, ss_cold)
+6. operating-point fixes (next paragraph), kept            the table below
+=========================================================  =====================================================
+
+The first flipped follower had no feed-forward: the core's copies were to
+go, and the follower loop alone had to absorb M3's current as g moved. With
+0.5 pF on HP it oscillated at 125 kHz at g = 1 (block runs, step of the
+input), and once stable its tenfold gain at 5 kHz added about 4 degrees of
+lead to the compressor's g_f (block runs). The copies therefore stay on X.
+Two sizes of the earlier attempts left QUOTL budgets' operating point
+at ff, 70 C and g = 1/16 to ngspice's true gmin stepping after its dynamic
+gmin stepping failed, which the script refuses: a follower of w=3 l=2 and a
+level shift sunk by two w=4 l=8 devices in series. The follower is w=6 l=4
+and the level shift's sink one w=4 l=18 device, and every one of the
+script's ten operating points now converges. Small size changes elsewhere
+(the GMC copies' cascode at w=8 to 16, the sink at l=16 or l=20) moved the
+failure back and forth between the two points at g = 1/16 at ff, 70 C, so
+the operating point there should be watched when the core or the expander
+change.
+
+Figures of attempt 6, against the landed circuits (the same benches, runs
+base and x under build/; the imd_bias and gpath figures of the landed
+circuits are those of the earlier entries):
+
+=====================================  =======================  =======================
+Figure                                 landed                   attempt 6
+=====================================  =======================  =======================
+gain at 1 kHz, tt, ss_cold, ff_hot     +0.01, -0.05, -0.06 dB   -0.67, -0.86, -0.56 dB
+cutoff, tt, ss_cold, ff_hot            8.00, 7.07, 9.07 kHz     8.14, 7.17, 9.28 kHz
+gain at g = 1/16                       -1.21, -1.34, -1.39 dB   -3.50, -3.94, -3.35 dB
+cutoff at g = 1/16                     7.33, 6.54, 8.24 kHz     7.59, 6.76, 8.60 kHz
+products, imd, tt                      -41.95, -49.65 dBc       -45.02, -46.60 dBc
+worse product, imd_bias, tt, ff_hot    -38.4, -37.1 dBc         -39.21, -38.22 dBc
+noise, ss_cold                         40.99 pA                 40.98 pA
+supply, idd, tt                        772.8 nA                 821.8 nA
+compressor g_f at 5.12 kHz (gpath)     -1.22, -0.81, -1.80 deg  +0.53, +1.01, +0.07 deg
+=====================================  =======================  =======================
+
+The gain at 1 kHz dropped by about 0.7 dB at g = 1. The landed compressor
+gave I* 4 % above 3·Iin·Ig_f/Iref in the macro (.op at tt), the default gain
+code had been centred on that error, and the new compressor gives I* 1.4 %
+under it (the same .op). The same ac decks with gain code 48 (copies of the
+bench's netlists under build/, ngspice run directly) read +0.02, -0.17 and
++0.13 dB at g = 1 and -2.98, -3.43 and -2.89 dB at g = 1/16; with code 39
+the gain row misses at ss_cold. The gain at g = 1/16 moved by a further 1.6
+dB against g = 1 because the landed compressor's error over g (block runs:
++1.52 dB on its DC ratio and +2.41 dB on its incremental gain from g = 1 to
+1/16 at tt, against 3·g) had covered part of the expander's (-3.13 dB, entry
+Gain against g). The new compressor changes by +0.26 and +0.56 dB over the
+same range (block runs, tt; +0.28 and +0.60 dB at ss_cold, +0.23 and +0.54
+dB at ff_hot). What is left is n growing with the current density inside
+weak inversion: M1 runs at 0.31 nA per square at g = 1 and at 5 nA per
+square at g = 1/16, and M4's density stays put.
+
+Thirty seeded mismatch samples of the compressor at ss, 1.5 V, 0 C (block
+runs with unit copies standing in for the generator's, build/mc) gave:
+
+========================================================  ===============  ===============
+Figure                                                    landed           attempt 6
+========================================================  ===============  ===============
+change of M2's current from g = 1 to 1/16, sigma          1.39 nA          0.000 nA
+M2's current less its pfet feed at g = 1/16               not applicable   -7.0 pA, sigma 0.03 pA
+change of the incremental gain from g = 1 to 1/16         +2.78 dB,        +0.93 dB,
+                                                          sigma 0.23 dB    sigma 0.17 dB
+========================================================  ===============  ===============
+
+No g-scaled branch of the compressor now carries a difference of bias
+currents: M3 takes the GMC copies alone and M2 its feed alone, and the X
+node's sink takes the rest.
+
+Stability was shown with transients of the macro (decks under build/steps
+made from the ac bench's netlists): steps of 10 % of the differential input
+and of IG at g = 1 and 1/16 at the three corners. On the input steps the
+output overshoots by 3.8 to 4.6 %, G by 23 to 31 % and X by 11 to 27 %, and
+both settle to 5 % within 28 us at g = 1 and 10 us at g = 1/16; HP and the
+level-shifted node move by under 0.3 mV. On the IG steps no compressor node
+overshoots. The follower loop, broken at the sink's gate, has 52 degrees of
+phase margin at g = 1 and 60 at g = 1/16 at every corner (block runs).
+
+The headroom table of QUOTL budgets (x run) lists 6, 11, 4 and 6 compressor
+devices under 80 mV of margin at ss_cold g = 1, ss_cold g = 1/16, ff_hot
+g = 1 and ff_hot g = 1/16, against 13, 28, 14 and 29 before, and M1's
+inversion coefficient at 320 nA is 0.091 at ss_cold and 0.080 at ff_hot
+(0.23 and 0.18 before). The rule is still missed in four places:
+
+* X's sink keeps 0.135 V at rest and 5 mV at the 0.55 nA trough at g = 1
+  at ff, 70 C. X rests on VLC (0.14 V there), and at the trough it falls by
+  n·UT·ln 18 with M1's VGS. Lifting VLC would take the room that M4 and its
+  cascode need under the output mirror at ss, 0 C and 1.5 V.
+* M4 keeps 0.166 to 0.19 V at g = 1/16 at ss, 0 C, and the output mirror
+  0.174 to 0.185 V at the peaks at ss, 0 C, because VLC rises by 40 mV at
+  g = 1/16 with M1's current and the mirror's diode sits at VDD less 0.85 V.
+* xpoc_n keeps 0.138 V at the 1.6 nA trough at ff, 70 C, and xvl 0.14 V
+  (its own VGS, as before).
+* A diode and its cascode share the diode's VGS, so no cascode on M3 can
+  keep 0.2 V each; M3 is a plain diode at 0.21 V or more.
+
+INP now sits one follower VGS higher: 0.91 V at tt and 1.06 V at ss, 0 C at
+g = 1, and up to 1.23 V at the 311 nA peak at g = 1/16 at ss, 0 C (block
+runs).
