@@ -30,7 +30,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 TIMEOUT_S = 600
 
 BENCH = """\
-* QUOTL C-node loads, g = 1, code 16, gain code 48
+* QUOTL C-node loads, g = 1, code 16, gain code 39
 .include {header}
 .include {netlist}
 {cells}
@@ -42,7 +42,7 @@ vt3 TRIM3 0 0
 vt2 TRIM2 0 0
 vt1 TRIM1 0 0
 vt0 TRIM0 0 0
-.param gain_code=48
+.param gain_code=39
 .func gbit(n) {{floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}}
 vg6 GTRIM6 0 {{{vdd}*gbit(6)}}
 vg5 GTRIM5 0 {{{vdd}*gbit(5)}}
@@ -290,7 +290,7 @@ def main(argv=None):
         print(f"load_{node}_ff = {load['total'] * 1e15:.5g}")
     print(f"load_spread_pct = {max(abs(load['percent']) for load in loads.values()):.4g}")
     if args.table or args.write:
-        caption = (f"C-node load apart from the four unit capacitors, {run}, g = 1, code 16, gain code 48, "
+        caption = (f"C-node load apart from the four unit capacitors, {run}, g = 1, code 16, gain code 39, "
                    f"extracted core {netlist.name}, made by benches/core_load.py.")
     if args.table:
         print()

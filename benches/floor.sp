@@ -1,7 +1,7 @@
 QUOTL 1 kHz gain with the output pins at their floor, at g = 1 and g = 1/16
 .include ../circuits/quotl.spice
 
-* supply, trim code 16 and gain code 48
+* supply, trim code 16 and gain code 39
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -14,7 +14,7 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
-.param gain_code=48
+.param gain_code=39
 .func gbit(n) {floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}
 vgt6 GT6 0 {vdd*gbit(6)}
 vgt5 GT5 0 {vdd*gbit(5)}

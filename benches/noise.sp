@@ -1,7 +1,7 @@
 QUOTL input-referred noise at g = 1
 .include ../circuits/quotl.spice
 
-* supply, trim code 16 and gain code 48
+* supply, trim code 16 and gain code 39
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -15,7 +15,7 @@ rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
 * gain code as a parameter, so that a run can sweep it
-.param gain_code=48
+.param gain_code=39
 .func gbit(n) {floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}
 vgt6 GT6 0 {vdd*gbit(6)}
 vgt5 GT5 0 {vdd*gbit(5)}

@@ -20,7 +20,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 IREF_27C = 10e-9
 # the gain code at which every other bench runs
-DEFAULT_GAIN_CODE = 48
+DEFAULT_GAIN_CODE = 39
 # g held at its low end, with the input bias of 10 nA/g a side
 LOW_G = 1 / 16
 BIAS_G1 = 10e-9

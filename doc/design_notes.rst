@@ -1402,3 +1402,21 @@ inversion coefficient at 320 nA is 0.091 at ss_cold and 0.080 at ff_hot
 INP now sits one follower VGS higher: 0.91 V at tt and 1.06 V at ss, 0 C at
 g = 1, and up to 1.23 V at the 311 nA peak at g = 1/16 at ss, 0 C (block
 runs).
+
+The flipped-follower compressor was not kept. The whole sign-off run of
+its last state (commit 11704e1, gain code 48, `signoff run`, --samples 0)
+failed on model_agreement: 3.27 dB at ff_hot (1.73 at tt, 0.17 at
+ss_cold), the model giving -40.49 and -49.30 dBc for the difference and sum
+products against the transistors' -44.04 and -43.76 dBc. The same run gave
+gain_1k_low_g -1.68 to -2.49 dB, where the former compressor with the same
+core and expander (commit 3e67779, gain code 39, ac bench, signoff sim,
+--samples 0) gives -0.52 to -0.62 dB, and model_agreement 1.65, 1.39 and
+1.64 dB at tt, ss_cold and ff_hot (model bench, signoff sim). The macro
+therefore carries the former compressor (the netlist of commit b3f154b) and
+gain code 39 again. That compressor's remainder in M2 (sigma 1.39 nA of
+change from g = 1 to 1/16 over 30 seeds, table above), its input devices
+at an inversion coefficient of 0.23 and its error over g, which covers part
+of the expander's, stand in signoff/pending. The attempt's netlist stays
+in the history (commit 37b0d1a) as the start of the next compressor: the
+model must first follow its response, and the expander's own error over g
+must be removed with it, since the two were found to offset each other.

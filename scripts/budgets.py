@@ -78,11 +78,11 @@ POLE_NODES = [
 
 # gain sensitivity by device
 SENSITIVITY = [
-    (r"xcomp\.xm[123][a-x]?_[pn]", 1.0),
+    (r"xcomp\.xm[123][a-d]?_[pn]", 1.0),
     (r"xcomp\.xm4[abc]_[pn]", 1.0),
-    (r"xcomp\.xpf[abc]_[pn]|xcomp\.x(nl|kl|pl)", 1.0),
+    (r"xcomp\.xr[a-d]_[pn]", 1.0),
     (r"xcomp\.xp[om]_[pn]", 1.0),
-    (r"xcomp\.xpg([abd]_[pn])?", 1.0),
+    (r"xcomp\.xpg([ab]_[pn])?", 1.0),
     (r"xexp\.xm[1-4][ab]?_[pn]", 1.0),
     (r"xexp\.xpic?_[pn]", 1.0),
     (r"xexp\.xp[gf]_[pn]", 1.0),
@@ -289,7 +289,7 @@ def flatten(subckts: dict[str, Subckt], top: str, instance: str, nets: list[str]
 # bench deck
 
 BENCH = """\
-* supply, trim code 16 and gain code 48
+* supply, trim code 16 and gain code 39
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vt4 T4 0 {vdd}
@@ -302,7 +302,7 @@ rt3 T3 TRIM3 1k
 rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
-.param gain_code=48
+.param gain_code=39
 .func gbit(n) {floor(gain_code/2**n) - 2*floor(gain_code/2**(n+1))}
 vgt6 GT6 0 {vdd*gbit(6)}
 vgt5 GT5 0 {vdd*gbit(5)}
@@ -1280,7 +1280,7 @@ def main(argv=None) -> int:
         "These tables hold the budgets of the macro device by device, taken from "
         "ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: "
         "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
-        "through 100 kΩ, trim code 16 and gain code 48. You regenerate this file with "
+        "through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with "
         f"`{COMMAND}`, which takes about ten seconds.",
         "",
         *supply, *gate, *extracted, *poles, *sensitivity, *headroom, *pin_section(pin_runs), *sigma,

@@ -160,7 +160,7 @@ def draw_response(runs):
     axis.set_ylabel("differential gain (dB)")
     axis.set_ylim(-40, 5)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"QUOTL response, g = 1, cutoff code {DEFAULT_TRIM}, gain code 48: fc {figures['fc_khz']:.2f} kHz", fontsize=10)
+    axis.set_title(f"QUOTL response, g = 1, cutoff code {DEFAULT_TRIM}, gain code 39: fc {figures['fc_khz']:.2f} kHz", fontsize=10)
     return finish(figure, "ac", run)
 
 
@@ -181,7 +181,7 @@ def draw_trim(runs):
     axis.set_ylabel("differential gain (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    axis.set_title("Response over the cutoff code, g = 1, gain code 48 (dots at fc)", fontsize=10)
+    axis.set_title("Response over the cutoff code, g = 1, gain code 39 (dots at fc)", fontsize=10)
     return finish(figure, "ac", runs_by_code[DEFAULT_TRIM])
 
 
@@ -259,7 +259,7 @@ def gain_figure(path, folder):
         middle = (high + low) / 2
         axis.set_ylim(middle - 0.5, middle + 0.5)
     axis.grid(True, alpha=0.3)
-    axis.set_title(f"Gain at 1 kHz against g, cutoff code {DEFAULT_TRIM}, gain code 48", fontsize=10)
+    axis.set_title(f"Gain at 1 kHz against g, cutoff code {DEFAULT_TRIM}, gain code 39", fontsize=10)
     return finish(figure, "ac", folder)
 
 
