@@ -1420,3 +1420,29 @@ of the expander's, stand in signoff/pending. The attempt's netlist stays
 in the history (commit 37b0d1a) as the start of the next compressor: the
 model must first follow its response, and the expander's own error over g
 must be removed with it, since the two were found to offset each other.
+
+The low end of g after the revision
+-----------------------------------
+
+With the generator, the cutoff DAC and the expander of this revision and
+the former compressor, `make low-g` (signoff sim, --samples 0, extracted
+core, commit db5c459) gives the 1 kHz gain at g = 1/16 at -0.56, -0.62
+and -0.52 dB at tt, ss_cold and ff_hot, within the gain row, where the
+landed macro gave -1.21 to -1.39 dB. The gain over g is no longer
+monotonic: it falls to -0.63, -0.71 and -0.58 dB at g = 1/8 and rises again
+towards g = 1/16, so the row misses by 12 mdB at g = 1/8 at ss_cold (and
+by 50 mdB at ff with 1.5 V and 0 C, `make crossings`). The cutoff at
+g = 1/16 is 7.19, 6.38 and 8.03 kHz, against 7.33, 6.54 and 8.24 kHz on
+the landed macro: the remainders of W2 and W3 had raised g_f at g = 1/16,
+and with it every pole that follows Ig_f.
+
+imd_bias with the mean of g at 1/16 gives -33.5, -33.9 and -32.8 dBc at
+tt, ss_cold and ff_hot, under -36 dBc, and -40.9, -42.9 and -39.2 dBc with
+the mean at 1/4. The generator's revision alone gave -36.58 dBc at tt at a
+mean of 1/16 (entry Generator input without a remainder), so the 3 dB came
+with the expander's revision. Its damping capacitor from N2 to E adds a lag
+of about ω·C/gm2 at E by hand, sixteen times larger at g = 1/16, which is
+the first suspect; no run has isolated it yet. The imd bench at the specification's point is unchanged (-42.58
+dBc at tt), and the model's agreement there stays at 1.39 to 1.65 dB
+(`signoff run`). Both figures at the low end stand in signoff/pending for
+the next revision, whose response budget at g = 1/16 comes first.

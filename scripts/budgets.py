@@ -425,6 +425,18 @@ def read_raw(path: Path) -> dict[str, float]:
         raise BudgetError(str(error)) from None
 
 
+def run_deck(folder: Path, name: str):
+    """Run deck.cir in folder with ngspice in batch mode, its output in ngspice.log."""
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            return subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except FileNotFoundError:
+            raise BudgetError("ngspice not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BudgetError(f"{name}: ngspice timed out; see {folder}/ngspice.log") from None
+
+
 def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict:
     folder = work / run.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -433,14 +445,7 @@ def simulate(run: Run, devices: list[Device], work: Path, library: Path) -> dict
 
     # run ngspice
     started = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        try:
-            proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except FileNotFoundError:
-            raise BudgetError("ngspice not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise BudgetError(f"{run.name}: ngspice timed out; see {folder}/ngspice.log") from None
+    proc = run_deck(folder, run.name)
     seconds = time.monotonic() - started
     text = (folder / "ngspice.log").read_text(errors="replace")
     if proc.returncode != 0:
@@ -928,14 +933,7 @@ def weak_inversion_section(devices, work, library):
         folder = work / f"weak_inversion_{corner}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.cir").write_text(weak_inversion_deck(section, vdd, temp, groups, library))
-        with open(folder / "ngspice.log", "w") as log:
-            try:
-                proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-            except FileNotFoundError:
-                raise BudgetError("ngspice not found on PATH") from None
-            except subprocess.TimeoutExpired:
-                raise BudgetError(f"{corner}: the weak-inversion deck timed out") from None
+        proc = run_deck(folder, f"{corner}, weak inversion")
         if proc.returncode != 0:
             raise BudgetError(f"{corner}: the weak-inversion deck failed; see {folder}/ngspice.log")
         raw = read_raw(folder / "op.raw")

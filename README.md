@@ -55,6 +55,8 @@ signoff/pending. The other targets record what CI does not run:
 | `make crossings` | ac, noise and imd at ss_cold and ff_hot with 1.5 and 1.98 V and 0 and 70 C, then imd at gain codes 0 and 127 |
 | `make gstep` | a step of g from 1/16 to 1 and back at the three corners |
 | `make overload` | a 1 kHz input four times the usual level, above its bias, for 2 ms at the three corners |
+| `make low-g` | the ac bench, imd_bias with the mean of g at 1/16 and 1/4, and the headroom and pin tables of doc/budgets.md, at the three corners |
+| `make code-sweep` | the ac bench at all 32 cutoff codes at tt and ss_cold, and the step between adjacent codes |
 | `make datasheet-plots` | the datasheet's curves in doc/, from the ac, imd, noise and model benches at tt (`make plots` is the same) |
 | `make tables` | the gm/ID tables |
 | `make reference` | the uncompensated bench netlist for imd_compare |
@@ -67,12 +69,31 @@ the whole macro.
 | Pin | Kind | Range | Bench drive |
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | |
-| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side, pin near 0.68 V at ss, 0 C (.op, design notes) | current source with 10 GΩ and 0.5 pF |
-| OUTP, OUTN | current into the pin, sunk by the macro | pin at 0.35 V to VDD (see below) | held at 0.6 V through 100 kΩ and 1 pF |
+| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side; the pin voltage follows g (table below) | current source with 10 GΩ and 0.5 pF |
+| OUTP, OUTN | current into the pin, sunk by the macro | pin at 0.55 V to VDD (floor bench) | held at 0.6 V through 100 kΩ and 1 pF; at 0.55 V through 1 kΩ in the floor bench |
 | IREF | current into the pin | 10 nA at 27 C, proportional to absolute temperature | current source with 10 GΩ and 0.5 pF |
 | IG | current into the pin | g·IREF, g from 1/16 to 1 | as IREF |
-| TRIM[4:0] | static logic, cutoff code | 0 or VDD; code 16 is 8.00 kHz at tt (plots run, ac bench) | 1 kΩ |
-| GTRIM[6:0] | static logic, gain code | 0 or VDD; code 39 is +0.01 dB at tt (signoff run, ac bench) | 1 kΩ |
+| TRIM[4:0] | static logic, cutoff code | 0 or VDD; code 16 is 8.01 kHz at tt (signoff run, ac bench) | 1 kΩ |
+| GTRIM[6:0] | static logic, gain code | 0 or VDD; code 39 is -0.02 dB at tt (signoff run, ac bench) | 1 kΩ |
+
+The input, IREF and IG pins sit at the VGS of their diodes, so the input
+pins rise with the bias at small g and IG falls with its current. Pin
+voltages at rest with 10 nA/g a side, outputs at 0.6 V (scripts/budgets.py,
+.op of the whole macro, `make low-g` on this commit's circuits):
+
+| Corner | g | Bias per side | INP, INN | IREF | IG |
+|---|---|---|---|---|---|
+| tt | 1 | 10 nA | 0.591 V | 0.431 V | 0.828 V |
+| tt | 1/16 | 160 nA | 0.751 V | 0.431 V | 0.713 V |
+| ss_cold | 1 | 10 nA | 0.683 V | 0.472 V | 0.925 V |
+| ss_cold | 1/16 | 160 nA | 0.830 V | 0.472 V | 0.820 V |
+| ff_hot | 1 | 10 nA | 0.458 V | 0.376 V | 0.697 V |
+| ff_hot | 1/16 | 160 nA | 0.640 V | 0.376 V | 0.568 V |
+
+IG sits a follower VGS and a cascode above the generator's input device, so
+a source of 10 GΩ takes 11.5 % of the IG current at g = 1/16 at tt (design
+notes, Generator input without a remainder). Drive IG from a source of
+higher resistance where g matters at the low end.
 
 The input bias must follow g no faster than the generator does: set it to
 10 nA/g_f, where g_f is g through a first-order low-pass at 5.65 kHz. A bias
@@ -80,14 +101,16 @@ that jumps with g leaves integrator 1 without current after a fast rise of g.
 The imd bench itself holds the bias at 10 nA, as the specification's bench
 does, and the imd_bias bench runs with the 10 nA/g_f bias. After a step of g
 from 1/16 to 1 even a bias that follows that law leaves integrator 1 short of
-current for tens of microseconds (gstep bench, signoff/pending).
+current during the rise, its A node at 25 to 40 mV (gstep bench,
+signoff/pending).
 
 The output device M4 of the expander drives the pin directly, with its
-source on the level VLE, about 0.25 V at ss, 0 C (.op), so the pin needs
-about 0.1 V above that; this range comes from the operating point, and no
-bench sweeps the pin voltage. The output current also depends on the pin
-voltage through M4's VA of about 5 V (nfet, tables/gmid_nfet_01v8.csv, tt).
-Every figure below holds the pins at 0.6 V.
+source on the level VLE. The floor bench (benches/floor.sp, own row
+output_floor) holds both pins at 0.55 V through 1 kΩ, and the 1 kHz gain
+there stays within 0.061 dB of that at 0.6 V at every corner, at g = 1 and
+at g = 1/16 with 160 nA a side. At 0.5 V the same deck gave 0.099 to 0.129
+dB (design notes, Output floor), through M4's VA of about 6.6 V. Every other
+figure below holds the pins at 0.6 V.
 
 ## Trim
 
@@ -105,52 +128,63 @@ doc/trim_procedure.rst is the written procedure.
 ## Results
 
 Every figure below comes from one `signoff run signoff/quotl.toml` on the
-circuits of this commit, which ended SIGNOFF OPEN: 11 of 12 spec items met,
-the noise open in signoff/pending, and both planted faults caught. The core is the
-extracted netlist of the drawn cell in every bench; the rows marked
-"extracted core" are those whose configuration names the core as the cell
-that they judge, and the others run the same macro, with the bias, the DACs,
-the compressor, the loop mirror and the expander as schematics. tt is 1.8 V
-and 27 C, ss_cold 1.5 V and 0 C with high wire capacitance, ff_hot 1.98 V and
-70 C with low; gain code 39 and cutoff code 16 except in the trim bench.
+circuits of this commit, which ended SIGNOFF OPEN: 13 of 16 spec items met,
+the noise, cutoff_low_g and trim_yield open in signoff/pending, and both
+planted faults caught. The core is the extracted netlist of the drawn cell
+in every bench. The rows marked "extracted core" are those whose
+configuration names the core as the cell that they judge, and the others
+run the same macro, with the bias, the DACs, the compressor, the loop mirror
+and the expander as schematics. tt is 1.8 V and 27 C, ss_cold 1.5 V and 0 C
+with high wire capacitance, ff_hot 1.98 V and 70 C with low. Gain code 39
+and cutoff code 16 hold except in the trim bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff, codes trimmed at 27 C, 1.8 V and held at 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 8.01 to 8.18 | 7.85 to 8.09 | 7.84 to 8.04 | trim | extracted core | met |
-| Gain at 1 kHz, default codes | ±0.7 dB | +0.01 | -0.05 | -0.06 | ac | schematic, extracted core inside | met |
-| Difference product, g moving | ≤ -36 dBc | -42.0 | -43.0 | -40.5 | imd | extracted core | met |
-| Sum product, g moving | ≤ -36 dBc | -49.7 | -50.3 | -47.5 | imd | extracted core | met |
-| Worse product, whole macro at typical | ≤ -36 dBc | -42.0 | | | imd | schematic, extracted core inside | met |
-| Trim yield, 30 mismatch samples | ≥ 29 of 30 | | 30 of 30 | | trim | schematic, extracted core inside | met |
-| Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 39.4 | 41.0 | 38.5 | noise | schematic, extracted core inside | pending |
-| Supply current, g = 1 | ≤ 1000 nA | 772.8 | | | idd | schematic, extracted core inside | met |
-| Model against transistors on IMD | ≤ 3 dB | 1.80 | 1.65 | 2.09 | model | model and extracted core | met |
-| Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | 74.7 | 74.3 | 74.8 | model | model | met |
-| IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 19.7 | 21.7 | 17.7 | imd_compare | schematic, extracted core inside | met |
-| Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -38.4 | -39.2 | -37.1 | imd_bias | schematic, extracted core inside | met |
-| Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -39.1 to -43.5 | | imd | schematic, extracted core inside | met |
-| Worse product of the behavioural model (own row) | ≤ -36 dBc | -40.2 | -41.4 | -38.4 | model | model | met |
+| Cutoff, codes trimmed at 27 C, 1.8 V and held at 0 and 70 C, 1.5 and 1.98 V | 7.6 to 8.4 kHz | 7.92 to 8.09 | 7.94 to 8.12 | 7.99 to 8.15 | trim | extracted core | met |
+| The same at g = 1/16, 160 nA a side (cutoff_low_g) | 7.6 to 8.4 kHz | 7.07 to 7.26 | 6.99 to 7.22 | 7.18 to 7.35 | trim | extracted core | pending |
+| Gain at 1 kHz, default codes | ±0.7 dB | -0.02 | -0.14 | +0.06 | ac | schematic, extracted core inside | met |
+| The same at g = 1/16, 160 nA a side (gain_1k_low_g) | ±0.7 dB | -0.56 | -0.62 | -0.52 | ac | schematic, extracted core inside | met |
+| Difference product, g moving | ≤ -36 dBc | -42.6 | -43.6 | -41.0 | imd | extracted core | met |
+| Sum product, g moving | ≤ -36 dBc | -46.9 | -46.8 | -46.5 | imd | extracted core | met |
+| Worse product, whole macro at typical | ≤ -36 dBc | -42.6 | | | imd | schematic, extracted core inside | met |
+| Trim yield, 30 mismatch samples, g = 1 and 1/16 counted | ≥ 29 of 30 | | 0 of 30 | | trim | schematic, extracted core inside | pending |
+| Input-referred noise on Ip − In, 10 Hz to 8 kHz | ≤ 40 pA rms | 39.06 | 40.66 | 38.00 | noise | schematic, extracted core inside | pending |
+| Supply current, g = 1 | ≤ 1000 nA | 821.6 | | | idd | schematic, extracted core inside | met |
+| Model against transistors on IMD | ≤ 3 dB | 1.65 | 1.39 | 1.64 | model | model and extracted core | met |
+| Dynamic range, g from 1/16 to 1 (stretch) | ≥ 60 dB | 74.6 | 74.2 | 74.8 | model | model | met |
+| IMD improvement over the uncompensated netlist (stretch) | ≥ 15 dB | 20.6 | 22.6 | 18.3 | imd_compare | schematic, extracted core inside | met |
+| Worse product with the 10 nA/g_f input bias (own row) | ≤ -36 dBc | -39.5 | -40.5 | -37.8 | imd_bias | schematic, extracted core inside | met |
+| Gain change with the pins at 0.55 V, worse of g = 1 and 1/16 (own row) | ≤ 0.1 dB | 0.055 | 0.061 | 0.047 | floor | schematic, extracted core inside | met |
+| Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -39.4 to -45.7 | | imd | schematic, extracted core inside | met |
+| Worse product of the behavioural model (own row) | ≤ -36 dBc | -40.9 | -42.2 | -39.3 | model | model | met |
 
-The trim bench at ss_cold chose cutoff codes 15 to 31 and gain codes 6 to 66
-over the 30 seeds. Their trimmed gain at 1 kHz at the corner is -0.02 dB on
-average with σ 0.06 dB (-0.15 to +0.07 dB), against an untrimmed spread of
--1.99 to +3.07 dB (σ 1.25 dB); the untrimmed gain moves by -0.06 dB on
-average from 27 C and 1.8 V to the corner. The output offset, untrimmed, is
-+0.28 nA on average with σ 1.82 nA (-3.09 to +3.13 nA). The planted core
-fault, which ties one fold copy to the Io line, fails imd_typical at
--29.0 dBc in the same run, and the model fault, two of C_G's four units tied
-to VSS, fails imd_model at -26.6 to -24.8 dBc, as planned.
+The trim bench at ss_cold chose cutoff codes 14 to 31 and gain codes 5 to 87
+over the 30 seeds, and every seed met the cutoff and gain rows at g = 1,
+inside the production window of ±1.5 % on fc at 27 C. Their trimmed gain at
+1 kHz at the corner is -0.09 dB on average with σ 0.11 dB (-0.31 to
++0.11 dB), against an untrimmed spread of -3.54 to +3.31 dB (σ 1.47 dB). At
+g = 1/16, with both codes held, 23 of the 30 keep the gain within ±0.7 dB
+(-0.20 to -0.88 dB, mean -0.57 dB) and none reaches 7.6 kHz (6.59 to
+7.25 kHz), so trim_yield, which counts both values of g, reads 0 of 30.
+g_f at g = 1/16 lies 3.6 % above g at the pins on average with σ 7.1 %
+(-10.8 to +20.7 %). The output offset, untrimmed, is -0.14 nA on average
+with σ 1.76 nA (-3.03 to +3.46 nA). The planted core fault, which ties one
+fold copy to the Io line, fails imd_typical at -28.9 dBc in the same run,
+and the model fault, two of C_G's four units tied to VSS, fails imd_model
+at -26.1 to -24.6 dBc, as planned.
 
 The model bench (benches/model_bench.py) measures the model's parameters in
 block runs at each corner, runs the model and the transistor imd bench, and
-compares them: the model's difference product lies 1.65 to 2.09 dB above the
-transistors' at the three corners. doc/datasheet.md gives every figure with
-its run, and doc/trim_procedure.rst is the production trim procedure.
+compares them. The model's difference product lies 1.39 to 1.65 dB above
+the transistors' at the three corners, and its sum product 3.4 to 4.9 dB
+below, so the worse product, the difference, agrees within the row.
+doc/datasheet.md gives every figure with its run, and
+doc/trim_procedure.rst is the production trim procedure.
 
 `signoff run signoff/quotl_core.toml` ends SIGNOFF PASS: DRC with no
-violation, LVS with 110 devices and 26 ports matched, extraction with 2177
-fF of wiring, the area row at 91657 µm² against 100000, the C-node load row
-at 0.18 % of C at most (ss_cold) against 1 %, and the planted layout fault,
+violation, LVS with 113 devices and 26 ports matched, extraction with 2353
+fF of wiring, the area row at 95239 µm² against 100000, the C-node load row
+at 0.158 % of C at most (ss_cold) against 1 %, and the planted layout fault,
 one C1P unit capacitor on the C1N plate, caught by LVS.
 
 ![Differential response at g = 1, codes 16 and 39](doc/ac_response.png)
@@ -161,86 +195,121 @@ Both pictures are drawn by `scripts/plots.py` from the ac and imd benches at
 tt on the extracted core (`make datasheet-plots`, signoff sim, this commit's
 circuits), with the datasheet's other curves.
 
+## The low end of g
+
+`make low-g` on the circuits of this commit (signoff sim, --samples 0,
+extracted core, gain code 39, cutoff code 16) ends with an error, because
+imd_bias misses -36 dBc with the mean of g at 1/16. The ac bench sweeps g
+with the bias at 10 nA/g a side:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 1 kHz, g = 1 | -0.02 dB | -0.14 dB | +0.06 dB |
+| g = 0.8 | -0.10 dB | -0.22 dB | -0.02 dB |
+| g = 1/2 | -0.26 dB | -0.36 dB | -0.17 dB |
+| g = 1/4 | -0.46 dB | -0.55 dB | -0.38 dB |
+| g = 1/8 | -0.63 dB | -0.71 dB, missed | -0.58 dB |
+| g = 1/16 | -0.56 dB | -0.62 dB | -0.52 dB |
+| cutoff, g = 1 | 8.01 kHz | 7.09 kHz | 9.08 kHz |
+| cutoff, g = 1/16 | 7.19 kHz | 6.38 kHz | 8.03 kHz |
+| worse product, imd_bias, mean of g 1/4 | -40.9 dBc | -42.9 dBc | -39.2 dBc |
+| the same, mean of g 1/16 | -33.5 dBc, missed | -33.9 dBc, missed | -32.8 dBc, missed |
+
+The cutoff at g = 1/16 follows from the nodes whose pole follows Ig_f, and
+the gain at g = 1/8 misses by 12 mdB at ss_cold. Both, and the products at a
+mean of 1/16, stand in signoff/pending for the next revision, which sizes
+the response over g. The headroom tables of doc/budgets.md, made by the same
+target at ss_cold and ff_hot at g = 1 and 1/16, name every device that keeps
+less than 0.12 V plus 80 mV.
+
+The code sweep (the ac bench of `make code-sweep` at all 32 cutoff codes,
+run with -j 5 on this commit's circuits) gives a largest step of 2.46 % at
+tt and 2.42 % at ss_cold, both from code 0 to 1, with every step rising,
+and code 16 at 8.01 and 7.09 kHz. fc runs from 5.81 to 10.06 kHz at tt and
+from 5.14 to 8.90 kHz at ss_cold. The same runs give the gain at g = 1/16 at
+-0.706 dB at code 0 at ss_cold, 6 mdB outside its row, so the target ends
+with an error.
+
 ## Crossings
 
 `make crossings` on the circuits of this commit (signoff sim, --samples 0,
 extracted core, the ss process with high and the ff process with low wire
 capacitance, gain code 39 and cutoff code 16) gave the figures below. The
-noise misses its 40 pA at ss with 0 C, at either supply; every other figure
-is met, so the target ends with an error, as it should while a row misses.
+noise misses its 40 pA at ss with 0 C, at either supply, so the target ends
+with an error, as it should while a row misses. The gain at g = 1/16, which
+the same ac runs give, stays within ±0.7 dB at every crossing (-0.44 to
+-0.69 dB), and the gain at g = 1/8 misses at ss with 1.5 V and 0 C
+(-0.71 dB) and at ff with 1.5 V and 0 C (-0.75 dB).
 
-| Process | Supply | Temperature | Gain at 1 kHz (dB) | Difference product (dBc) | Sum product (dBc) | Noise (pA rms) |
-|---|---|---|---|---|---|---|
-| ss | 1.50 V | 0 C | -0.05 | -43.0 | -50.3 | 41.0, missed |
-| ss | 1.98 V | 0 C | +0.10 | -43.0 | -50.3 | 40.9, missed |
-| ss | 1.50 V | 70 C | -0.09 | -41.7 | -48.6 | 39.9 |
-| ss | 1.98 V | 70 C | +0.03 | -41.7 | -48.6 | 39.8 |
-| ff | 1.50 V | 0 C | -0.09 | -41.7 | -49.7 | 39.3 |
-| ff | 1.98 V | 0 C | +0.04 | -41.7 | -49.8 | 39.3 |
-| ff | 1.50 V | 70 C | -0.17 | -40.6 | -47.5 | 38.5 |
-| ff | 1.98 V | 70 C | -0.06 | -40.5 | -47.5 | 38.5 |
+| Process | Supply | Temperature | Gain at 1 kHz (dB) | Gain at g = 1/16 (dB) | Difference product (dBc) | Sum product (dBc) | Noise (pA rms) |
+|---|---|---|---|---|---|---|---|
+| ss | 1.50 V | 0 C | -0.14 | -0.62 | -43.6 | -46.8 | 40.66, missed |
+| ss | 1.98 V | 0 C | -0.01 | -0.56 | -43.6 | -46.9 | 40.55, missed |
+| ss | 1.50 V | 70 C | +0.00 | -0.47 | -42.0 | -46.3 | 39.45 |
+| ss | 1.98 V | 70 C | +0.11 | -0.44 | -42.0 | -46.4 | 39.37 |
+| ff | 1.50 V | 0 C | -0.16 | -0.69 | -42.5 | -47.3 | 39.05 |
+| ff | 1.98 V | 0 C | -0.04 | -0.63 | -42.5 | -47.3 | 38.97 |
+| ff | 1.50 V | 70 C | -0.04 | -0.55 | -41.0 | -46.5 | 38.06 |
+| ff | 1.98 V | 70 C | +0.06 | -0.52 | -41.0 | -46.5 | 38.00 |
 
 The imd bench at the ends of the gain code (tt, same target) gave
--41.5 and -50.2 dBc for the difference and sum products at code 0 and
--43.2 and -48.3 dBc at code 127, against -36 dBc.
+-42.4 and -47.1 dBc for the difference and sum products at code 0 and
+-42.8 and -46.6 dBc at code 127, against -36 dBc.
 
 ## Budgets
 
 doc/budgets.md keeps the budgets device by device, written by
 `python3 scripts/budgets.py` from operating points of the whole macro (tt at
-1.8 V and 27 C, and ss at 1.5 V and 0 C, g = 1, codes 16 and 39), with the
-extracted gate-load table from `make core-load` and the IMD sensitivity
-table from `make sensitivity`. The lines below sum them up; each names its
-run.
+1.8 V and 27 C for the supply, and ss_cold and ff_hot at g = 1 and 1/16 for
+the headroom, codes 16 and 39), with the extracted gate-load table from
+`make core-load` and the IMD sensitivity table from `make sensitivity`. The
+lines below sum them up, and each names its run.
 
-Supply current by block (scripts/budgets.py, .op at tt; the idd bench's
-transient gives 772.8 nA against 1000):
+Supply current by block (scripts/budgets.py, .op at tt, `make low-g` on this
+commit's circuits; the idd bench's transient gives 821.6 nA against 1000):
 
 | Block | Current (nA) |
 |---|---|
-| bias | 61.7 |
-| DAC, with the Io sources | 127.3 |
-| compressor | 173.1 |
-| core, the XS holder xh passing the M3 currents | 193.0 |
-| loop mirror | 61.9 |
-| expander | 61.5 |
-| gain DAC | 94.4 |
-| all branches, equal to I(VDD) of the same .op | 772.8 |
+| bias | 61.6 |
+| DAC, with the Io sources | 127.2 |
+| compressor | 174.1 |
+| core, the XS holder xh passing the M3 currents | 141.9 |
+| loop mirror | 62.2 |
+| expander, with its own Ig_f mirror into the follower | 179.3 |
+| gain DAC | 75.5 |
+| all branches, against I(VDD) of the same .op (821.8) | 821.7 |
 
 The largest noise contributors on Ip − In at ss_cold (noise bench of the
-signoff run, 41.0 pA in all), each of them twice, once per side:
+signoff run, 40.66 pA in all), each of them twice, once per side:
 
 | Device | Share of the noise power |
 |---|---|
-| expander output device M4, xexp.xm4_p and _n | 4.3 % each |
-| compressor input diode M1, xcomp.xm1_p and _n | 3.3 % each |
-| expander input diode M1, xexp.xm1_p and _n | 3.1 % each |
-| core M3 and M2 of integrator 2 | 1.9 % each |
-| core M4 of integrator 1 | 1.8 % each |
+| expander output device M4, xexp.xm4_p and _n | 4.4 % each |
+| compressor input diode M1, xcomp.xm1_p and _n | 3.4 % each |
+| expander input diode M1, xexp.xm1_p and _n | 3.2 % each |
+| core devices, the largest six | 1.8 to 2.0 % each |
 
-By block the core gives 37.5 % of the power, the expander 26.7 %, the
-compressor 23.6 %, the gain DAC 5.4 %, the DAC 4.7 % and the loop mirror
-2.2 %, and about 57 % of the devices' power is flicker noise. The core's
-devices are named here from the same bench run on the schematic core
-(signoff sim --schematic, ss_cold, 40.8 pA), since the extracted netlist
-numbers them.
+By block the core gives 37.8 % of the power, the expander 30.2 %, the
+compressor 23.9 %, the DAC 4.7 %, the loop mirror 2.2 % and the gain DAC
+1.1 %. The extracted netlist numbers the core's devices, so they are not
+named here.
 
 Other budgets:
 
 | Budget | Plan | Now | Run |
 |---|---|---|---|
-| g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -1.22°, -0.81°, -1.80° | gpath at tt, ss_cold, ff_hot, outside CI |
-| the same, expander g_f | ≤ 2° | -0.74°, -0.69°, -1.00° | the same |
-| the same, IC against its 90° lead | ≤ 2° | -1.72°, -1.77°, -1.63° | the same |
-| gate load on each C node against CG, schematic | ≤ 1 % of C | 0.04 % | scripts/budgets.py, .op at tt |
-| the same, extracted core with its wiring | ≤ 1 % of C | 0.14 % at tt, 0.18 % at ss_cold | `make core-load`; the quotl_core row c_load_spread |
-| least headroom, VDS above 0.12 V | 80 mV | 8 mV (core cascodes xk_2p, xk_2n) | scripts/budgets.py, .op at ss, 1.5 V, 0 C |
-| untrimmed gain σ from mismatch, differential | ≤ 2.5 % before the trim | 11.3 % estimated; 1.25 dB simulated | scripts/budgets.py at ss; trim bench, 30 seeds at ss_cold |
-| trimmed gain at ss_cold, mean and σ | ±0.3 dB, ≤ 0.2 dB | -0.02 dB, 0.06 dB | trim bench, 30 seeds at ss_cold |
+| g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -0.39°, +0.07°, -0.99° | gpath at tt, ss_cold, ff_hot, outside CI, this commit's circuits |
+| the same, expander g_f, taken across its follower M2 from AEP to EP | ≤ 2° | -0.91°, -1.00°, -0.82° | the same |
+| the same, IC against its 90° lead | ≤ 2° | -1.91°, -1.95°, -1.82° | the same |
+| gate load on each C node against CG, extracted core with its wiring | ≤ 1 % of C | 0.14 % at tt, 0.158 % at ss_cold | `make core-load`; the quotl_core row c_load_spread |
+| headroom, VDS above 0.12 V plus 80 mV, ss_cold and ff_hot, g = 1 and 1/16, at rest and at the peak | every device | 23, 32, 21 and 35 devices short, down to 0 V (compressor cascode xcomp.xc1_n at ff_hot) | scripts/budgets.py, `make low-g` |
+| inversion coefficient at 320 nA, compressor M1 and expander M4 | ≤ 0.1 | 0.234 at ss_cold, 0.177 at ff_hot | the same |
+| trimmed gain at ss_cold, mean and σ | ±0.3 dB, ≤ 0.2 dB | -0.09 dB, 0.11 dB | trim bench, 30 seeds at ss_cold, signoff run |
 
 The IMD sensitivity table (`make sensitivity`, imd bench at tt on the
 schematic, circuits of commit 3bcedd6, 50 fF added at one node at a time,
-baseline -42.70 dBc) ranks the nodes. The compressor's Ig_f mirror node GMC
+baseline -42.70 dBc) ranks the nodes. It was not rerun on this commit's
+circuits. The compressor's Ig_f mirror node GMC
 (+1.13 dB), the generator's cascode node KG (+0.91 dB) and the compressor's
 diode nodes DC (+0.53 dB) are the most sensitive, the core's D nodes follow
 (+0.29 to +0.35 dB), and capacitance on the compressor's mirror cascode SG
@@ -255,7 +324,7 @@ layout/quotl_core.py draws the core with gdstk: the four halves and the
 generator half with their dummies, the compensation fold, the XS holder,
 and the 20 unit capacitors of 10 pF a node in a common-centroid array with a
 ring of dummy units. Every source-tied nfet off VSS sits in its own p-well
-in deep n-well. The cell measures 297 by 308 µm, 91657 µm² against
+in deep n-well. The cell measures 307.3 by 309.9 µm, 95239 µm² against
 the 0.10 mm² of the architecture's revision, and `signoff run
 signoff/quotl_core.toml` passes its DRC, LVS and extraction (Results). The
 picture is drawn from the GDS by scripts/layout_png.py (`make layout-png`).
@@ -265,20 +334,30 @@ picture is drawn from the GDS by scripts/layout_png.py (`make layout-png`).
 signoff/pending lists what is not met or not built, each with its reason
 and best figure. At this commit they are:
 
-- the noise row, 41.0 pA at ss_cold against 40 (39.4 at tt, 38.5 at ff_hot).
-  The core, expander and compressor give 37, 27 and 24 % of the power and
-  no device more than 4.3 %; nineteen attempts are in the design notes, and
-  those that went further cost more IMD than imd_following_bias has left.
+- the noise row, 40.66 pA at ss_cold against 40 (39.06 at tt, 38.00 at
+  ff_hot). The core, expander and compressor give 38, 30 and 24 % of the
+  power and no device more than 4.4 %. Nineteen attempts are in the design
+  notes, and those that went further cost more IMD than imd_following_bias
+  has left.
+- cutoff_low_g, 6.99 to 7.35 kHz at g = 1/16 against 7.6 kHz, and with it
+  trim_yield, which counts g = 1/16 and reads 0 of 30. At g = 1 every seed
+  passes.
+- the gain at g = 1/8 (-0.71 dB at ss_cold) and the products with the mean
+  of g at 1/16 (-32.8 to -33.9 dBc), both from `make low-g`.
+- the compressor of design review W4 to W6. Its X-node follower still
+  carries a difference of bias currents, its input diode is short of weak
+  inversion, and its VCN cascodes are fixed. A flipped-follower compressor
+  that mends all three was built and not kept, because it failed
+  model_agreement at ff_hot (3.27 dB) and moved the gain at g = 1/16 by a
+  further 1.2 to 1.9 dB (design notes).
+- the expander's output device, short of weak inversion at 320 nA, and the
+  output floor at 0.55 V instead of the 0.35 V aimed at, since M4 has no
+  cascode.
+- the devices of the headroom tables short of 0.12 V plus 80 mV, and the
+  cutoff codes of two yield seeds above 29.
 - the step of g from 1/16 to 1, which still starves integrator 1's A node
-  (25 to 40 mV), and after which the output settles 1.7 to 1.8 dB above its
-  level at g = 1/16. About 1.2 dB of that is the static gain against g and
-  0.4 dB the roll-off of nodes whose pole follows g (design notes, Gain
-  against g; gstep bench, outside CI).
-
-Also seen and not changed: the headroom table at ss, 1.5 V, 0 C leaves the
-core's integrator 2 cascodes xk_2p and xk_2n only 8 mV above the 0.12 V
-floor (VDS 0.128 V, still saturated), and several DAC and expander
-cascodes 3 to 60 mV short of the 80 mV of spare that the plan asks.
+  (gstep bench, outside CI), the model's THD at the dynamic-range point
+  (W10) and a step bench for every local loop (W11).
 
 ## Layout of the repository
 

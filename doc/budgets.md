@@ -18,56 +18,62 @@ Supply current by branch, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts
 | bias | xbias.xpc | pfet | 30.7 |
 | DAC | xdac.xpr | pfet | 4.9 |
 | DAC | xdac.xpm | pfet | 7.7 |
-| DAC | xdac.xpd_1p | pfet | 15.3 |
-| DAC | xdac.xpd_1n | pfet | 15.3 |
-| DAC | xdac.xpd_2p | pfet | 15.3 |
-| DAC | xdac.xpd_2n | pfet | 15.3 |
-| DAC | xdac.xpd_g | pfet | 15.3 |
-| DAC | xdac.xpf | pfet | 20.4 |
+| DAC | xdac.xpd_1p | pfet | 15.2 |
+| DAC | xdac.xpd_1n | pfet | 15.2 |
+| DAC | xdac.xpd_2p | pfet | 15.2 |
+| DAC | xdac.xpd_2n | pfet | 15.2 |
+| DAC | xdac.xpd_g | pfet | 15.2 |
+| DAC | xdac.xpf | pfet | 20.3 |
 | DAC | xdac.xpxb | pfet | 2.8 |
-| DAC | xdac.xpn | pfet | 15.3 |
+| DAC | xdac.xpn | pfet | 15.2 |
 | compressor | xcomp.xpg | pfet | 9.9 |
-| compressor | xcomp.xpga_p | pfet | 9.8 |
-| compressor | xcomp.xpgb_p | pfet | 9.8 |
-| compressor | xcomp.xpga_n | pfet | 9.8 |
-| compressor | xcomp.xpgb_n | pfet | 9.8 |
-| compressor | xcomp.xpo_p | pfet | 31.0 |
-| compressor | xcomp.xpm_p | pfet | 31.0 |
-| compressor | xcomp.xpo_n | pfet | 31.0 |
-| compressor | xcomp.xpm_n | pfet | 31.0 |
-| core | xcore.xh | nfet | 193.0 |
+| compressor | xcomp.xpga_p | pfet | 9.9 |
+| compressor | xcomp.xpgb_p | pfet | 9.9 |
+| compressor | xcomp.xpga_n | pfet | 9.9 |
+| compressor | xcomp.xpgb_n | pfet | 9.9 |
+| compressor | xcomp.xpo_p | pfet | 31.1 |
+| compressor | xcomp.xpm_p | pfet | 31.1 |
+| compressor | xcomp.xpo_n | pfet | 31.1 |
+| compressor | xcomp.xpm_n | pfet | 31.1 |
+| core | xcore.xfg | nfet | 5.1 |
+| core | xcore.xh | nfet | 136.8 |
 | loop mirror | xloop.xpm_p | pfet | 15.5 |
 | loop mirror | xloop.xpmo_p | pfet | 15.5 |
 | loop mirror | xloop.xpm_n | pfet | 15.5 |
 | loop mirror | xloop.xpmo_n | pfet | 15.5 |
-| expander | xexp.xpi_p | pfet | 15.4 |
-| expander | xexp.xpic_p | pfet | 15.4 |
-| expander | xexp.xpi_n | pfet | 15.4 |
-| expander | xexp.xpic_n | pfet | 15.4 |
+| expander | xexp.xpi_p | pfet | 15.5 |
+| expander | xexp.xpic_p | pfet | 15.5 |
+| expander | xexp.xpg_p | pfet | 29.0 |
+| expander | xexp.xpf_p | pfet | 29.0 |
+| expander | xexp.xls_p | nfet | 0.7 |
+| expander | xexp.xpi_n | pfet | 15.5 |
+| expander | xexp.xpic_n | pfet | 15.5 |
+| expander | xexp.xpg_n | pfet | 29.0 |
+| expander | xexp.xpf_n | pfet | 29.0 |
+| expander | xexp.xls_n | nfet | 0.7 |
 | gain DAC | xgdac.xpr | pfet | 10.0 |
 | gain DAC | xgdac.xprq | pfet | 10.0 |
 | gain DAC | xgdac.xpx | pfet | 18.5 |
-| gain DAC | xgdac.xsrc_p | pfet | 18.6 |
-| gain DAC | xgdac.xsrc_n | pfet | 18.6 |
-| gain DAC | xgdac.xpnx | pfet | 18.6 |
+| gain DAC | xgdac.xsrc_p | pfet | 18.5 |
+| gain DAC | xgdac.xsrc_n | pfet | 18.5 |
 
 Supply current by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Block | Current (nA) |
 |---|---|
-| bias | 61.7 |
-| DAC | 127.3 |
-| compressor | 173.1 |
-| core | 193.0 |
-| loop mirror | 61.9 |
-| expander | 61.5 |
-| gain DAC | 94.4 |
-| sum of the branches | 772.8 |
-| I(VDD), same .op | 772.8 |
+| bias | 61.6 |
+| DAC | 127.2 |
+| compressor | 174.1 |
+| core | 141.9 |
+| loop mirror | 62.2 |
+| expander | 179.3 |
+| gain DAC | 75.5 |
+| sum of the branches | 821.7 |
+| I(VDD), same .op | 821.8 |
 
 The supply-current row is judged on the transient of the idd bench, not on this .op.
 
-The DAC, the loop mirror and the XS holder xh of the core draw 382.1 nA together against their budget of 330 nA. Of that, xh passes 193.0 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
+The DAC, the loop mirror and the XS holder xh of the core draw 326.2 nA together against their budget of 330 nA. Of that, xh passes 136.8 nA, which is the M3 currents of the core, the compressor and the expander and nothing else.
 
 ## Gate load on the C nodes
 
@@ -79,13 +85,13 @@ Load per C node, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.
 
 | Node | Gates (fF) | Source (fF) | Drain (fF) | Plain C (fF) | Total (fF) | Minus CG (fF) | Minus CG (% of C) |
 |---|---|---|---|---|---|---|---|
-| xcore.c1p | 335.3 | 24.7 | 9.6 | 0.0 | 369.5 | -3.5 | -0.04 |
-| xcore.c1n | 335.3 | 24.7 | 9.6 | 0.0 | 369.5 | -3.5 | -0.04 |
-| xcore.c2p | 340.6 | 24.7 | 9.6 | 0.0 | 374.9 | 1.9 | 0.02 |
-| xcore.c2n | 340.6 | 24.7 | 9.6 | 0.0 | 374.9 | 1.9 | 0.02 |
-| cg | 335.1 | 24.7 | 13.2 | 0.0 | 373.0 | 0.0 | 0.00 |
+| xcore.c1p | 335.4 | 24.7 | 9.6 | 0.0 | 369.7 | -2.7 | -0.03 |
+| xcore.c1n | 335.4 | 24.7 | 9.6 | 0.0 | 369.7 | -2.7 | -0.03 |
+| xcore.c2p | 340.9 | 24.7 | 9.6 | 0.0 | 375.1 | 2.7 | 0.03 |
+| xcore.c2n | 340.9 | 24.7 | 9.6 | 0.0 | 375.1 | 2.7 | 0.03 |
+| cg | 334.6 | 24.7 | 13.2 | 0.0 | 372.4 | 0.0 | 0.00 |
 
-The largest difference from CG is 3.5 fF, 0.04 % of C, against the limit of 1 %.
+The largest difference from CG is 2.7 fF, 0.03 % of C, against the limit of 1 %.
 
 ## Gate load on the extracted core
 
@@ -112,25 +118,29 @@ Moving poles, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | Node | Set by | Cx (fF) | I (nA) | n | Pole (kHz) | Product (dBc) |
 |---|---|---|---|---|---|---|
-| a1p | xcore.xm1_1p | 75.4 | 15.53 | 1.554 | 816 | -65.9 |
-| a1n | xcore.xm1_1n | 75.4 | 15.53 | 1.554 | 816 | -65.9 |
-| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 161.7 | 15.42 | 1.544 | 380 | -59.2 |
-| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 161.7 | 15.42 | 1.544 | 380 | -59.2 |
-| xcomp.ocp | xcomp.xpo_p | 140.7 | 30.97 | 1.826 | 742 | -65.1 |
-| xcomp.ocn | xcomp.xpo_n | 140.7 | 30.97 | 1.826 | 742 | -65.1 |
-| l1p | xloop.xpm_p | 34.6 | 15.46 | 2.053 | 1340 | -70.2 |
-| l1n | xloop.xpm_n | 34.6 | 15.46 | 2.053 | 1340 | -70.2 |
-| x2p | xexp.xpi_p | 95.4 | 15.37 | 2.106 | 471 | -61.1 |
-| x2n | xexp.xpi_n | 95.4 | 15.37 | 2.106 | 471 | -61.1 |
-| xexp.aep | xexp.xm1_p | 370.0 | 15.37 | 1.543 | 166 | -52.0 |
-| xexp.aen | xexp.xm1_n | 370.0 | 15.37 | 1.543 | 166 | -52.0 |
-| gep | xexp.xm2a_p | 479.2 | 14.05 | 1.540 | 117 | -49.0 |
-| gen | xexp.xm2a_n | 479.2 | 14.05 | 1.540 | 117 | -49.0 |
-| gmc | xcomp.xpg | 69.1 | 9.86 | 1.964 | 447 | -60.7 |
-| f | xcore.xcg | 12.7 | 5.07 | 2.100 | 1166 | -69.0 |
-| xcore.nf | xcore.xnf | 36.5 | 5.07 | 1.566 | 547 | -62.4 |
+| a1p | xcore.xm1_1p | 75.4 | 15.59 | 1.554 | 819 | -65.9 |
+| a1n | xcore.xm1_1n | 75.4 | 15.59 | 1.554 | 819 | -65.9 |
+| a2p | xcore.xm1a_2p+xcore.xm1b_2p | 161.8 | 15.50 | 1.544 | 382 | -59.3 |
+| a2n | xcore.xm1a_2n+xcore.xm1b_2n | 161.8 | 15.50 | 1.544 | 382 | -59.3 |
+| xcomp.ocp | xcomp.xpo_p | 140.7 | 31.13 | 1.827 | 745 | -65.1 |
+| xcomp.ocn | xcomp.xpo_n | 140.7 | 31.13 | 1.827 | 745 | -65.1 |
+| l1p | xloop.xpm_p | 34.6 | 15.55 | 2.054 | 1346 | -70.2 |
+| l1n | xloop.xpm_n | 34.6 | 15.55 | 2.054 | 1346 | -70.2 |
+| x2p | xexp.xpi_p | 102.9 | 15.48 | 2.107 | 439 | -60.5 |
+| x2n | xexp.xpi_n | 102.9 | 15.48 | 2.107 | 439 | -60.5 |
+| xexp.aep | xexp.xm1_p | 342.3 | 15.48 | 1.544 | 180 | -52.8 |
+| xexp.aen | xexp.xm1_n | 342.3 | 15.48 | 1.544 | 180 | -52.8 |
+| ep | xexp.xm2a_p | 460.6 | 14.49 | 1.541 | 126 | -49.6 |
+| en | xexp.xm2a_n | 460.6 | 14.49 | 1.541 | 126 | -49.6 |
+| gep | xexp.xkg_p | 36.0 | 28.97 | 1.647 | 3011 | -77.2 |
+| gen | xexp.xkg_n | 36.0 | 28.97 | 1.647 | 3011 | -77.2 |
+| xexp.kgp | xexp.xpg_p | 103.0 | 28.97 | 2.182 | 794 | -65.6 |
+| xexp.kgn | xexp.xpg_n | 103.0 | 28.97 | 2.182 | 794 | -65.6 |
+| gmc | xcomp.xpg | 69.1 | 9.91 | 1.965 | 449 | -60.7 |
+| f | xcore.xcg | 16.9 | 5.07 | 2.203 | 837 | -66.1 |
+| xcore.nf | xcore.xnf | 36.4 | 5.07 | 1.566 | 547 | -62.4 |
 
-The products sum to -43.5 dBc as power and -33.6 dBc as amplitude (worst case).
+The products sum to -44.0 dBc as power and -33.4 dBc as amplitude (worst case).
 
 ## IMD sensitivity by node
 
@@ -224,156 +234,219 @@ Change of imd_worst_dbc when 50 fF is added from one node to VSS, one node at a 
 
 ## Headroom
 
-Every branch must keep VDS (VSD for a pfet) at least 0.12 V, which is 5·UT plus margin, and the plan asks for 80 mV of spare above that. The margin is VDS − 0.12 V. VGS and VDS are the model's own values from the .op (vgs, vds), so a pfet shows VSG and VSD. A device is called linear when VDS is below the model's vdsat. Devices that carry under 1 pA are marked off, and they and the trim switches are left out of the block summary.
+Every branch must keep VDS (VSD for a pfet) at least 0.12 V, which is 5·UT plus margin, and the plan asks for 80 mV of spare above that. The margin is VDS − 0.12 V. VGS and VDS are the model's own values from the .op (vgs, vds), so a pfet shows VSG and VSD. A device is called linear when VDS is below the model's vdsat. Devices that carry under 1 pA are marked off, and they and the trim switches are left out of the tables. The rule holds at ss_cold and ff_hot, at g = 1 with 10 nA a side and at g = 1/16 with 160 nA a side, both at rest and with the input at its peak, ±94.5 % of the bias on the two sides (the dynamic-range point), and each device is judged in the state that leaves it least.
 
-### Slow corner
+### ss_cold, g = 1
 
-Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
+Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, at rest and at ±94.5 %, made by scripts/budgets.py. The state is the one that gave the least margin.
 
-| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
-|---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
-| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
-| gain DAC | xgdac.xs3 | nfet | 0.00 | -0.393 | -0.393 | -0.513 | trim switch, off, linear |
-| gain DAC | xgdac.xs5 | nfet | 5.14 | 1.107 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs1 | nfet | 0.32 | 1.107 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs2 | nfet | 0.64 | 1.107 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.16 | 1.107 | -0.000 | -0.120 | trim switch, linear |
-| DAC | xdac.xb3 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb2 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb1 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb0 | nfet | 0.00 | 0.380 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb3_0 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb3_1 | nfet | 0.00 | 0.405 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.73 | 1.150 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 16.74 | 0.723 | 0.036 | -0.084 | linear |
-| core | xcore.xk_2p | nfet | 15.29 | 0.461 | 0.128 | 0.008 | saturated |
-| core | xcore.xk_2n | nfet | 15.29 | 0.461 | 0.128 | 0.008 | saturated |
-| DAC | xdac.xpxa | pfet | 2.68 | 0.893 | 0.142 | 0.022 | saturated |
-| core | xcore.xk_1p | nfet | 15.34 | 0.460 | 0.161 | 0.041 | saturated |
-| core | xcore.xk_1n | nfet | 15.34 | 0.460 | 0.161 | 0.041 | saturated |
-| core | xcore.xk_g | nfet | 8.91 | 0.441 | 0.170 | 0.050 | saturated |
-| gain DAC | xgdac.xks | nfet | 16.72 | 0.552 | 0.182 | 0.062 | saturated |
-| DAC | xdac.xpf | pfet | 18.26 | 0.915 | 0.187 | 0.067 | saturated |
-| expander | xexp.xc3_n | nfet | 16.70 | 0.463 | 0.190 | 0.070 | saturated |
-| expander | xexp.xc3_p | nfet | 16.70 | 0.463 | 0.190 | 0.070 | saturated |
-| compressor | xcomp.xk_p | nfet | 30.71 | 0.485 | 0.197 | 0.077 | saturated |
-| compressor | xcomp.xk_n | nfet | 30.71 | 0.485 | 0.197 | 0.077 | saturated |
-| bias | xbias.xkp | nfet | 8.99 | 0.534 | 0.197 | 0.077 | saturated |
-| DAC | xdac.xpd_1p | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
-| DAC | xdac.xpd_1n | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
-| DAC | xdac.xpd_2p | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
-| DAC | xdac.xpd_2n | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
-| DAC | xdac.xpd_g | pfet | 13.68 | 0.915 | 0.198 | 0.078 | saturated |
-| DAC | xdac.xpn | pfet | 13.68 | 0.915 | 0.199 | 0.079 | saturated |
+| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | State | Region |
+|---|---|---|---|---|---|---|---|---|
+| compressor | xcomp.xc1_n | nfet | 0.49 | 0.388 | 0.021 | -0.099 | peak | linear |
+| compressor | xcomp.xc3_n | nfet | 17.85 | 0.467 | 0.108 | -0.012 | peak | saturated |
+| core | xcore.xk_2p | nfet | 29.13 | 0.484 | 0.117 | -0.003 | peak | saturated |
+| core | xcore.xk_2n | nfet | 15.35 | 0.461 | 0.128 | 0.008 | rest | saturated |
+| core | xcore.xk_1p | nfet | 29.58 | 0.484 | 0.149 | 0.029 | peak | saturated |
+| expander | xexp.xmf_n | nfet | 42.67 | 0.570 | 0.150 | 0.030 | peak | saturated |
+| compressor | xcomp.xra_n | nfet | 8.68 | 0.472 | 0.152 | 0.032 | peak | saturated |
+| compressor | xcomp.xrb_n | nfet | 8.68 | 0.472 | 0.152 | 0.032 | peak | saturated |
+| compressor | xcomp.xrc_n | nfet | 8.68 | 0.472 | 0.152 | 0.032 | peak | saturated |
+| compressor | xcomp.xrd_n | nfet | 8.68 | 0.472 | 0.152 | 0.032 | peak | saturated |
+| core | xcore.xm6_g | nfet | 8.25 | 0.448 | 0.152 | 0.032 | peak | saturated |
+| core | xcore.xm14_g | nfet | 8.25 | 0.448 | 0.152 | 0.032 | peak | saturated |
+| core | xcore.xk_1n | nfet | 15.38 | 0.461 | 0.160 | 0.040 | rest | saturated |
+| core | xcore.xk_g | nfet | 8.94 | 0.441 | 0.179 | 0.059 | peak | saturated |
+| compressor | xcomp.xpo_p | pfet | 59.55 | 0.875 | 0.181 | 0.061 | peak | saturated |
+| compressor | xcomp.xpm_p | pfet | 59.56 | 0.875 | 0.181 | 0.061 | peak | saturated |
+| loop mirror | xloop.xpm_p | pfet | 29.58 | 0.914 | 0.184 | 0.064 | peak | saturated |
+| loop mirror | xloop.xpmo_p | pfet | 29.58 | 0.914 | 0.184 | 0.064 | peak | saturated |
+| compressor | xcomp.xm4a_p | nfet | 19.85 | 0.465 | 0.186 | 0.066 | peak | saturated |
+| compressor | xcomp.xm4b_p | nfet | 19.85 | 0.465 | 0.186 | 0.066 | peak | saturated |
+| compressor | xcomp.xm4c_p | nfet | 19.85 | 0.465 | 0.186 | 0.066 | peak | saturated |
+| compressor | xcomp.xk_p | nfet | 59.55 | 0.509 | 0.189 | 0.069 | peak | saturated |
+| compressor | xcomp.xk_n | nfet | 30.80 | 0.485 | 0.197 | 0.077 | rest | saturated |
 
-Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py (conducting devices).
+Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, at rest and at ±94.5 %, made by scripts/budgets.py (conducting devices).
 
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
-| bias | xbias.xkp | 0.534 | 0.197 | 0.077 |
-| DAC | xdac.xpxa | 0.893 | 0.142 | 0.022 |
-| compressor | xcomp.xk_p | 0.485 | 0.197 | 0.077 |
-| core | xcore.xk_2p | 0.461 | 0.128 | 0.008 |
-| loop mirror | xloop.xpm_p | 0.879 | 0.210 | 0.090 |
-| expander | xexp.xc3_n | 0.463 | 0.190 | 0.070 |
-| gain DAC | xgdac.xnxcb | 0.723 | 0.036 | -0.084 |
+| bias | xbias.xkp | 0.544 | 0.207 | 0.087 |
+| DAC | xdac.xpf | 0.915 | 0.203 | 0.083 |
+| compressor | xcomp.xc1_n | 0.388 | 0.021 | -0.099 |
+| core | xcore.xk_2p | 0.484 | 0.117 | -0.003 |
+| loop mirror | xloop.xpm_p | 0.914 | 0.184 | 0.064 |
+| expander | xexp.xmf_n | 0.570 | 0.150 | 0.030 |
+| gain DAC | xgdac.xks | 0.585 | 0.216 | 0.096 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs2 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.723 V (nfet, xgdac.xnxcb) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+23 conducting device(s) keep less than 80 mV of margin. 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xc1_n. 3 conducting device(s) sit below the 0.12 V knee: xcomp.xc1_n, xcomp.xc3_n, xcore.xk_2p. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.609 V (nfet, xexp.xkg_p) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
-### Typical corner
+### ss_cold, g = 1/16
 
-Devices under 80 mV of margin, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
+Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1/16, at rest and at ±94.5 %, made by scripts/budgets.py. The state is the one that gave the least margin.
 
-| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | Region |
-|---|---|---|---|---|---|---|---|
-| gain DAC | xgdac.xs6 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
-| gain DAC | xgdac.xs4 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
-| gain DAC | xgdac.xs3 | nfet | 0.00 | -0.366 | -0.366 | -0.486 | trim switch, off, linear |
-| gain DAC | xgdac.xs5 | nfet | 5.70 | 1.434 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs1 | nfet | 0.36 | 1.434 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs2 | nfet | 0.71 | 1.434 | -0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xs0 | nfet | 0.18 | 1.434 | -0.000 | -0.120 | trim switch, linear |
-| DAC | xdac.xb3 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_4 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_5 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_6 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_7 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_8 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_9 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_10 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_11 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_12 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_13 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_14 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb6_15 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb2 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_2 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb4_3 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb1 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xb0 | nfet | 0.00 | 0.333 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb3_0 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| gain DAC | xgdac.xb3_1 | nfet | 0.00 | 0.357 | 0.000 | -0.120 | off, linear |
-| DAC | xdac.xs4 | nfet | 1.95 | 1.478 | 0.000 | -0.120 | trim switch, linear |
-| gain DAC | xgdac.xnxcb | nfet | 18.64 | 0.683 | 0.038 | -0.082 | linear |
-| expander | xexp.xc3_n | nfet | 18.62 | 0.421 | 0.133 | 0.013 | saturated |
-| expander | xexp.xc3_p | nfet | 18.62 | 0.421 | 0.133 | 0.013 | saturated |
-| compressor | xcomp.xc1_p | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
-| compressor | xcomp.xc1_n | nfet | 9.94 | 0.424 | 0.148 | 0.028 | saturated |
-| compressor | xcomp.xc3_n | nfet | 19.69 | 0.422 | 0.153 | 0.033 | saturated |
-| compressor | xcomp.xc3_p | nfet | 19.69 | 0.422 | 0.153 | 0.033 | saturated |
-| expander | xexp.xc1_n | nfet | 15.37 | 0.441 | 0.169 | 0.049 | saturated |
-| expander | xexp.xc1_p | nfet | 15.37 | 0.441 | 0.169 | 0.049 | saturated |
-| gain DAC | xgdac.xnx | nfet | 18.64 | 0.458 | 0.183 | 0.063 | saturated |
-| expander | xexp.xvl | nfet | 51.37 | 0.193 | 0.193 | 0.073 | saturated |
-| gain DAC | xgdac.xsnk_n | nfet | 18.67 | 0.458 | 0.196 | 0.076 | saturated |
-| gain DAC | xgdac.xsnk_p | nfet | 18.67 | 0.458 | 0.196 | 0.076 | saturated |
-| core | xcore.xm8_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
-| core | xcore.xm11_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
-| core | xcore.xm12_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
-| core | xcore.xm7_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
-| core | xcore.xm9_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
-| core | xcore.xm10_g | nfet | 9.35 | 0.401 | 0.196 | 0.076 | saturated |
+| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | State | Region |
+|---|---|---|---|---|---|---|---|---|
+| compressor | xcomp.xm1_p | nfet | 311.11 | 0.571 | 0.051 | -0.069 | peak | linear |
+| compressor | xcomp.xc3_n | nfet | 1.00 | 0.371 | 0.052 | -0.068 | peak | saturated |
+| compressor | xcomp.xm2a_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
+| compressor | xcomp.xm2b_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
+| compressor | xcomp.xm2d_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
+| compressor | xcomp.xm2c_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
+| compressor | xcomp.xm1_n | nfet | 159.92 | 0.540 | 0.080 | -0.040 | rest | saturated |
+| compressor | xcomp.xm2a_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
+| compressor | xcomp.xm2b_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
+| compressor | xcomp.xm2c_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
+| compressor | xcomp.xm2d_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
+| core | xcore.xk_2p | nfet | 35.11 | 0.491 | 0.114 | -0.006 | peak | saturated |
+| core | xcore.xk_2n | nfet | 16.26 | 0.463 | 0.127 | 0.007 | rest | saturated |
+| compressor | xcomp.xm4a_p | nfet | 24.37 | 0.473 | 0.136 | 0.016 | peak | saturated |
+| compressor | xcomp.xm4b_p | nfet | 24.37 | 0.473 | 0.136 | 0.016 | peak | saturated |
+| compressor | xcomp.xm4c_p | nfet | 24.37 | 0.473 | 0.136 | 0.016 | peak | saturated |
+| core | xcore.xk_1p | nfet | 36.24 | 0.492 | 0.146 | 0.026 | peak | saturated |
+| compressor | xcomp.xm3b_p | nfet | 0.50 | 0.336 | 0.150 | 0.030 | peak | saturated |
+| compressor | xcomp.xm3a_p | nfet | 0.50 | 0.336 | 0.150 | 0.030 | peak | saturated |
+| compressor | xcomp.xc3_p | nfet | 1.00 | 0.367 | 0.156 | 0.036 | rest | saturated |
+| core | xcore.xk_1n | nfet | 16.53 | 0.463 | 0.159 | 0.039 | rest | saturated |
+| compressor | xcomp.xm4a_n | nfet | 11.04 | 0.444 | 0.166 | 0.046 | rest | saturated |
+| compressor | xcomp.xm4b_n | nfet | 11.04 | 0.444 | 0.166 | 0.046 | rest | saturated |
+| compressor | xcomp.xm4c_n | nfet | 11.04 | 0.444 | 0.166 | 0.046 | rest | saturated |
+| compressor | xcomp.xpo_p | pfet | 73.11 | 0.886 | 0.173 | 0.053 | peak | saturated |
+| compressor | xcomp.xpm_p | pfet | 73.11 | 0.886 | 0.173 | 0.053 | peak | saturated |
+| loop mirror | xloop.xpm_p | pfet | 36.24 | 0.925 | 0.176 | 0.056 | peak | saturated |
+| loop mirror | xloop.xpmo_p | pfet | 36.24 | 0.925 | 0.176 | 0.056 | peak | saturated |
+| compressor | xcomp.xm3a_n | nfet | 0.50 | 0.335 | 0.179 | 0.059 | rest | saturated |
+| compressor | xcomp.xm3b_n | nfet | 0.50 | 0.335 | 0.179 | 0.059 | rest | saturated |
+| compressor | xcomp.xk_p | nfet | 73.11 | 0.517 | 0.187 | 0.067 | peak | saturated |
+| compressor | xcomp.xk_n | nfet | 33.12 | 0.488 | 0.196 | 0.076 | rest | saturated |
 
-Least margin by block, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py (conducting devices).
+Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1/16, at rest and at ±94.5 %, made by scripts/budgets.py (conducting devices).
 
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
-| bias | xbias.xnp | 0.431 | 0.385 | 0.265 |
-| DAC | xdac.xpf | 0.849 | 0.220 | 0.100 |
-| compressor | xcomp.xc1_p | 0.424 | 0.148 | 0.028 |
-| core | xcore.xm8_g | 0.401 | 0.196 | 0.076 |
-| loop mirror | xloop.xpm_n | 0.806 | 0.246 | 0.126 |
-| expander | xexp.xc3_n | 0.421 | 0.133 | 0.013 |
-| gain DAC | xgdac.xnxcb | 0.683 | 0.038 | -0.082 |
+| bias | xbias.xkp | 0.544 | 0.207 | 0.087 |
+| DAC | xdac.xpf | 0.915 | 0.203 | 0.083 |
+| compressor | xcomp.xm1_p | 0.571 | 0.051 | -0.069 |
+| core | xcore.xk_2p | 0.491 | 0.114 | -0.006 |
+| loop mirror | xloop.xpm_p | 0.925 | 0.176 | 0.056 |
+| expander | xexp.xpic_p | 0.956 | 0.217 | 0.097 |
+| gain DAC | xgdac.xks | 0.585 | 0.216 | 0.096 |
 
-At this corner 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xgdac.xnxcb. 1 conducting device(s) sit below the 0.12 V knee: xgdac.xnxcb. The closed trim switch xdac.xs4 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs0 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs1 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs2 conducts in the linear region, as a switch must. The closed trim switch xgdac.xs5 conducts in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0, xdac.xb1, xdac.xb2, xdac.xb3, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.683 V (nfet, xgdac.xnxcb) and the largest VSG is 1.097 V (pfet, xbias.xpc).
+32 conducting device(s) keep less than 80 mV of margin. 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xm1_p. 12 conducting device(s) sit below the 0.12 V knee: xcomp.xm1_p, xcomp.xm2a_p, xcomp.xm2b_p, xcomp.xm2c_p, xcomp.xm2d_p, xcomp.xm1_n, xcomp.xm2a_n, xcomp.xm2b_n, xcomp.xm2c_n, xcomp.xm2d_n, xcomp.xc3_n, xcore.xk_2p. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.595 V (nfet, xdac.xkd) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+
+### ff_hot, g = 1
+
+Devices under 80 mV of margin, ngspice .op at ff, 1.98 V, 70 C, g = 1, at rest and at ±94.5 %, made by scripts/budgets.py. The state is the one that gave the least margin.
+
+| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | State | Region |
+|---|---|---|---|---|---|---|---|---|
+| compressor | xcomp.xc1_n | nfet | 0.52 | 0.429 | 0.000 | -0.120 | peak | linear |
+| compressor | xcomp.xc3_n | nfet | 22.86 | 0.412 | 0.012 | -0.108 | peak | linear |
+| expander | xexp.xmf_n | nfet | 55.04 | 0.505 | 0.030 | -0.090 | peak | linear |
+| compressor | xcomp.xra_n | nfet | 8.26 | 0.376 | 0.033 | -0.087 | peak | linear |
+| compressor | xcomp.xrb_n | nfet | 8.26 | 0.376 | 0.033 | -0.087 | peak | linear |
+| compressor | xcomp.xrc_n | nfet | 8.26 | 0.376 | 0.033 | -0.087 | peak | linear |
+| compressor | xcomp.xrd_n | nfet | 8.26 | 0.376 | 0.033 | -0.087 | peak | linear |
+| core | xcore.xm6_g | nfet | 7.99 | 0.337 | 0.033 | -0.087 | peak | linear |
+| core | xcore.xm14_g | nfet | 7.99 | 0.337 | 0.033 | -0.087 | peak | linear |
+| compressor | xcomp.xc1_p | nfet | 9.95 | 0.364 | 0.063 | -0.057 | rest | saturated |
+| compressor | xcomp.xc3_p | nfet | 22.86 | 0.367 | 0.073 | -0.047 | rest | saturated |
+| expander | xexp.xmf_p | nfet | 55.03 | 0.478 | 0.126 | 0.006 | rest | saturated |
+| expander | xexp.xvl | nfet | 50.38 | 0.127 | 0.127 | 0.007 | peak | saturated |
+| compressor | xcomp.xra_p | nfet | 11.06 | 0.376 | 0.138 | 0.018 | rest | saturated |
+| compressor | xcomp.xrb_p | nfet | 11.06 | 0.376 | 0.138 | 0.018 | rest | saturated |
+| compressor | xcomp.xrc_p | nfet | 11.06 | 0.376 | 0.138 | 0.018 | rest | saturated |
+| compressor | xcomp.xrd_p | nfet | 11.06 | 0.376 | 0.138 | 0.018 | rest | saturated |
+| core | xcore.xm5_g | nfet | 10.83 | 0.337 | 0.138 | 0.018 | rest | saturated |
+| core | xcore.xm13_g | nfet | 10.83 | 0.337 | 0.138 | 0.018 | rest | saturated |
+| compressor | xcomp.xvl | nfet | 80.02 | 0.142 | 0.142 | 0.022 | rest | saturated |
+| compressor | xcomp.xm1_n | nfet | 0.52 | 0.188 | 0.188 | 0.068 | peak | saturated |
+
+Least margin by block, ngspice .op at ff, 1.98 V, 70 C, g = 1, at rest and at ±94.5 %, made by scripts/budgets.py (conducting devices).
+
+| Block | Device | VGS (V) | VDS (V) | Margin (V) |
+|---|---|---|---|---|
+| bias | xbias.xnp | 0.376 | 0.342 | 0.222 |
+| DAC | xdac.xnd_29 | 0.217 | 0.217 | 0.097 |
+| compressor | xcomp.xc1_n | 0.429 | 0.000 | -0.120 |
+| core | xcore.xm6_g | 0.337 | 0.033 | -0.087 |
+| loop mirror | xloop.xpc_n | 0.678 | 0.228 | 0.108 |
+| expander | xexp.xmf_n | 0.505 | 0.030 | -0.090 |
+| gain DAC | xgdac.xnq | 0.230 | 0.230 | 0.110 |
+
+21 conducting device(s) keep less than 80 mV of margin. 9 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xc1_n, xcomp.xc3_n, xcomp.xra_n, xcomp.xrb_n, xcomp.xrc_n, xcomp.xrd_n, xcore.xm6_g, xcore.xm14_g, xexp.xmf_n. 11 conducting device(s) sit below the 0.12 V knee: xcomp.xc1_p, xcomp.xc3_p, xcomp.xc1_n, xcomp.xc3_n, xcomp.xra_n, xcomp.xrb_n, xcomp.xrc_n, xcomp.xrd_n, xcore.xm6_g, xcore.xm14_g, xexp.xmf_n. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.505 V (nfet, xexp.xmf_n) and the largest VSG is 1.042 V (pfet, xbias.xpc).
+
+### ff_hot, g = 1/16
+
+Devices under 80 mV of margin, ngspice .op at ff, 1.98 V, 70 C, g = 1/16, at rest and at ±94.5 %, made by scripts/budgets.py. The state is the one that gave the least margin.
+
+| Block | Device | Type | I (nA) | VGS (V) | VDS (V) | Margin (V) | State | Region |
+|---|---|---|---|---|---|---|---|---|
+| compressor | xcomp.xc3_n | nfet | 1.38 | 0.375 | 0.001 | -0.119 | peak | linear |
+| compressor | xcomp.xc3_p | nfet | 1.38 | 0.264 | 0.025 | -0.095 | rest | linear |
+| compressor | xcomp.xm2a_p | nfet | 11.37 | 0.330 | 0.048 | -0.072 | peak | saturated |
+| compressor | xcomp.xm2b_p | nfet | 11.37 | 0.330 | 0.048 | -0.072 | peak | saturated |
+| compressor | xcomp.xm2c_p | nfet | 11.37 | 0.330 | 0.048 | -0.072 | peak | saturated |
+| compressor | xcomp.xm2d_p | nfet | 11.37 | 0.330 | 0.048 | -0.072 | peak | saturated |
+| compressor | xcomp.xm1_p | nfet | 311.13 | 0.488 | 0.052 | -0.068 | peak | linear |
+| compressor | xcomp.xm2a_n | nfet | 11.32 | 0.325 | 0.084 | -0.036 | rest | saturated |
+| compressor | xcomp.xm2b_n | nfet | 11.32 | 0.325 | 0.084 | -0.036 | rest | saturated |
+| compressor | xcomp.xm2c_n | nfet | 11.32 | 0.325 | 0.084 | -0.036 | rest | saturated |
+| compressor | xcomp.xm2d_n | nfet | 11.32 | 0.325 | 0.084 | -0.036 | rest | saturated |
+| compressor | xcomp.xm1_n | nfet | 159.94 | 0.448 | 0.084 | -0.036 | rest | saturated |
+| compressor | xcomp.xc1_n | nfet | 8.75 | 0.355 | 0.100 | -0.020 | peak | saturated |
+| compressor | xcomp.xm4a_p | nfet | 24.90 | 0.363 | 0.156 | 0.036 | peak | saturated |
+| compressor | xcomp.xm4b_p | nfet | 24.90 | 0.363 | 0.156 | 0.036 | peak | saturated |
+| compressor | xcomp.xm4c_p | nfet | 24.90 | 0.363 | 0.156 | 0.036 | peak | saturated |
+| compressor | xcomp.xm3a_p | nfet | 0.69 | 0.204 | 0.157 | 0.037 | peak | saturated |
+| compressor | xcomp.xm3b_p | nfet | 0.69 | 0.204 | 0.157 | 0.037 | peak | saturated |
+| compressor | xcomp.xpoc_n | pfet | 1.64 | 0.662 | 0.166 | 0.046 | peak | saturated |
+| compressor | xcomp.xpgc | pfet | 0.69 | 0.660 | 0.178 | 0.058 | peak | saturated |
+| compressor | xcomp.xm3a_n | nfet | 0.69 | 0.204 | 0.179 | 0.059 | rest | saturated |
+| compressor | xcomp.xm3b_n | nfet | 0.69 | 0.204 | 0.179 | 0.059 | rest | saturated |
+| compressor | xcomp.xra_n | nfet | 11.15 | 0.376 | 0.182 | 0.062 | peak | saturated |
+| compressor | xcomp.xrb_n | nfet | 11.15 | 0.376 | 0.182 | 0.062 | peak | saturated |
+| compressor | xcomp.xrc_n | nfet | 11.15 | 0.376 | 0.182 | 0.062 | peak | saturated |
+| compressor | xcomp.xrd_n | nfet | 11.15 | 0.376 | 0.182 | 0.062 | peak | saturated |
+| core | xcore.xm6_g | nfet | 0.66 | 0.212 | 0.182 | 0.062 | peak | saturated |
+| core | xcore.xm14_g | nfet | 0.66 | 0.212 | 0.182 | 0.062 | peak | saturated |
+| loop mirror | xloop.xpc_n | pfet | 0.85 | 0.660 | 0.187 | 0.067 | peak | saturated |
+| expander | xexp.xvl | nfet | 332.08 | 0.188 | 0.188 | 0.068 | rest | saturated |
+| compressor | xcomp.xm4a_n | nfet | 11.53 | 0.327 | 0.191 | 0.071 | rest | saturated |
+| compressor | xcomp.xm4b_n | nfet | 11.53 | 0.327 | 0.191 | 0.071 | rest | saturated |
+| compressor | xcomp.xm4c_n | nfet | 11.53 | 0.327 | 0.191 | 0.071 | rest | saturated |
+| compressor | xcomp.xvl | nfet | 376.16 | 0.192 | 0.192 | 0.072 | rest | saturated |
+| expander | xexp.xmf_n | nfet | 23.50 | 0.436 | 0.194 | 0.074 | peak | saturated |
+
+Least margin by block, ngspice .op at ff, 1.98 V, 70 C, g = 1/16, at rest and at ±94.5 %, made by scripts/budgets.py (conducting devices).
+
+| Block | Device | VGS (V) | VDS (V) | Margin (V) |
+|---|---|---|---|---|
+| bias | xbias.xnp | 0.376 | 0.342 | 0.222 |
+| DAC | xdac.xnd_29 | 0.217 | 0.217 | 0.097 |
+| compressor | xcomp.xc3_n | 0.375 | 0.001 | -0.119 |
+| core | xcore.xm6_g | 0.212 | 0.182 | 0.062 |
+| loop mirror | xloop.xpc_n | 0.660 | 0.187 | 0.067 |
+| expander | xexp.xvl | 0.188 | 0.188 | 0.068 |
+| gain DAC | xgdac.xnq | 0.230 | 0.230 | 0.110 |
+
+35 conducting device(s) keep less than 80 mV of margin. 3 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xm1_p, xcomp.xc3_p, xcomp.xc3_n. 13 conducting device(s) sit below the 0.12 V knee: xcomp.xm1_p, xcomp.xm2a_p, xcomp.xm2b_p, xcomp.xm2c_p, xcomp.xm2d_p, xcomp.xc3_p, xcomp.xm1_n, xcomp.xc1_n, xcomp.xm2a_n, xcomp.xm2b_n, xcomp.xm2c_n, xcomp.xm2d_n, xcomp.xc3_n. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.488 V (nfet, xcomp.xm1_p) and the largest VSG is 1.042 V (pfet, xbias.xpc).
+
+### Weak inversion at the largest input
+
+The compressor's input devices carry the pin current and the expander's output devices the output current, up to 320 nA at g = 1/16. Each is simulated alone as a diode at 1 nA and at 320 nA, with its fingers in parallel, and the inversion coefficient IC follows from the fall of gm·UT/ID, which is 2/(1 + sqrt(1 + 4·IC)) of its weak-inversion value. IC must stay at or under 0.1.
+
+| Corner | Devices | Instances | Size | gm·UT/ID at 1 nA | at 320 nA | Ratio | IC | Weak |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | compressor input | xcomp.xm1_p | w=8 l=4 | 0.686 | 0.574 | 0.836 | 0.234 | no |
+| ss_cold | compressor input | xcomp.xm1_n | w=8 l=4 | 0.686 | 0.574 | 0.836 | 0.234 | no |
+| ss_cold | expander output | xexp.xm4_p | w=8 l=4 | 0.686 | 0.574 | 0.836 | 0.234 | no |
+| ss_cold | expander output | xexp.xm4_n | w=8 l=4 | 0.686 | 0.574 | 0.836 | 0.234 | no |
+| ff_hot | compressor input | xcomp.xm1_p | w=8 l=4 | 0.687 | 0.596 | 0.867 | 0.177 | no |
+| ff_hot | compressor input | xcomp.xm1_n | w=8 l=4 | 0.687 | 0.596 | 0.867 | 0.177 | no |
+| ff_hot | expander output | xexp.xm4_p | w=8 l=4 | 0.687 | 0.596 | 0.867 | 0.177 | no |
+| ff_hot | expander output | xexp.xm4_n | w=8 l=4 | 0.687 | 0.596 | 0.867 | 0.177 | no |
+
+Short of weak inversion at 320 nA: xcomp.xm1_p at ss_cold (inversion coefficient 0.23); xcomp.xm1_n at ss_cold (inversion coefficient 0.23); xexp.xm4_p at ss_cold (inversion coefficient 0.23); xexp.xm4_n at ss_cold (inversion coefficient 0.23); xcomp.xm1_p at ff_hot (inversion coefficient 0.18); xcomp.xm1_n at ff_hot (inversion coefficient 0.18); xexp.xm4_p at ff_hot (inversion coefficient 0.18); xexp.xm4_n at ff_hot (inversion coefficient 0.18).
 
 ### Drain rail XS
 
@@ -383,27 +456,36 @@ VDS of each M3 on XS against its M2, ngspice .op at ss, 1.5 V, 0 C, g = 1, made 
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xc2_p | xbias.xv2 | 0.438 | 0.472 | -34 |
-| xcomp.xc2_n | xbias.xv2 | 0.438 | 0.472 | -34 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.456 | 0.463 | -7 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.456 | 0.463 | -7 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.458 | 0.463 | -5 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.458 | 0.463 | -5 |
-| xexp.xc2_p | xbias.xv2 | 0.455 | 0.472 | -18 |
-| xexp.xc2_n | xbias.xv2 | 0.455 | 0.472 | -18 |
+| xcomp.xc2_p | xbias.xv2 | 0.444 | 0.472 | -28 |
+| xcomp.xc2_n | xbias.xv2 | 0.444 | 0.472 | -28 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.462 | 0.463 | -1 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.462 | 0.463 | -1 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.464 | 0.463 | 0 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.464 | 0.463 | 0 |
 
 VDS of each M3 on XS against its M2, ngspice .op at tt, 1.8 V, 27 C, g = 1, made by scripts/budgets.py.
 
 | M3 | M2 | VDS3 (V) | VDS2 (V) | Difference (mV) |
 |---|---|---|---|---|
-| xcomp.xc2_p | xbias.xv2 | 0.372 | 0.433 | -61 |
-| xcomp.xc2_n | xbias.xv2 | 0.372 | 0.433 | -61 |
-| xcore.xm3_1p | xcore.xm2_1p | 0.403 | 0.418 | -15 |
-| xcore.xm3_1n | xcore.xm2_1n | 0.403 | 0.418 | -15 |
-| xcore.xm3_2p | xcore.xm2_2p | 0.406 | 0.418 | -12 |
-| xcore.xm3_2n | xcore.xm2_2n | 0.406 | 0.418 | -12 |
-| xexp.xc2_p | xbias.xv2 | 0.390 | 0.433 | -43 |
-| xexp.xc2_n | xbias.xv2 | 0.390 | 0.433 | -43 |
+| xcomp.xc2_p | xbias.xv2 | 0.381 | 0.433 | -52 |
+| xcomp.xc2_n | xbias.xv2 | 0.381 | 0.433 | -52 |
+| xcore.xm3_1p | xcore.xm2_1p | 0.412 | 0.418 | -6 |
+| xcore.xm3_1n | xcore.xm2_1n | 0.412 | 0.418 | -6 |
+| xcore.xm3_2p | xcore.xm2_2p | 0.415 | 0.418 | -4 |
+| xcore.xm3_2n | xcore.xm2_2n | 0.415 | 0.418 | -4 |
+
+## Pin voltages over g
+
+Pin voltages at rest, with the input bias at 10 nA/g a side and IG = g·IREF, ngspice .op of the whole macro, made by scripts/budgets.py. The outputs are held at 0.6 V.
+
+| Corner | g | Bias (nA) | INP (V) | INN (V) | IREF (V) | IG (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 10 | 0.591 | 0.591 | 0.431 | 0.828 |
+| tt | 1/16 | 160 | 0.751 | 0.751 | 0.431 | 0.713 |
+| ss_cold | 1 | 10 | 0.683 | 0.683 | 0.472 | 0.925 |
+| ss_cold | 1/16 | 160 | 0.830 | 0.830 | 0.472 | 0.820 |
+| ff_hot | 1 | 10 | 0.458 | 0.458 | 0.376 | 0.697 |
+| ff_hot | 1/16 | 160 | 0.640 | 0.640 | 0.376 | 0.568 |
 
 ## Gain mismatch
 
@@ -419,138 +501,142 @@ Gain σ by device, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets
 
 | Device | Side | Type | W/L (µm) | I (nA) | gm/ID (1/V) | σI/I (%) | Sensitivity | Share | Weighted (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| xdac.xpd_1p | P | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_1n | N | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2p | P | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpd_2n | N | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
-| xdac.xpf | shared | pfet | 21.71/4 | 18.26 | 18.9 | 1.26 | 1 | 1.33 | 1.68 |
-| xdac.xpn | shared | pfet | 16/4 | 13.68 | 18.9 | 1.47 | 1 | 0.33 | 0.49 |
-| xdac.xnn | shared | nfet | 16/8 | 13.68 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
-| xdac.xna_1p | P | nfet | 16/8 | 13.75 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_1n | N | nfet | 16/8 | 13.75 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2p | P | nfet | 16/8 | 13.74 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xdac.xna_2n | N | nfet | 16/8 | 13.74 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
-| xcomp.xpg | shared | pfet | 4/1 | 8.90 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
-| xcomp.xpga_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpgb_p | P | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpga_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
-| xcomp.xpgb_n | N | pfet | 4/1 | 8.89 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xdac.xpd_1p | P | pfet | 16/4 | 13.70 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_1n | N | pfet | 16/4 | 13.70 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2p | P | pfet | 16/4 | 13.70 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpd_2n | N | pfet | 16/4 | 13.70 | 18.9 | 1.47 | 0.5 | 1.00 | 0.73 |
+| xdac.xpf | shared | pfet | 21.71/4 | 18.29 | 18.9 | 1.26 | 1 | 1.33 | 1.68 |
+| xdac.xpn | shared | pfet | 16/4 | 13.70 | 18.9 | 1.47 | 1 | 0.33 | 0.49 |
+| xdac.xnn | shared | nfet | 16/8 | 13.70 | 27.7 | 0.94 | 1 | 0.33 | 0.31 |
+| xdac.xna_1p | P | nfet | 16/8 | 13.76 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_1n | N | nfet | 16/8 | 13.76 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2p | P | nfet | 16/8 | 13.76 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xdac.xna_2n | N | nfet | 16/8 | 13.76 | 27.7 | 0.94 | 0.5 | 1.00 | 0.47 |
+| xcomp.xpg | shared | pfet | 4/1 | 8.94 | 19.8 | 6.14 | 1 | 1.00 | 6.14 |
+| xcomp.xpga_p | P | pfet | 4/1 | 8.93 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_p | P | pfet | 4/1 | 8.93 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpga_n | N | pfet | 4/1 | 8.93 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
+| xcomp.xpgb_n | N | pfet | 4/1 | 8.93 | 19.8 | 6.14 | 1 | 0.50 | 3.07 |
 | xcomp.xm1_p | P | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xcomp.xm2a_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2b_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2c_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2d_p | P | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_p | P | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
-| xcomp.xm3b_p | P | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm2a_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_p | P | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_p | P | nfet | 6/3 | 8.93 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_p | P | nfet | 6/3 | 8.93 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_p | P | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4b_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4c_p | P | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xpo_p | P | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_p | P | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xm4a_p | P | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_p | P | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_p | P | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_p | P | pfet | 24/1 | 30.80 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_p | P | pfet | 24/1 | 30.80 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
 | xcomp.xm1_n | N | nfet | 8/4 | 9.93 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xcomp.xm2a_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2b_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2c_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm2d_n | N | nfet | 8/4 | 8.60 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
-| xcomp.xm3a_n | N | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
-| xcomp.xm3b_n | N | nfet | 6/3 | 8.89 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm2a_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2b_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2c_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm2d_n | N | nfet | 8/4 | 8.61 | 28.0 | 1.91 | 1 | 0.25 | 0.48 |
+| xcomp.xm3a_n | N | nfet | 6/3 | 8.93 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
+| xcomp.xm3b_n | N | nfet | 6/3 | 8.93 | 27.9 | 2.53 | 1 | 0.50 | 1.27 |
 | xcomp.xra_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrb_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrc_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
 | xcomp.xrd_n | N | nfet | 4/8 | 8.82 | 26.6 | 1.81 | 1 | 0.25 | 0.45 |
-| xcomp.xm4a_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4b_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xm4c_n | N | nfet | 6/3 | 10.24 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
-| xcomp.xpo_n | N | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcomp.xpm_n | N | pfet | 24/1 | 30.71 | 21.6 | 2.73 | 1 | 1.00 | 2.73 |
-| xcore.xm1_1p | P | nfet | 4/2 | 15.35 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1p | P | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1p | P | nfet | 4/2 | 13.66 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1p | P | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1p | P | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_1p | P | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1_1n | N | nfet | 4/2 | 15.35 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xm2_1n | N | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_1n | N | nfet | 4/2 | 13.66 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4_1n | N | nfet | 4/2 | 15.33 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
-| xcore.xs_1n | N | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_1n | N | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2p | P | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2p | P | nfet | 4/2 | 13.65 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2p | P | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2p | P | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2p | P | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2p | P | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2p | P | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2p | P | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xs_2p | P | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_2p | P | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
-| xcore.xm1a_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1b_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm1c_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm1d_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm2_2n | N | nfet | 4/2 | 13.68 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm3_2n | N | nfet | 4/2 | 13.65 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
-| xcore.xm4a_2n | N | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4b_2n | N | nfet | 4/2 | 7.65 | 27.8 | 3.80 | 0.5 | 0.25 | 0.47 |
-| xcore.xm4c_2n | N | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm4d_2n | N | nfet | 4/2 | 7.65 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
-| xcore.xm5a_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5b_2n | N | nfet | 4/2 | 7.64 | 27.8 | 3.80 | 1 | 0.25 | 0.95 |
-| xcore.xm5c_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xm5d_2n | N | nfet | 4/2 | 7.64 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
-| xcore.xs_2n | N | nfet | 10.74/8 | 9.12 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
-| xcore.xf_2n | N | nfet | 1/2 | 4.53 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
-| xcore.xm4_g | shared | nfet | 4/2 | 8.91 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
-| xcore.xm5_g | P | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm6_g | N | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm7_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm8_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm9_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm10_g | P | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm11_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm12_g | N | nfet | 4/2 | 8.44 | 27.7 | 3.77 | 1 | 0.33 | 1.26 |
-| xcore.xm13_g | P | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xm14_g | N | nfet | 4/2 | 8.46 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
-| xcore.xs_g | shared | nfet | 16/8 | 13.71 | 27.7 | 0.94 | 1 | 1.00 | 0.94 |
-| xcore.xnf | shared | nfet | 1/2 | 4.55 | 27.4 | 7.47 | 1 | 0.33 | 2.48 |
-| xloop.xpm_p | P | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_p | P | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpm_n | N | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xloop.xpmo_n | N | pfet | 4/1 | 15.33 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
-| xexp.xpi_p | P | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xpic_p | P | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xm1_p | P | nfet | 8/4 | 15.28 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_p | P | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_p | P | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_p | P | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_p | P | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_p | P | nfet | 8/4 | 10.28 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
-| xexp.xpi_n | N | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xpic_n | N | pfet | 8/2 | 15.28 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
-| xexp.xm1_n | N | nfet | 8/4 | 15.28 | 27.5 | 1.88 | 1 | 1.00 | 1.88 |
-| xexp.xm2a_n | N | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm2b_n | N | nfet | 8/4 | 12.70 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
-| xexp.xm3a_n | N | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm3b_n | N | nfet | 8/4 | 8.35 | 28.0 | 1.91 | 1 | 0.50 | 0.95 |
-| xexp.xm4_n | N | nfet | 8/4 | 10.28 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xcomp.xm4a_n | N | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4b_n | N | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xm4c_n | N | nfet | 6/3 | 10.27 | 27.8 | 2.52 | 1 | 0.33 | 0.84 |
+| xcomp.xpo_n | N | pfet | 24/1 | 30.80 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcomp.xpm_n | N | pfet | 24/1 | 30.80 | 21.5 | 2.73 | 1 | 1.00 | 2.73 |
+| xcore.xm1_1p | P | nfet | 4/2 | 15.38 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1p | P | nfet | 4/2 | 13.70 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1p | P | nfet | 4/2 | 13.67 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1p | P | nfet | 4/2 | 15.38 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1p | P | nfet | 10.74/8 | 9.13 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_1p | P | nfet | 1/2 | 4.54 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1_1n | N | nfet | 4/2 | 15.38 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xm2_1n | N | nfet | 4/2 | 13.70 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_1n | N | nfet | 4/2 | 13.67 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4_1n | N | nfet | 4/2 | 15.38 | 27.2 | 3.71 | 0.5 | 1.00 | 1.86 |
+| xcore.xs_1n | N | nfet | 10.74/8 | 9.13 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_1n | N | nfet | 1/2 | 4.54 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1a_2p | P | nfet | 4/2 | 7.66 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2p | P | nfet | 4/2 | 7.66 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2p | P | nfet | 4/2 | 7.66 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2p | P | nfet | 4/2 | 7.66 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2p | P | nfet | 4/2 | 13.70 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2p | P | nfet | 4/2 | 13.67 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2p | P | nfet | 4/2 | 7.68 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2p | P | nfet | 4/2 | 7.68 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2p | P | nfet | 4/2 | 7.68 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2p | P | nfet | 4/2 | 7.68 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2p | P | nfet | 4/2 | 7.67 | 27.8 | 3.79 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2p | P | nfet | 4/2 | 7.67 | 27.8 | 3.79 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2p | P | nfet | 4/2 | 7.67 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2p | P | nfet | 4/2 | 7.67 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xs_2p | P | nfet | 10.74/8 | 9.13 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_2p | P | nfet | 1/2 | 4.54 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm1a_2n | N | nfet | 4/2 | 7.66 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1b_2n | N | nfet | 4/2 | 7.66 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm1c_2n | N | nfet | 4/2 | 7.66 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm1d_2n | N | nfet | 4/2 | 7.66 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm2_2n | N | nfet | 4/2 | 13.70 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm3_2n | N | nfet | 4/2 | 13.67 | 27.3 | 3.72 | 0.5 | 1.00 | 1.86 |
+| xcore.xm4a_2n | N | nfet | 4/2 | 7.68 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4b_2n | N | nfet | 4/2 | 7.68 | 27.8 | 3.79 | 0.5 | 0.25 | 0.47 |
+| xcore.xm4c_2n | N | nfet | 4/2 | 7.68 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm4d_2n | N | nfet | 4/2 | 7.68 | 27.0 | 3.68 | 0.5 | 0.25 | 0.46 |
+| xcore.xm5a_2n | N | nfet | 4/2 | 7.67 | 27.8 | 3.79 | 1 | 0.25 | 0.95 |
+| xcore.xm5b_2n | N | nfet | 4/2 | 7.67 | 27.8 | 3.79 | 1 | 0.25 | 0.95 |
+| xcore.xm5c_2n | N | nfet | 4/2 | 7.67 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xm5d_2n | N | nfet | 4/2 | 7.67 | 27.0 | 3.68 | 1 | 0.25 | 0.92 |
+| xcore.xs_2n | N | nfet | 10.74/8 | 9.13 | 27.7 | 1.15 | 0.5 | 0.67 | 0.38 |
+| xcore.xf_2n | N | nfet | 1/2 | 4.54 | 27.4 | 7.47 | 0.5 | 0.33 | 1.24 |
+| xcore.xm4_g | shared | nfet | 4/2 | 8.94 | 27.6 | 3.77 | 1 | 1.00 | 3.77 |
+| xcore.xm5_g | P | nfet | 4/2 | 8.51 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm6_g | N | nfet | 4/2 | 8.51 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm7_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm8_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm9_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm10_g | P | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm11_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm12_g | N | nfet | 4/2 | 8.68 | 27.6 | 3.77 | 1 | 0.33 | 1.26 |
+| xcore.xm13_g | P | nfet | 4/2 | 8.51 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xm14_g | N | nfet | 4/2 | 8.51 | 27.7 | 3.77 | 1 | 0.50 | 1.89 |
+| xcore.xs_g | shared | nfet | 16/8 | 13.73 | 27.7 | 0.94 | 1 | 1.00 | 0.94 |
+| xcore.xnf | shared | nfet | 1/2 | 4.56 | 27.4 | 7.47 | 1 | 0.33 | 2.48 |
+| xloop.xpm_p | P | pfet | 4/1 | 15.38 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_p | P | pfet | 4/1 | 15.38 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpm_n | N | pfet | 4/1 | 15.38 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xloop.xpmo_n | N | pfet | 4/1 | 15.38 | 19.1 | 5.92 | 0.5 | 1.00 | 2.96 |
+| xexp.xpi_p | P | pfet | 8/2 | 15.35 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_p | P | pfet | 8/2 | 15.35 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpg_p | P | pfet | 8/2 | 26.03 | 18.8 | 2.92 | 1 | 1.00 | 2.92 |
+| xexp.xpf_p | P | pfet | 8/2 | 26.03 | 18.8 | 2.92 | 1 | 1.00 | 2.92 |
+| xexp.xm1_p | P | nfet | 7.91/4 | 15.35 | 27.5 | 1.89 | 1 | 1.00 | 1.89 |
+| xexp.xm2a_p | P | nfet | 8/4 | 13.02 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_p | P | nfet | 8/4 | 13.02 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_p | P | nfet | 8/4 | 8.31 | 28.0 | 1.91 | 1 | 0.50 | 0.96 |
+| xexp.xm3b_p | P | nfet | 8/4 | 8.31 | 28.0 | 1.91 | 1 | 0.50 | 0.96 |
+| xexp.xm4_p | P | nfet | 8/4 | 10.20 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
+| xexp.xpi_n | N | pfet | 8/2 | 15.35 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpic_n | N | pfet | 8/2 | 15.35 | 19.1 | 2.96 | 1 | 1.00 | 2.96 |
+| xexp.xpg_n | N | pfet | 8/2 | 26.03 | 18.8 | 2.92 | 1 | 1.00 | 2.92 |
+| xexp.xpf_n | N | pfet | 8/2 | 26.03 | 18.8 | 2.92 | 1 | 1.00 | 2.92 |
+| xexp.xm1_n | N | nfet | 7.91/4 | 15.35 | 27.5 | 1.89 | 1 | 1.00 | 1.89 |
+| xexp.xm2a_n | N | nfet | 8/4 | 13.02 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm2b_n | N | nfet | 8/4 | 13.02 | 27.7 | 1.89 | 1 | 0.50 | 0.94 |
+| xexp.xm3a_n | N | nfet | 8/4 | 8.31 | 28.0 | 1.91 | 1 | 0.50 | 0.96 |
+| xexp.xm3b_n | N | nfet | 8/4 | 8.31 | 28.0 | 1.91 | 1 | 0.50 | 0.96 |
+| xexp.xm4_n | N | nfet | 8/4 | 10.20 | 27.9 | 1.90 | 1 | 1.00 | 1.90 |
 
 Gain σ by side, ngspice .op at ss, 1.5 V, 0 C, g = 1, made by scripts/budgets.py.
 
 | Part | σ (%) |
 |---|---|
-| side P | 11.53 |
-| side N | 11.53 |
+| side P | 12.25 |
+| side N | 12.25 |
 | shared | 7.88 |
-| differential gain | 11.34 |
+| differential gain | 11.71 |
 | target | 2.50 |
