@@ -128,7 +128,7 @@ doc/trim_procedure.rst is the written procedure.
 ## Results
 
 Every figure below comes from one `signoff run signoff/quotl.toml` on the
-circuits of this commit, which ended SIGNOFF OPEN: 13 of 16 spec items met,
+circuits of this commit, which ended SIGNOFF OPEN: 12 of 15 spec items met,
 the noise, cutoff_low_g and trim_yield open in signoff/pending, and both
 planted faults caught. The core is the extracted netlist of the drawn cell
 in every bench. The rows marked "extracted core" are those whose
