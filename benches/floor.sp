@@ -125,6 +125,13 @@ if c1p_v < 0.15 or c1p_v > 0.7 or out_na < 80 or out_na > 320
   echo ERROR: the operating point at g = 1/16 with the pins at the floor failed
 end
 
+* refuse a step of IG that did not take, since the output alone cannot show it
+let g_pin = (@bg[i] + @ig_step[dc] - v(ig)/1e10)/(@bref[i] - v(iref)/1e10)
+echo g at the pins: $&g_pin
+if g_pin < 0.03 or g_pin > 0.1
+  echo ERROR: g at the pins is off 1/16, the IG step failed
+end
+
 * and with the pins back at 0.6 V
 alter vop dc = 0.6
 alter von dc = 0.6

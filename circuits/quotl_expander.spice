@@ -19,6 +19,7 @@ xpib_p AEP PCAS SCP VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.5
 * are w=8 l=2 for flicker noise (w=4 l=1 gave 1.2 % of the noise power
 * each, 87 % flicker, noise bench at ss_cold); the w=16 cascodes keep 0.2 V
 * on them at ss, 0 C.
+* xkg w=2 l=4 at 29 nA: VA 8.8 V (tables, tt), VGS 0.56 V with its body on VSS (.op, tt)
 xkg_p KGP VCN GEP VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpg_p SGP KGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpgc_p KGP PCAS SGP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -26,7 +27,9 @@ xpf_p SFP KGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 xpfc_p N2P PCAS SFP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * side P divider
-* Loop units w=8 l=4 as before (design notes). M1 and M3 are plain diodes,
+* Loop units w=8 l=4, four times the core's unit, for flicker noise; the
+* expander's nodes took 50 fF each for under 0.3 dB of IMD (IMD sensitivity
+* table). M1 and M3 are plain diodes,
 * which keep VGS, 0.24 V or more, as VDS; a cascode under either would
 * leave both devices under 0.2 V wherever VGS is below 0.4 V. M1 at w=7.91
 * sets the 1 kHz gain at gain code 39 near 0 dB at tt (ac bench).
@@ -35,6 +38,7 @@ xm2a_p N2P AEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 xm2b_p N2P AEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3a_p DEP DEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3b_p DEP DEP EP EP sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* p-well of M2 and M3 on EP to the deep n-well, as the E node had before
 cj_ep EP VDD 100f
 xm4_p OUTP DEP VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -48,6 +52,10 @@ xm4_p OUTP DEP VLE VLE sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * the cutoff at g = 1/16, a smaller one raises the products with the
 * following bias, and one from N2 to ground let the response at g = 1/16
 * peak (ac and imd_bias benches, design notes).
+* LS w=2 l=4: VGS 0.34 V at its 0.7 nA (tables, tt). MF w=1 l=2: VGS
+* 0.52 V and 9.5 fF of gate at 47 nA (tables, tt), a small load on LS. LS's
+* well is 11 fF to the deep n-well, as a w=4 l=2 well (design notes,
+* Isolated p-well diode stalls the operating point).
 xls_p VDD N2P GFP GFP sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cj_gfp GFP VDD 11f
 xlb_p GFP NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1279,7 +1279,7 @@ def main(argv=None) -> int:
         "ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: "
         "10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V "
         "through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with "
-        f"`{COMMAND}`, which takes about ten seconds.",
+        f"`{COMMAND}`, which takes about a minute.",
         "",
         *supply, *gate, *extracted, *poles, *sensitivity, *headroom, *pin_section(pin_runs), *sigma,
     ]).rstrip() + "\n"

@@ -2,7 +2,7 @@
 
 # QUOTL budgets
 
-These tables hold the budgets of the macro device by device, taken from ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with `python3 scripts/budgets.py`, which takes about ten seconds.
+These tables hold the budgets of the macro device by device, taken from ngspice operating points of the whole macro with the core as a schematic. The bench drives it as the idd bench does: 10 nA into INP and INN, PTAT IREF and IG = IREF (g = 1), the outputs held at 0.6 V through 100 kΩ, trim code 16 and gain code 39. You regenerate this file with `python3 scripts/budgets.py`, which takes about a minute.
 
 ## Supply current
 
@@ -255,7 +255,7 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1, at rest and
 | core | xcore.xm6_g | nfet | 8.25 | 0.448 | 0.152 | 0.032 | peak | saturated |
 | core | xcore.xm14_g | nfet | 8.25 | 0.448 | 0.152 | 0.032 | peak | saturated |
 | core | xcore.xk_1n | nfet | 15.38 | 0.461 | 0.160 | 0.040 | rest | saturated |
-| core | xcore.xk_g | nfet | 8.94 | 0.441 | 0.179 | 0.059 | peak | saturated |
+| core | xcore.xk_g | nfet | 8.94 | 0.441 | 0.179 | 0.059 | rest | saturated |
 | compressor | xcomp.xpo_p | pfet | 59.55 | 0.875 | 0.181 | 0.061 | peak | saturated |
 | compressor | xcomp.xpm_p | pfet | 59.56 | 0.875 | 0.181 | 0.061 | peak | saturated |
 | loop mirror | xloop.xpm_p | pfet | 29.58 | 0.914 | 0.184 | 0.064 | peak | saturated |
@@ -278,7 +278,7 @@ Least margin by block, ngspice .op at ss, 1.5 V, 0 C, g = 1, at rest and at ±94
 | expander | xexp.xmf_n | 0.570 | 0.150 | 0.030 |
 | gain DAC | xgdac.xks | 0.585 | 0.216 | 0.096 |
 
-23 conducting device(s) keep less than 80 mV of margin. 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xc1_n. 3 conducting device(s) sit below the 0.12 V knee: xcomp.xc1_n, xcomp.xc3_n, xcore.xk_2p. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.609 V (nfet, xexp.xkg_p) and the largest VSG is 1.123 V (pfet, xbias.xpc).
+23 conducting device(s) keep less than 80 mV of margin. 1 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xc1_n. 3 conducting device(s) sit below the 0.12 V knee: xcomp.xc1_n, xcomp.xc3_n, xcore.xk_2p. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xs3, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xs4, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15, xgdac.xs6) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.609 V (nfet, xexp.xkg_n) and the largest VSG is 1.123 V (pfet, xbias.xpc).
 
 ### ss_cold, g = 1/16
 
@@ -290,8 +290,8 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1/16, at rest 
 | compressor | xcomp.xc3_n | nfet | 1.00 | 0.371 | 0.052 | -0.068 | peak | saturated |
 | compressor | xcomp.xm2a_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
 | compressor | xcomp.xm2b_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
-| compressor | xcomp.xm2d_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
 | compressor | xcomp.xm2c_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
+| compressor | xcomp.xm2d_p | nfet | 9.01 | 0.433 | 0.055 | -0.065 | peak | saturated |
 | compressor | xcomp.xm1_n | nfet | 159.92 | 0.540 | 0.080 | -0.040 | rest | saturated |
 | compressor | xcomp.xm2a_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
 | compressor | xcomp.xm2b_n | nfet | 8.97 | 0.431 | 0.085 | -0.035 | rest | saturated |
@@ -303,8 +303,8 @@ Devices under 80 mV of margin, ngspice .op at ss, 1.5 V, 0 C, g = 1/16, at rest 
 | compressor | xcomp.xm4b_p | nfet | 24.37 | 0.473 | 0.136 | 0.016 | peak | saturated |
 | compressor | xcomp.xm4c_p | nfet | 24.37 | 0.473 | 0.136 | 0.016 | peak | saturated |
 | core | xcore.xk_1p | nfet | 36.24 | 0.492 | 0.146 | 0.026 | peak | saturated |
-| compressor | xcomp.xm3b_p | nfet | 0.50 | 0.336 | 0.150 | 0.030 | peak | saturated |
 | compressor | xcomp.xm3a_p | nfet | 0.50 | 0.336 | 0.150 | 0.030 | peak | saturated |
+| compressor | xcomp.xm3b_p | nfet | 0.50 | 0.336 | 0.150 | 0.030 | peak | saturated |
 | compressor | xcomp.xc3_p | nfet | 1.00 | 0.367 | 0.156 | 0.036 | rest | saturated |
 | core | xcore.xk_1n | nfet | 16.53 | 0.463 | 0.159 | 0.039 | rest | saturated |
 | compressor | xcomp.xm4a_n | nfet | 11.04 | 0.444 | 0.166 | 0.046 | rest | saturated |
@@ -366,12 +366,12 @@ Least margin by block, ngspice .op at ff, 1.98 V, 70 C, g = 1, at rest and at ±
 | Block | Device | VGS (V) | VDS (V) | Margin (V) |
 |---|---|---|---|---|
 | bias | xbias.xnp | 0.376 | 0.342 | 0.222 |
-| DAC | xdac.xnd_29 | 0.217 | 0.217 | 0.097 |
+| DAC | xdac.xnd_0 | 0.217 | 0.217 | 0.097 |
 | compressor | xcomp.xc1_n | 0.429 | 0.000 | -0.120 |
 | core | xcore.xm6_g | 0.337 | 0.033 | -0.087 |
 | loop mirror | xloop.xpc_n | 0.678 | 0.228 | 0.108 |
 | expander | xexp.xmf_n | 0.505 | 0.030 | -0.090 |
-| gain DAC | xgdac.xnq | 0.230 | 0.230 | 0.110 |
+| gain DAC | xgdac.xnq_0 | 0.230 | 0.230 | 0.110 |
 
 21 conducting device(s) keep less than 80 mV of margin. 9 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xc1_n, xcomp.xc3_n, xcomp.xra_n, xcomp.xrb_n, xcomp.xrc_n, xcomp.xrd_n, xcore.xm6_g, xcore.xm14_g, xexp.xmf_n. 11 conducting device(s) sit below the 0.12 V knee: xcomp.xc1_p, xcomp.xc3_p, xcomp.xc1_n, xcomp.xc3_n, xcomp.xra_n, xcomp.xrb_n, xcomp.xrc_n, xcomp.xrd_n, xcore.xm6_g, xcore.xm14_g, xexp.xmf_n. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.505 V (nfet, xexp.xmf_n) and the largest VSG is 1.042 V (pfet, xbias.xpc).
 
@@ -427,7 +427,7 @@ Least margin by block, ngspice .op at ff, 1.98 V, 70 C, g = 1/16, at rest and at
 | core | xcore.xm6_g | 0.212 | 0.182 | 0.062 |
 | loop mirror | xloop.xpc_n | 0.660 | 0.187 | 0.067 |
 | expander | xexp.xvl | 0.188 | 0.188 | 0.068 |
-| gain DAC | xgdac.xnq | 0.230 | 0.230 | 0.110 |
+| gain DAC | xgdac.xnq_0 | 0.230 | 0.230 | 0.110 |
 
 35 conducting device(s) keep less than 80 mV of margin. 3 conducting signal or bias device(s) are in the linear region (VDS below the model's vdsat): xcomp.xm1_p, xcomp.xc3_p, xcomp.xc3_n. 13 conducting device(s) sit below the 0.12 V knee: xcomp.xm1_p, xcomp.xm2a_p, xcomp.xm2b_p, xcomp.xm2c_p, xcomp.xm2d_p, xcomp.xc3_p, xcomp.xm1_n, xcomp.xc1_n, xcomp.xm2a_n, xcomp.xm2b_n, xcomp.xm2c_n, xcomp.xm2d_n, xcomp.xc3_n. The closed trim switches conduct in the linear region, as a switch must. The unit devices of the open trim bits (xdac.xb0_0, xdac.xb1_0, xdac.xb1_1, xdac.xb2_0, xdac.xb2_1, xdac.xb2_2, xdac.xb2_3, xdac.xb3_0, xdac.xb3_1, xdac.xb3_2, xdac.xb3_3, xdac.xb3_4, xdac.xb3_5, xdac.xb3_6, xdac.xb3_7, xgdac.xb3_0, xgdac.xb3_1, xgdac.xb4_0, xgdac.xb4_1, xgdac.xb4_2, xgdac.xb4_3, xgdac.xb6_0, xgdac.xb6_1, xgdac.xb6_2, xgdac.xb6_3, xgdac.xb6_4, xgdac.xb6_5, xgdac.xb6_6, xgdac.xb6_7, xgdac.xb6_8, xgdac.xb6_9, xgdac.xb6_10, xgdac.xb6_11, xgdac.xb6_12, xgdac.xb6_13, xgdac.xb6_14, xgdac.xb6_15) carry no current and sit at VDS near zero. The 33 dummy gates (drain, source and body on one net) and lower halves of series pairs are left out; the upper half of a pair shows the pair's VDS. Outside the switches, the largest VGS is 0.488 V (nfet, xcomp.xm1_p) and the largest VSG is 1.042 V (pfet, xbias.xpc).
 
