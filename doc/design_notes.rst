@@ -1446,3 +1446,17 @@ the first suspect; no run has isolated it yet. The imd bench at the specificatio
 dBc at tt), and the model's agreement there stays at 1.39 to 1.65 dB
 (`signoff run`). Both figures at the low end stand in signoff/pending for
 the next revision, whose response budget at g = 1/16 comes first.
+
+Gain DAC reference diodes drawn once by the mismatch model
+----------------------------------------------------------
+
+The gain DAC's reference diodes were one instance each with m=14 and m=56,
+so the kit's mismatch model drew one value for a whole diode with the
+sigma of a single unit, while the base and the bits are separate units.
+That overstated the spread of the DAC's full scale. Each diode is now
+fourteen or fifty-six separate unit instances. The sign-off runs before and
+after (commits db5c459 and 72af6ad) give the same figures at every corner
+at --samples 0. Over the 30 yield seeds at ss_cold the untrimmed gain's
+sigma went from 1.47 to 1.44 dB and the trimmed gain from -0.09 dB mean,
+sigma 0.11 dB, to -0.08 dB, sigma 0.10 dB. The gain codes now run from 8 to
+90, against 5 to 87 before.

@@ -12,7 +12,9 @@ Unless a row says otherwise, a figure comes from one ``signoff run
 signoff/quotl.toml`` on the circuits of this commit, whose rows cutoff,
 imd_difference and imd_sum run on the extracted core and every other row on
 the schematic of the whole macro with the extracted core inside
-(``--samples 0`` except where seeds are named). tt is 1.8 V and 27 C, ss_cold
+(``--samples 0`` except where seeds are named). Runs named outside CI were
+made on the circuits of commit db5c459, whose figures at ``--samples 0`` are
+those of this commit. tt is 1.8 V and 27 C, ss_cold
 1.5 V and 0 C, ff_hot 1.98 V and 70 C. The README's results table holds the
 same run.
 
@@ -55,7 +57,7 @@ Plan review
      - The small units that R1 needs match poorly (11.7 % estimated
        untrimmed), so the gain is trimmed at 27 C with the cutoff (V4, V9 to
        V11).
-     - trim_yield with 30 seeds at ss_cold (30 of 30 at g = 1, 0 of 30 with g = 1/16 counted; trimmed gain at ss_cold -0.09 dB mean, σ 0.11 dB, against an untrimmed σ of 1.47 dB), the gain σ table of
+     - trim_yield with 30 seeds at ss_cold (30 of 30 at g = 1, 0 of 30 with g = 1/16 counted; trimmed gain at ss_cold -0.08 dB mean, σ 0.10 dB, against an untrimmed σ of 1.44 dB), the gain σ table of
        doc/budgets.md, and the project's row imd_mismatch (five seeds at
        ss_cold, -39.4 to -45.7 dBc)
    * - R4
@@ -209,7 +211,7 @@ Review of the revision
      - serious
      - The gain trim quotl_gain_dac on the expander's Iref, set from the
        same production sweeps as the cutoff code.
-     - trim_yield with 30 seeds at ss_cold (30 of 30 at g = 1, 0 of 30 with g = 1/16 counted; trimmed gain at ss_cold -0.09 dB mean, σ 0.11 dB, against an untrimmed σ of 1.47 dB), the trim bench's
+     - trim_yield with 30 seeds at ss_cold (30 of 30 at g = 1, 0 of 30 with g = 1/16 counted; trimmed gain at ss_cold -0.08 dB mean, σ 0.10 dB, against an untrimmed σ of 1.44 dB), the trim bench's
        untrimmed gain beside the trimmed one, and the gain σ table of
        doc/budgets.md (11.7 % estimated untrimmed at ss)
    * - V5
@@ -392,7 +394,7 @@ signoff/pending under the key named in its row.
      - Every device of the DAC's current is one unit, w=2 l=8: 42 in the
        base and 1 to 16 in the bits, so the largest step is 1/42. The yield
        seeds' codes still reach 31 (cutoff_code_range).
-     - the code sweep of `make code-sweep` on this commit's circuits
+     - the code sweep of `make code-sweep` on the circuits of db5c459
        (largest step 2.46 % at tt and 2.42 % at ss_cold, code 0 to 1,
        every step rising), the trim bench
    * - W10

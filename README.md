@@ -79,7 +79,7 @@ the whole macro.
 The input, IREF and IG pins sit at the VGS of their diodes, so the input
 pins rise with the bias at small g and IG falls with its current. Pin
 voltages at rest with 10 nA/g a side, outputs at 0.6 V (scripts/budgets.py,
-.op of the whole macro, `make low-g` on this commit's circuits):
+.op of the whole macro, `make low-g` on the circuits of db5c459, see The low end of g):
 
 | Corner | g | Bias per side | INP, INN | IREF | IG |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ doc/trim_procedure.rst is the written procedure.
 ## Results
 
 Every figure below comes from one `signoff run signoff/quotl.toml` on the
-circuits of this commit, which ended SIGNOFF OPEN: 12 of 15 spec items met,
+circuits of this commit (72af6ad), which ended SIGNOFF OPEN: 12 of 15 spec items met,
 the noise, cutoff_low_g and trim_yield open in signoff/pending, and both
 planted faults caught. The core is the extracted netlist of the drawn cell
 in every bench. The rows marked "extracted core" are those whose
@@ -158,17 +158,17 @@ and cutoff code 16 hold except in the trim bench.
 | Worse product on five seeded mismatch samples (own row) | ≤ -36 dBc | | -39.4 to -45.7 | | imd | schematic, extracted core inside | met |
 | Worse product of the behavioural model (own row) | ≤ -36 dBc | -40.9 | -42.2 | -39.3 | model | model | met |
 
-The trim bench at ss_cold chose cutoff codes 14 to 31 and gain codes 5 to 87
+The trim bench at ss_cold chose cutoff codes 14 to 31 and gain codes 8 to 90
 over the 30 seeds, and every seed met the cutoff and gain rows at g = 1,
 inside the production window of ±1.5 % on fc at 27 C. Their trimmed gain at
-1 kHz at the corner is -0.09 dB on average with σ 0.11 dB (-0.31 to
-+0.11 dB), against an untrimmed spread of -3.54 to +3.31 dB (σ 1.47 dB). At
+1 kHz at the corner is -0.08 dB on average with σ 0.10 dB (-0.31 to
++0.13 dB), against an untrimmed spread of -3.67 to +2.95 dB (σ 1.44 dB). At
 g = 1/16, with both codes held, 23 of the 30 keep the gain within ±0.7 dB
-(-0.20 to -0.88 dB, mean -0.57 dB) and none reaches 7.6 kHz (6.59 to
-7.25 kHz), so trim_yield, which counts both values of g, reads 0 of 30.
+(-0.24 to -0.91 dB, mean -0.56 dB) and none reaches 7.6 kHz (6.59 to
+7.24 kHz), so trim_yield, which counts both values of g, reads 0 of 30.
 g_f at g = 1/16 lies 3.6 % above g at the pins on average with σ 7.1 %
 (-10.8 to +20.7 %). The output offset, untrimmed, is -0.14 nA on average
-with σ 1.76 nA (-3.03 to +3.46 nA). The planted core fault, which ties one
+with σ 1.77 nA (-3.22 to +3.65 nA). The planted core fault, which ties one
 fold copy to the Io line, fails imd_typical at -28.9 dBc in the same run,
 and the model fault, two of C_G's four units tied to VSS, fails imd_model
 at -26.1 to -24.6 dBc, as planned.
@@ -197,7 +197,14 @@ circuits), with the datasheet's other curves.
 
 ## The low end of g
 
-`make low-g` on the circuits of this commit (signoff sim, --samples 0,
+The runs outside CI below (low-g, code sweep, crossings, gpath, gstep,
+overload) ran on the circuits of commit db5c459. This commit differs only
+in the gain DAC's reference diodes, now separate unit instances, which
+moves the mismatch samples and nothing at --samples 0: the sign-off runs
+of both commits give the same figures at every corner to the digits shown
+here, and so does scripts/budgets.py.
+
+`make low-g` on the circuits of db5c459 (signoff sim, --samples 0,
 extracted core, gain code 39, cutoff code 16) ends with an error, because
 imd_bias misses -36 dBc with the mean of g at 1/16. The ac bench sweeps g
 with the bias at 10 nA/g a side:
@@ -223,7 +230,7 @@ target at ss_cold and ff_hot at g = 1 and 1/16, name every device that keeps
 less than 0.12 V plus 80 mV.
 
 The code sweep (the ac bench of `make code-sweep` at all 32 cutoff codes,
-run with -j 5 on this commit's circuits) gives a largest step of 2.46 % at
+run with -j 5 on the circuits of db5c459) gives a largest step of 2.46 % at
 tt and 2.42 % at ss_cold, both from code 0 to 1, with every step rising,
 and code 16 at 8.01 and 7.09 kHz. fc runs from 5.81 to 10.06 kHz at tt and
 from 5.14 to 8.90 kHz at ss_cold. The same runs give the gain at g = 1/16 at
@@ -232,7 +239,7 @@ with an error.
 
 ## Crossings
 
-`make crossings` on the circuits of this commit (signoff sim, --samples 0,
+`make crossings` on the circuits of db5c459 (signoff sim, --samples 0,
 extracted core, the ss process with high and the ff process with low wire
 capacitance, gain code 39 and cutoff code 16) gave the figures below. The
 noise misses its 40 pA at ss with 0 C, at either supply, so the target ends
@@ -298,13 +305,13 @@ Other budgets:
 
 | Budget | Plan | Now | Run |
 |---|---|---|---|
-| g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -0.39°, +0.07°, -0.99° | gpath at tt, ss_cold, ff_hot, outside CI, this commit's circuits |
+| g-path phase at 5.12 kHz against V(C_G), compressor g_f | ≤ 2° | -0.39°, +0.07°, -0.99° | gpath at tt, ss_cold, ff_hot, outside CI, circuits of db5c459 |
 | the same, expander g_f, taken across its follower M2 from AEP to EP | ≤ 2° | -0.91°, -1.00°, -0.82° | the same |
 | the same, IC against its 90° lead | ≤ 2° | -1.91°, -1.95°, -1.82° | the same |
 | gate load on each C node against CG, extracted core with its wiring | ≤ 1 % of C | 0.14 % at tt, 0.158 % at ss_cold | `make core-load`; the quotl_core row c_load_spread |
 | headroom, VDS above 0.12 V plus 80 mV, ss_cold and ff_hot, g = 1 and 1/16, at rest and at the peak | every device | 23, 32, 21 and 35 devices short, down to 0 V (compressor cascode xcomp.xc1_n at ff_hot) | scripts/budgets.py, `make low-g` |
 | inversion coefficient at 320 nA, compressor M1 and expander M4 | ≤ 0.1 | 0.234 at ss_cold, 0.177 at ff_hot | the same |
-| trimmed gain at ss_cold, mean and σ | ±0.3 dB, ≤ 0.2 dB | -0.09 dB, 0.11 dB | trim bench, 30 seeds at ss_cold, signoff run |
+| trimmed gain at ss_cold, mean and σ | ±0.3 dB, ≤ 0.2 dB | -0.08 dB, 0.10 dB | trim bench, 30 seeds at ss_cold, signoff run |
 
 The IMD sensitivity table (`make sensitivity`, imd bench at tt on the
 schematic, circuits of commit 3bcedd6, 50 fF added at one node at a time,

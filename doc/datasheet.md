@@ -12,7 +12,7 @@ its cutoff and gain with two static trim codes set once in production.
 
 Every figure below names the run that made it. Unless a line says otherwise,
 the runs are one `signoff run signoff/quotl.toml` on the circuits of this
-release (commit db5c459), with the core simulated as its extracted layout and the other cells
+release (commit 72af6ad), with the core simulated as its extracted layout and the other cells
 as schematics, at gain code 39 and cutoff code 16. "Model" marks a figure of
 the behavioural model (quotl/model.py), whose parameters come from block
 runs at the same corner.
@@ -110,7 +110,7 @@ three corners and, where a line says so, over mismatch samples.
 The noise at ss_cold misses its limit by 0.66 pA, and the cutoff at
 g = 1/16 its lower limit by up to 0.61 kHz; see Open items. The
 crossings of process with supply and temperature (`make crossings`, ss and
-ff at 1.5 and 1.98 V, 0 and 70 C, on this release's circuits) give a gain
+ff at 1.5 and 1.98 V, 0 and 70 C, on the circuits of db5c459) give a gain
 at 1 kHz of −0.16 to +0.11 dB at g = 1 and −0.69 to −0.44 dB at g = 1/16,
 a difference product of −41.0 to −43.6 dBc, a sum product of −46.3 to
 −47.3 dBc and 38.0 to 40.7 pA of noise, the noise missing only at ss with
@@ -132,14 +132,14 @@ procedure. Over the 30 seeded samples at ss_cold of the trim bench
 
 | Figure | Mean | σ | Min | Max |
 |---|---|---|---|---|
-| Gain at 1 kHz after trim, at the corner | −0.09 dB | 0.11 dB | −0.31 dB | +0.11 dB |
-| Gain at 1 kHz before trim (gain code 39), at the corner | −0.02 dB | 1.47 dB | −3.54 dB | +3.31 dB |
-| Gain at 1 kHz at g = 1/16, codes held, at the corner | −0.57 dB | 0.17 dB | −0.88 dB | −0.20 dB |
-| Cutoff at g = 1/16, codes held, at the corner | | | 6.59 kHz | 7.25 kHz |
+| Gain at 1 kHz after trim, at the corner | −0.08 dB | 0.10 dB | −0.31 dB | +0.13 dB |
+| Gain at 1 kHz before trim (gain code 39), at the corner | +0.00 dB | 1.44 dB | −3.67 dB | +2.95 dB |
+| Gain at 1 kHz at g = 1/16, codes held, at the corner | −0.56 dB | 0.17 dB | −0.91 dB | −0.24 dB |
+| Cutoff at g = 1/16, codes held, at the corner | | | 6.59 kHz | 7.24 kHz |
 | g_f against g at the pins, g = 1/16, 0 C | +3.6 % | 7.1 % | −10.8 % | +20.7 % |
-| Output offset I(OUTP) − I(OUTN), untrimmed | −0.14 nA | 1.76 nA | −3.03 nA | +3.46 nA |
+| Output offset I(OUTP) − I(OUTN), untrimmed | −0.14 nA | 1.77 nA | −3.22 nA | +3.65 nA |
 
-The trim chose cutoff codes 14 to 31 and gain codes 5 to 87. Every sample
+The trim chose cutoff codes 14 to 31 and gain codes 8 to 90. Every sample
 ended inside the production trim window of ±1.5 % on fc at 27 C and met the
 cutoff and gain rows at g = 1. At g = 1/16, 23 of the 30 keep the gain
 within ±0.7 dB and none reaches 7.6 kHz, so the yield that counts both
@@ -178,8 +178,8 @@ the compensation is exact for that g_f. The model bench measures the pole at
 2.6 µs of delay at the IG pin, so that at 5.12 kHz g_f passes 74 %, 69 % and
 78 % of g with 47.3, 50.8 and 43.6 degrees of lag. On the imd bench at tt,
 g_f carries 15.0 % of modulation against the 20 % of g. Each g path
-against V(C_G) at 5.12 kHz, from the gpath bench at tt on this release's
-circuits (outside CI): the compressor's g_f −0.39 degrees, the expander's
+against V(C_G) at 5.12 kHz, from the gpath bench at tt on the circuits of
+db5c459 (outside CI): the compressor's g_f −0.39 degrees, the expander's
 −0.91 degrees and IC −1.91 degrees.
 
 On a rise of g, IC can reach only the fold's Ib = Io/3, so the compensation
@@ -189,7 +189,8 @@ faster rise, such as a step, makes it slew at that rate.
 ## Behaviour outside the linear range
 
 **Step of g.** A step of g from 1/16 to 1 and back (`make gstep`, gstep bench
-at tt, ss_cold and ff_hot, outside CI, on this release) latches nothing.
+at tt, ss_cold and ff_hot, outside CI, on the circuits of db5c459) latches
+nothing.
 During the rise, integrator 1's input node A1P falls to 31, 25 and 40 mV,
 so integrator 1 is starved while the compensation slews. The output swing
 then settles 1.08 to 1.15 dB above its level at g = 1/16, which is the gain
@@ -199,7 +200,7 @@ behaviour stands in the pending list.
 
 **Input overload.** A 1 kHz input of 20 nA peak on 10 nA of bias, for 2 ms at
 g = 1 (`make overload`, overload bench at the three corners, --samples 0,
-outside CI, on this release):
+outside CI, on the circuits of db5c459):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
