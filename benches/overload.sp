@@ -75,9 +75,10 @@ tran 0.5u 8m 0 0.5u
 let iout = i(von) - i(vop)
 meas tran inp_trough_v min v(inp) from=1m to=2m
 meas tran inp_overload_v min v(inp) from=2m to=4m
-* INP's last return above 0.2 V, counted from 3.4167 ms, where the input current turns positive
+* INP's last return above 0.2 V, counted from 3.91667 ms, where the input current
+* 10 nA + 20 nA·sin(2π·1 kHz·t) turns positive (11/12 of the cycle from 3 ms)
 meas tran inp_back_s when v(inp)=0.2 rise=last from=2m to=4m
-let inp_recovery_us = (inp_back_s - 3.41667m)*1e6
+let inp_recovery_us = (inp_back_s - 3.91667m)*1e6
 meas tran pp_before pp iout from=1m to=2m
 meas tran pp_overload pp iout from=3m to=4m
 meas tran pp_after pp iout from=4m to=5m

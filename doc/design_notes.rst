@@ -1460,3 +1460,28 @@ at --samples 0. Over the 30 yield seeds at ss_cold the untrimmed gain's
 sigma went from 1.47 to 1.44 dB and the trimmed gain from -0.09 dB mean,
 sigma 0.11 dB, to -0.08 dB, sigma 0.10 dB. The gain codes now run from 8 to
 90, against 5 to 87 before.
+
+Pin table and overload text that misled a user
+----------------------------------------------
+
+Three statements of the README and the datasheet were wrong, found by a
+review of the documents with decks that the project does not keep; no
+circuit changed.
+
+The output pins were given a range of 0.55 V to VDD, but no bench runs them
+above 0.6 V, and the 1 kHz gain rises with the pin voltage through the
+channel-length modulation of M4, which has no cascode. The floor bench's
+slope (0.115 dB from 0.5 to 0.6 V at tt, deck run in the entry Output
+floor) carried to 1.8 V gives about +1.3 dB by hand, outside the gain row.
+The range is now 0.55 to 0.6 V, where every figure holds.
+
+The overload deck measured INP's return above 0.2 V from 3.41667 ms, where
+the input current is at +20 nA and falling, not from 3.91667 ms, where it
+turns positive (11/12 of the cycle). The recovery row read 500 µs long. The
+deck now counts from 3.91667 ms, and the row is the recorded run's crossing
+less 500 µs: 76, 80 and 70 µs at tt, ss_cold and ff_hot.
+
+The pin tables named no limit on the capacitance of the input source, while
+with the 10 nA/g_f bias that capacitance takes C·n·UT·d(ln Iin)/dt from the
+input diode and raises the intermodulation. Every bench uses 0.5 pF, so none
+could show it. The datasheet and the README now ask for 0.5 pF or less.

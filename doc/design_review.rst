@@ -418,3 +418,10 @@ signoff/pending under the key named in its row.
        corners.
      - scripts/budgets.py, whose pin table in doc/budgets.md is made at
        g = 1 and 1/16 at tt, ss_cold and ff_hot
+   * - W13
+     - Documents gave outputs 0.55 V to VDD, overload recovery 500 µs
+       long, and no input capacitance limit.
+     - minor
+     - Range 0.55 to 0.6 V; deck counts from 3.91667 ms; sources 0.5 pF or
+       less.
+     - floor and overload benches; capacitance by none

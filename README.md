@@ -69,8 +69,8 @@ the whole macro.
 | Pin | Kind | Range | Bench drive |
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | |
-| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side; the pin voltage follows g (table below) | current source with 10 GΩ and 0.5 pF |
-| OUTP, OUTN | current into the pin, sunk by the macro | pin at 0.55 V to VDD (floor bench) | held at 0.6 V through 100 kΩ and 1 pF; at 0.55 V through 1 kΩ in the floor bench |
+| INP, INN | current into the pin | 10 nA/g_f bias plus signal per side, from a source of 10 GΩ or more and 0.5 pF or less (more capacitance raises the intermodulation while the bias follows g_f); the pin voltage follows g (table below) | current source with 10 GΩ and 0.5 pF |
+| OUTP, OUTN | current into the pin, sunk by the macro | pin held at 0.55 to 0.6 V, where every figure below holds; the gain rises with the pin voltage through M4, which has no cascode, and with the pins at VDD it fails the ±0.7 dB gain row (about +1.3 dB at 1.8 V at tt by hand from the floor bench's slope; no bench runs the pins above 0.6 V) | held at 0.6 V through 100 kΩ and 1 pF; at 0.55 V through 1 kΩ in the floor bench |
 | IREF | current into the pin | 10 nA at 27 C, proportional to absolute temperature | current source with 10 GΩ and 0.5 pF |
 | IG | current into the pin | g·IREF, g from 1/16 to 1 | as IREF |
 | TRIM[4:0] | static logic, cutoff code | 0 or VDD; code 16 is 8.01 kHz at tt (signoff run, ac bench) | 1 kΩ |

@@ -35,13 +35,17 @@ runs at the same corner.
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | |
 | INP, INN | current into the pin | 10 nA/g_f bias plus signal per side | pin at 0.46 to 0.83 V over g and the corners (table below) |
-| OUTP, OUTN | current into the pin, sunk by the macro | pin held at 0.55 V to VDD | the figures below hold it at 0.6 V, and the floor bench at 0.55 V |
+| OUTP, OUTN | current into the pin, sunk by the macro | pin held at 0.55 to 0.6 V, where every figure below holds | the figures below hold it at 0.6 V, and the floor bench at 0.55 V; the gain rises with the pin voltage, since the expander's output device has no cascode, and with the pins at VDD it fails the ±0.7 dB gain row (about +1.3 dB at 1.8 V at tt by hand from the floor bench's slope; no bench runs the pins above 0.6 V) |
 | IREF | current into the pin | 10 nA at 27 C, proportional to absolute temperature | |
 | IG | current into the pin | g·IREF, g from 1/16 to 1 | |
 | TRIM[4:0] | static logic, cutoff code | 0 or VDD | fc rises with the code |
 | GTRIM[6:0] | static logic, gain code | 0 or VDD | code 39 reads -0.02 dB at tt |
 
-Drive every current pin from a source of 10 GΩ or more. A lower source
+Drive every current pin from a source of 10 GΩ or more and 0.5 pF or less.
+Capacitance on INP and INN raises the intermodulation while the input bias
+follows g_f, since the pin voltage then moves with ln g_f and the
+capacitance takes a current C·n·UT·d(ln Iin)/dt from the input diode; every
+figure below was taken with 0.5 pF on each current pin. A lower source
 resistance takes part of the current at the pin, most at small g: IG sits
 at 0.71 V at g = 1/16 at tt, so 10 GΩ takes 11.5 % of its current there.
 
@@ -206,15 +210,16 @@ outside CI, on the circuits of db5c459):
 |---|---|---|---|
 | INP at its lowest, 5 nA drive before the overload | 0.563 V | 0.658 V | 0.427 V |
 | INP at its lowest, during the overload | −0.25 V | −0.28 V | −0.20 V |
-| INP back above 0.2 V, after the input current turns positive | 576 µs | 580 µs | 570 µs |
+| INP back above 0.2 V, after the input current turns positive | 76 µs | 80 µs | 70 µs |
 | Output swing during the overload, against four times the swing before | −2.6 dB | −2.7 dB | −2.7 dB |
 | Output swing in the first ms after the overload, against before | +1.8 dB | +1.9 dB | +1.5 dB |
 | Output swing 2 to 3 ms after the overload, against before | 0.00 dB | 0.00 dB | 0.00 dB |
 
 While the input current is negative the input diode is off and the pin falls
-below VSS. Once the current turns positive, it recharges the pin for more
-than half a millisecond, so at 1 kHz the pin spends most of each overload
-cycle below its working range and the output is clipped. Nothing latches,
+below VSS. Once the current turns positive, it recharges the pin above
+0.2 V within 70 to 80 µs, so the pin leaves its working range during the
+third of each overload cycle in which the current is negative and for that
+time after it, and the output is clipped. Nothing latches,
 and the output is back at its level within 2 ms of the end of the overload.
 
 ## Curves
