@@ -79,6 +79,10 @@ meas tran inp_overload_v min v(inp) from=2m to=4m
 * 10 nA + 20 nA·sin(2π·1 kHz·t) turns positive (11/12 of the cycle from 3 ms)
 meas tran inp_back_s when v(inp)=0.2 rise=last from=2m to=4m
 let inp_recovery_us = (inp_back_s - 3.91667m)*1e6
+* flag a last crossing before the current turns positive, where the pin never fell in the last cycle
+if inp_recovery_us < 0
+  echo ERROR: INP did not fall below 0.2 V in the last overload cycle
+end
 meas tran pp_before pp iout from=1m to=2m
 meas tran pp_overload pp iout from=3m to=4m
 meas tran pp_after pp iout from=4m to=5m

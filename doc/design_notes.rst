@@ -1464,9 +1464,8 @@ sigma 0.11 dB, to -0.08 dB, sigma 0.10 dB. The gain codes now run from 8 to
 Pin table and overload text that misled a user
 ----------------------------------------------
 
-Three statements of the README and the datasheet were wrong, found by a
-review of the documents with decks that the project does not keep; no
-circuit changed.
+Three statements of the README and the datasheet were wrong, each shown by
+a deck that the project does not keep. No circuit changed.
 
 The output pins were given a range of 0.55 V to VDD, but no bench runs them
 above 0.6 V, and the 1 kHz gain rises with the pin voltage through the
@@ -1479,7 +1478,9 @@ The overload deck measured INP's return above 0.2 V from 3.41667 ms, where
 the input current is at +20 nA and falling, not from 3.91667 ms, where it
 turns positive (11/12 of the cycle). The recovery row read 500 µs long. The
 deck now counts from 3.91667 ms, and the row is the recorded run's crossing
-less 500 µs: 76, 80 and 70 µs at tt, ss_cold and ff_hot.
+less 500 µs: 76, 80 and 70 µs at tt, ss_cold and ff_hot. The deck now errors
+when the last crossing comes before the current turns positive, which would
+mean that the pin never fell in the last cycle.
 
 The pin tables named no limit on the capacitance of the input source, while
 with the 10 nA/g_f bias that capacitance takes C·n·UT·d(ln Iin)/dt from the

@@ -43,9 +43,8 @@ runs at the same corner.
 
 Drive every current pin from a source of 10 GΩ or more and 0.5 pF or less.
 Capacitance on INP and INN raises the intermodulation while the input bias
-follows g_f, since the pin voltage then moves with ln g_f and the
-capacitance takes a current C·n·UT·d(ln Iin)/dt from the input diode; every
-figure below was taken with 0.5 pF on each current pin. A lower source
+follows g_f, because it takes a current C·n·UT·d(ln Iin)/dt from the input
+diode. A lower source
 resistance takes part of the current at the pin, most at small g: IG sits
 at 0.71 V at g = 1/16 at tt, so 10 GΩ takes 11.5 % of its current there.
 
@@ -216,10 +215,10 @@ outside CI, on the circuits of db5c459):
 | Output swing 2 to 3 ms after the overload, against before | 0.00 dB | 0.00 dB | 0.00 dB |
 
 While the input current is negative the input diode is off and the pin falls
-below VSS. Once the current turns positive, it recharges the pin above
-0.2 V within 70 to 80 µs, so the pin leaves its working range during the
-third of each overload cycle in which the current is negative and for that
-time after it, and the output is clipped. Nothing latches,
+below VSS. Once the current turns positive, the pin is back above 0.2 V
+within 70 to 80 µs, so at 1 kHz it leaves its working range for about the
+third of each overload cycle in which the current is negative, and the
+output is clipped. Nothing latches,
 and the output is back at its level within 2 ms of the end of the overload.
 
 ## Curves
